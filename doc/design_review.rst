@@ -112,7 +112,9 @@ Findings of the plan review
        that the non-overlap does not give is at 1o to 2e: the phase-1
        switch that samples the output on C3 must open before e closes.
        On the ideal model an e rising 2 ns before 1a and 2a fall moves
-       γ/(k/A) from 0.98 to 94.6 (test_early_e_leaves_the_offset_window).
+       γ/(k/A) from 0.98 to 94.6 (test_early_e_leaves_the_offset_window,
+       with a clock that the test writes from its own cases; the
+       product's clock has the design's timing only).
        Clock generator step: rows ``clk_gap`` and ``clk_sequence`` and the
        fault ``e_early`` (pending).
    * - R7

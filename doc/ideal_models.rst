@@ -204,6 +204,10 @@ Faults on the ideal model
      - -46.2 %
      - 3797
 
+The product's clock has only the design's timing. The two wrong timings,
+e and o overlapping and e rising early, are clocks that the tests write
+from their own cases, each the design's clock with one edge moved.
+
 An overlap of e and o joins x to the op-amp input while Ch is in series
 with it, and a short of Ch removes the super-virtual ground; both leave the
 offset row's window of 0.667 to 1.5 by far, so the transistor-level benches

@@ -276,6 +276,24 @@ tail at the slow corner, while the integrator holds its input at vref; but
 its feedback factor is 1, and the integrator's feedback factor and
 worst-phase load are known only once the circuit is reconstructed.
 
+An operating-point run of the schematic at tt on 2026-12-25 (a one-off
+deck with the models of the sign-off run, not kept in the project) shows
+why the width of the mirror-side PMOS cascode ``mpc1`` hardly moves these
+figures. The DC gain is set at the output, where the 0.15 µm cascode
+``mnc2`` (gm·ro about 23) over ``mnm2`` gives about 3 MΩ against about
+160 MΩ looking into ``mpc2``, while ``mpc1`` works into the low impedance
+of the diode-connected mirror and only passes on the signal current of its
+folding node, 0.976 of it at 8 µm and 0.966 at 4 µm. Halving its width
+raises its source-gate voltage by 19 mV, which comes out of the
+drain-source voltage of ``mps1`` and leaves 0.245 V against a saturation
+voltage of 0.13 V, and in
+``signoff sim signoff/nundrift_sky130.toml ota_ac --schematic`` on the same
+date it moved the DC gain from 47.03, 47.53 and 46.63 dB to 47.01, 47.52
+and 46.62 dB at tt, slow and fast and left the falling settling time at
+slow at 1.85 µs. Only with ``mpc1`` cut to a single 1 µm finger does a
+row fail, the falling settling at slow with 2.19 µs, as ``mps1`` is then
+out of saturation already at rest.
+
 After extraction
 ----------------
 

@@ -1,6 +1,12 @@
+import sys
+from pathlib import Path
+
 import pytest
 
 from nundrift import equations, ideal, netlist, spice
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import clock_faults  # noqa: E402
 
 PAPER = [("compensated", 500), ("compensated", 100), ("nagaraj", 500), ("nagaraj", 100)]
 
@@ -47,7 +53,7 @@ def test_unequal_k_and_gain_in_both_orders(measured, first, second):
 
 def test_clock_order_and_gaps():
     clock = netlist.Clock()
-    lines = netlist.clock_lines(clock, 0.0)
+    lines = clock.lines(0.0)
     edges = {}
     for line in lines:
         name, rest = line.split()[0][1:], line.split("pulse(")[1].rstrip(")").split()
@@ -66,7 +72,7 @@ def test_clock_order_and_gaps():
                                    netlist.Clock(advance=-1e-9)])
 def test_bad_clock(clock):
     with pytest.raises(netlist.NetlistError):
-        netlist.clock_lines(clock, 0.0)
+        clock.lines(0.0)
 
 
 @pytest.mark.parametrize("case", [ideal.Case("nokit", 0.04, 100), ideal.Case("compensated", 1.2, 100),
@@ -123,12 +129,12 @@ def test_early_e_leaves_the_offset_window(tmp_path):
     case = ideal.Case("compensated", 1 / 25, 100)
     assert offset_window(ideal.offset_bench(case, tmp_path / "right"))
     # e rises 2 ns before 1a and 2a fall
-    assert ideal.offset_bench(case, tmp_path / "early", netlist.Clock(e_early=19e-9)) > 1.5
+    assert ideal.offset_bench(case, tmp_path / "early", clock_faults.EarlyE()) > 1.5
 
 
 def test_e_and_o_overlap_leaves_the_offset_window(tmp_path):
     case = ideal.Case("compensated", 1 / 25, 100)
-    assert ideal.offset_bench(case, tmp_path / "overlap", netlist.Clock(overlap=3e-9)) > 1.5
+    assert ideal.offset_bench(case, tmp_path / "overlap", clock_faults.OverlapEO()) > 1.5
 
 
 @pytest.mark.parametrize("short, check", [("plates", lambda step, offset: step < -0.5),
@@ -160,3 +166,18 @@ def test_mim_mismatch_samples(tmp_path, name, side, expected):
     assert statistics.mean(errors) == pytest.approx(-0.00105, abs=0.0003)
     # 20 samples: the sigma must land within a factor of 1.5 of the engine's increment sigma
     assert expected / 1.5 < 100 * statistics.pstdev(errors) < expected * 1.5
+
+
+def test_planted_clocks_move_only_their_edge():
+    right = netlist.Clock().pulses()
+    early = clock_faults.EarlyE().pulses()
+    late = clock_faults.OverlapEO().pulses()
+    period = right["p1"][2]
+    # e starts to rise 2 ns before 2a starts to fall, against 17 ns after it in the design
+    assert period + early["pe"][0] - right["p2a"][1] == pytest.approx(-2e-9, abs=1e-12)
+    assert period + right["pe"][0] - right["p2a"][1] == pytest.approx(17e-9, abs=1e-12)
+    # e falls 3 ns after o rises
+    assert late["pe"][1] - late["po"][0] == pytest.approx(3e-9, abs=1e-12)
+    assert right["pe"][1] < right["po"][0]
+    for name in ("p1", "p1a", "p2", "p2a"):
+        assert early[name] == right[name] and late[name] == right[name]

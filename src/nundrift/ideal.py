@@ -60,7 +60,7 @@ def deck(case, clock, drive, title, unit=UNIT, lines=None):
             f".param {' '.join(f'{name}={value:.9g}' for name, value in drive.items())}",
             f".param ron={RON:g} gon={1 / RON:g} goff={1 / ROFF:g}",
             f"vrst rst 0 pwl(0 1 {clock.period:.6e} 1 {clock.period + clock.edge:.6e} 0)",
-            *netlist.clock_lines(clock, start)]
+            *clock.lines(start)]
     if case.cq_op:
         source = next(line for line in text if line.startswith("vpe "))
         fields = source.split("pulse(")[1].rstrip(")").split()
@@ -81,7 +81,7 @@ def deck(case, clock, drive, title, unit=UNIT, lines=None):
             text.append(f"rshort_{copy} hb_{copy} 0 1")
         elif case.ch_short:
             raise BenchError(f"unknown Ch short '{case.ch_short}'")
-    times = netlist.sample_times(clock, start + clock.period, PERIODS)
+    times = clock.sample_times(start + clock.period, PERIODS)
     text += [".options reltol=1e-6 vntol=1e-9",
              ".control",
              f"tran 2n {times[-1] + clock.period / 8:.6e} 0 20n uic"]

@@ -35,16 +35,13 @@ class Clock:
     """Four-phase clock for ideal benches; times in seconds.
 
     Phases 1 and 2 leave `gap` at each end of their half, 1a and 2a fall `advance`
-    before them, and e and o leave `gap` at each end of their quarter. `e_early` moves
-    every rise of e earlier, and `overlap` keeps e high that long after o rises.
-    e and o switch two edges inside phases 1 and 2, so no two clock edges coincide.
+    before them, and e and o leave `gap` at each end of their quarter. e and o
+    switch two edges inside phases 1 and 2, so no two clock edges coincide.
     """
     fs: float = 128e3
     gap: float = 5e-9
     advance: float = 5e-9
     edge: float = 1e-9
-    e_early: float = 0.0
-    overlap: float = 0.0
 
     @property
     def period(self):
@@ -53,12 +50,36 @@ class Clock:
     def check(self):
         if not self.fs > 0:
             raise NetlistError(f"the clock frequency must be positive, not {self.fs}")
-        quarter = self.period / 4
-        if self.gap <= self.edge or self.advance < 0 or self.e_early < 0 or self.overlap < 0:
-            raise NetlistError("the clock needs gap > edge and no negative advance, shift or overlap")
-        if 2 * self.gap + self.advance + self.e_early + self.overlap >= quarter / 2:
+        if self.gap <= self.edge or self.advance < 0:
+            raise NetlistError("the clock needs gap > edge and no negative advance")
+        if 2 * self.gap + self.advance >= self.period / 8:
             raise NetlistError("the clock gaps do not fit in a quarter period")
         return self
+
+    def pulses(self):
+        """Start of the rising and of the falling edge, and the repeat, of every phase net."""
+        self.check()
+        period, quarter, gap, edge = self.period, self.period / 4, self.gap, self.edge
+        return {
+            "p1": (gap, 2 * quarter - gap, period),
+            "p1a": (gap, 2 * quarter - gap - self.advance, period),
+            "p2": (2 * quarter + gap, 4 * quarter - gap, period),
+            "p2a": (2 * quarter + gap, 4 * quarter - gap - self.advance, period),
+            "pe": (gap + 2 * edge, quarter - gap - 2 * edge, period / 2),
+            "po": (quarter + gap + 2 * edge, 2 * quarter - gap - 2 * edge, period / 2),
+        }
+
+    def lines(self, start):
+        """PULSE sources of every phase net; the first period begins at `start`."""
+        return [f"v{name} {name} 0 pulse(0 1 {start + rise:.6e} {self.edge:g} {self.edge:g} "
+                f"{fall - rise - self.edge:.6e} {repeat:.6e})"
+                for name, (rise, fall, repeat) in self.pulses().items()]
+
+    def sample_times(self, start, periods):
+        """Times just before the end of 2o in periods 0 .. periods - 1 after `start`."""
+        _, fall, _ = self.pulses()["po"]
+        return [start + number * self.period + self.period / 2 + fall - 2 * self.edge
+                for number in range(periods)]
 
 
 class NetlistError(ValueError):
@@ -66,35 +87,6 @@ class NetlistError(ValueError):
 
 
 PHASE_NETS = {"1": "p1", "2": "p2", "e": "pe", "o": "po", "1a": "p1a", "2a": "p2a"}
-
-
-def clock_lines(clock, start):
-    """PULSE sources for p1, p2, p1a, p2a, pe, po; the first period begins at `start`."""
-    clock.check()
-    period, quarter, gap, edge = clock.period, clock.period / 4, clock.gap, clock.edge
-
-    def pulse(name, rise, fall, repeat):
-        # rise and fall are the times of the edges' starts inside one repeat
-        return f"v{name} {name} 0 pulse(0 1 {start + rise:.6e} {edge:g} {edge:g} {fall - rise - edge:.6e} {repeat:.6e})"
-
-    lines = [
-        pulse("p1", gap, 2 * quarter - gap, period),
-        pulse("p1a", gap, 2 * quarter - gap - clock.advance, period),
-        pulse("p2", 2 * quarter + gap, 4 * quarter - gap, period),
-        pulse("p2a", 2 * quarter + gap, 4 * quarter - gap - clock.advance, period),
-        pulse("pe", gap + 2 * edge - clock.e_early,
-              quarter + gap + 2 * edge + clock.overlap if clock.overlap > 0 else quarter - gap - 2 * edge, period / 2),
-        # an early e takes the end of o with it, so it is not also an e/o overlap
-        pulse("po", quarter + gap + 2 * edge,
-              min(2 * quarter - gap - 2 * edge, 2 * quarter - clock.e_early - 2 * edge), period / 2),
-    ]
-    return lines
-
-
-def sample_times(clock, start, periods):
-    """Times just before the end of 2o in periods 0 .. periods - 1 after the reset."""
-    return [start + (number + 1) * clock.period - clock.gap - 4 * clock.edge - clock.e_early
-            for number in range(periods)]
 
 
 def switch_net(switch, advanced):

@@ -13,15 +13,21 @@ On a fresh machine with the tools below, two commands do all set-up:
     make            # size the SKY130 OTA and integrator, build the OTA: netlist and sizes in design/sky130/, GDS in build/
     make test       # unit tests, a fresh build, and signoff run on what was built
 
-`make` is the main job on its embedded default (`KIT=sky130`). It runs
+`make` is the main job on its embedded default (`KIT=sky130`). It first
+installs the package with its dependencies and test extra
+(`pip install -e ".[test]"`, once, recorded in `build/.installed`), then runs
 `nundrift size --kit sky130`, which builds gm/ID tables with ngspice, sizes
 the OTA, then sizes the integrator for the paper's case (k, the smallest
 op-amp gain, the unit capacitor, the trim and the switches, from the
 equation engine and the reconstructed charge model) and prints a short
 table, and `nundrift build --kit sky130`, which writes the OTA netlist and
-layout. `make test` installs nothing; `.ci/run` installs the Python
-packages (`pip install -e ".[test]"`) and the system tools first, then calls
-`make test`.
+layout. `make test` does the same install when it has not been done, runs
+the unit tests across the cores (pytest-xdist, one worker a core by default;
+`make test JOBS=2` sets
+the number of workers), and ends with the sign-off run. Every make target
+puts this tree's `src/` first on the Python path, so a clone is never run
+with the sources of another clone's editable install. `.ci/run` installs
+the system tools with apt and then calls `make test`.
 
 ## Tools the project needs
 
@@ -33,8 +39,8 @@ packages (`pip install -e ".[test]"`) and the system tools first, then calls
 | Magic, netgen | called by `signoff` |
 | process kits under `$PDK_ROOT` | `sky130A` (and `ihp-sg13g2` later) |
 
-Python 3.11 with sympy, numpy, klayout, matplotlib and pytest, as
-`pyproject.toml` lists them. Every package the specification names is
+Python 3.11 with sympy, numpy and klayout, and pytest with pytest-xdist for
+the tests, as `pyproject.toml` lists them. Every package the specification names is
 served, so none stands in for another.
 
 ## Sign-off
