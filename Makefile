@@ -24,7 +24,7 @@ build: $(INSTALLED)
 	$(PYTHON) -m nundrift.cli build --kit $(KIT)
 
 design: build
-	cp build/$(KIT)/spice/ota.spice design/$(KIT)/ota.spice
+	cp build/$(KIT)/spice/ota.spice build/$(KIT)/spice/integrator.spice design/$(KIT)/
 
 signoff: build
 	signoff run signoff/nundrift_$(KIT).toml; status=$$?; \

@@ -48,8 +48,10 @@ def size(kit, root):
         print(f"  {'step-error yield':36s} {integrator['step_yield_pct']:.2f} % "
               f"({integrator['older_step_yield_pct']:.1f} % under the older MIM mismatch figure)")
     for role, table in switches.items():
-        print(f"  switch {role:29s} {table['kind']} w {table['w']:g} um, l {table['l']:g} um, "
-              f"Ron {table['ron_ohm'] / 1e3:.3g} kOhm at {table['ron_corner']}")
+        shown = f"  switch {role:29s} {table['kind']} w {table['w']:g} um, l {table['l']:g} um"
+        if "ron_ohm" in table:
+            shown += f", Ron {table['ron_ohm'] / 1e3:.3g} kOhm at {table['ron_corner']}"
+        print(shown)
     for line in sizing.integrator_unmet(integrator):
         print(f"  not met: {line}")
 
@@ -61,9 +63,16 @@ def build(kit, root):
 
     from .layout import ota as ota_layout
 
-    spice = netlist.write_ota(kit, found, root / "build" / kit.NAME / "spice" / "ota.spice", f"nundrift build --kit {kit.NAME}")
-    gds = ota_layout.build(kit, found, root / "build" / kit.NAME / "gds" / "ota.gds")
-    print(f"wrote {spice.relative_to(root)} and {gds.relative_to(root)}")
+    path = committed_sizes(root, kit)
+    table, switch_tables = sizes.read_integrator(path)
+    switch_sizes = sizes.read_switches(path, switch_tables)
+
+    command = f"nundrift build --kit {kit.NAME}"
+    folder = root / "build" / kit.NAME
+    spice = netlist.write_ota(kit, found, folder / "spice" / "ota.spice", command)
+    integrator = netlist.write_integrator(kit, table, switch_sizes, folder / "spice" / "integrator.spice", command)
+    gds = ota_layout.build(kit, found, folder / "gds" / "ota.gds")
+    print(f"wrote {spice.relative_to(root)}, {integrator.relative_to(root)} and {gds.relative_to(root)}")
 
 
 def main(argv=None):
@@ -77,7 +86,7 @@ def main(argv=None):
         {"size": size, "build": build}[args.command](kit, Path(args.root).resolve())
     except (kits.UnknownKit, sizes.SizesError, sizing.SizingError, gmid.TableError, spice.SpiceError,
             capacitors.CapacitorError, switches.SwitchError, charge.ChargeError,
-            reconstruction.ReconstructionError, FileNotFoundError) as error:
+            reconstruction.ReconstructionError, netlist.NetlistError, FileNotFoundError) as error:
         print(f"nundrift: {error}", file=sys.stderr)
         return 2
     return 0

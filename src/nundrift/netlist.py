@@ -5,7 +5,8 @@ from pathlib import Path
 
 import sympy
 
-from . import ota
+from . import capacitors, ota
+from .switches import instance_line
 
 
 def device_line(kit, one, size):
@@ -131,3 +132,97 @@ def ideal_integrator_lines(circuit, copy, values, unit, gain, advanced=(), capac
     lines.append(f"vos_{copy} pos_{copy} 0 {{vos_{copy}}}")
     lines.append(f"vin_{copy} vin_{copy} 0 {{vin_{copy}}}")
     return lines
+
+
+# transistor-level integrator
+
+PHASES = ("p1", "p1a", "p2", "p2a", "pe", "po")
+TRIM_PINS = ("trim[3]", "trim[2]", "trim[1]", "trim[0]")
+INTEGRATOR_PORTS = ("vdd", "vss", "vin", "vref", "vcm", "ibias",
+                    *(name for phase in PHASES for name in (phase, f"{phase}_b")), "rst", *TRIM_PINS, "vout")
+
+
+def switch_lines(kit, name, size, one, other, gate, gate_b):
+    lines = [instance_line(kit, f"{name}n", "n", one, gate, other, "vss", size.w, size.l, size.nf)]
+    if size.kind == "tg":
+        lines.append(instance_line(kit, f"{name}p", "p", one, gate_b, other, "vdd", size.w_pmos, size.l, size.nf))
+    return lines
+
+
+def fraction_side(kit, unit_side, fraction):
+    """Side of a square MIM capacitor of `fraction` of the unit, on the kit's grid."""
+    target = fraction * capacitors.capacitance(kit, unit_side, unit_side)
+    side = round(capacitors.square_side_for_capacitance(kit, target) / kit.GRID) * kit.GRID
+    if side < kit.MIM_SIDE_MIN:
+        raise NetlistError(f"a capacitor of {fraction:g} unit needs a side of {side:.3f} um, "
+                           f"under the kit's {kit.MIM_SIDE_MIN} um")
+    return round(side, 6)
+
+
+def integrator_subckt(kit, table, switches):
+    """The compensated integrator around the OTA subcircuit. Every capacitor's top plate is
+    written first; the bottom plates sit on driven nodes, never on the op-amp input."""
+    side = float(table["unit_side_um"])
+    fixed = float(table["trim_fixed_units"])
+    bits = [float(one) for one in table["trim_bits_units"]]
+    if len(bits) != len(TRIM_PINS):
+        raise NetlistError(f"the trim has {len(bits)} bits, and the cell has {len(TRIM_PINS)} trim pins")
+    whole = int(fixed)
+    rest = fixed - whole
+
+    def units(name, top, bottom, count):
+        return [kit.mim_instance(f"{name}_{number}", top, bottom, side, side) for number in range(count)]
+
+    def part(name, top, bottom, fraction):
+        found = fraction_side(kit, side, fraction)
+        return [kit.mim_instance(name, top, bottom, found, found)]
+
+    lines = [f".subckt integrator {' '.join(INTEGRATOR_PORTS)}",
+             "xota vcm inn vout ibias vdd vss ota"]
+
+    # input capacitor and its switches
+    lines += units("cc1", "x", "c1b", 1)
+    lines += switch_lines(kit, "sin", switches["signal"], "c1b", "vin", "p1", "p1_b")
+    lines += switch_lines(kit, "sc1", switches["vref"], "c1b", "vref", "p2", "p2_b")
+
+    # C3, switched on the virtual-ground side by the advanced phases
+    lines += units("cc3", "c3t", "vout", 1)
+    lines += switch_lines(kit, "sc3r", switches["vref"], "c3t", "vref", "p1a", "p1a_b")
+    lines += switch_lines(kit, "sc3x", switches["vref"], "c3t", "x", "p2a", "p2a_b")
+
+    # holding capacitor, top plate on the op-amp input
+    lines += units("cch", "inn", "hb", 1)
+    lines += switch_lines(kit, "shr", switches["vref"], "hb", "vref", "pe", "pe_b")
+    lines += switch_lines(kit, "shx", switches["vref"], "hb", "x", "po", "po_b")
+
+    # x to the op-amp input in e, with the antiphase dummy on the op-amp side
+    x = switches["x"]
+    lines += switch_lines(kit, "sx", x, "x", "inn", "pe", "pe_b")
+    lines.append(instance_line(kit, "sxd", "n", "inn", "pe_b", "inn", "vss", x.w_dummy, x.l, x.nf))
+
+    # C2: whole units, the fixed fraction, and the trim bits switched at their bottom plates
+    lines += units("cc2", "x", "vout", whole)
+    if rest > 1e-9:
+        lines += part("cc2f", "x", "vout", rest)
+    trim = switches["trim"]
+    for bit, (pin, fraction) in enumerate(zip(reversed(TRIM_PINS), bits)):
+        lines += part(f"cct{bit}", "x", f"tb{bit}", fraction)
+        lines += switch_lines(kit, f"st{bit}", trim, f"tb{bit}", "vout", pin, f"trim_b{bit}")
+        lines.append(instance_line(kit, f"sto{bit}n", "n", f"tb{bit}", f"trim_b{bit}", "vref", "vss",
+                                   trim.w, trim.l, trim.nf))
+        lines.append(instance_line(kit, f"it{bit}n", "n", f"trim_b{bit}", pin, "vss", "vss", trim.w, trim.l, trim.nf))
+        lines.append(instance_line(kit, f"it{bit}p", "p", f"trim_b{bit}", pin, "vdd", "vdd", trim.w_pmos, trim.l,
+                                   trim.nf))
+
+    # reset across C2
+    reset = switches["reset"]
+    lines.append(instance_line(kit, "srst", "n", "x", "rst", "vout", "vss", reset.w, reset.l, reset.nf))
+    lines.append(".ends integrator")
+    return lines
+
+
+def write_integrator(kit, table, switches, path, command):
+    text = [f"* written by: {command}", *integrator_subckt(kit, table, switches), ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(text))
+    return Path(path)

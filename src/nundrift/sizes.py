@@ -1,6 +1,7 @@
 """Reading and writing the sizes files that the sizing routines leave in design/<kit>/."""
 
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import ota
@@ -105,3 +106,41 @@ def read_integrator(path):
     if not isinstance(switches, dict):
         raise SizesError(f"{path}: [switch] must hold one table per switch")
     return table, switches
+
+
+SWITCH_ROLES = {"signal": ("tg",), "vref": ("n", "tg"), "x": ("n",), "reset": ("n",), "trim": ("tg",)}
+
+
+@dataclass(frozen=True)
+class SwitchSize:
+    kind: str           # "n" or "tg"
+    w: float            # NMOS width, all fingers, um
+    l: float
+    nf: int = 1
+    w_pmos: float = 0.0
+    w_dummy: float = 0.0
+
+
+def read_switches(path, switches):
+    """The switch sizes that the integrator netlist needs, checked."""
+    sizes = {}
+    for role, kinds in SWITCH_ROLES.items():
+        entry = switches.get(role)
+        if not isinstance(entry, dict):
+            raise SizesError(f"{path} has no [switch.{role}] table")
+        kind = entry.get("kind")
+        if kind not in kinds:
+            raise SizesError(f"{path}: switch {role} must be of kind {' or '.join(kinds)}, not {kind!r}")
+        try:
+            size = SwitchSize(kind, float(entry["w"]), float(entry["l"]), int(entry.get("nf", 1)),
+                              float(entry.get("w_pmos", 0.0)), float(entry.get("w_dummy", 0.0)))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizesError(f"{path}: bad size for switch {role}: {entry}") from error
+        if not (size.w > 0 and size.l > 0 and size.nf >= 1 and size.w_pmos >= 0 and size.w_dummy >= 0):
+            raise SizesError(f"{path}: sizes of switch {role} must be positive: {entry}")
+        if (kind == "tg") != (size.w_pmos > 0):
+            raise SizesError(f"{path}: switch {role} of kind {kind} has a PMOS width of {size.w_pmos:g}")
+        if role == "x" and size.w_dummy <= 0:
+            raise SizesError(f"{path}: the x switch has no dummy")
+        sizes[role] = size
+    return sizes

@@ -1,0 +1,93 @@
+from pathlib import Path
+
+import pytest
+
+from nundrift import ideal, kits, spice, transistor
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = kits.load("sky130")
+UNIT_FF = 367.476
+
+
+# 1 MOhm from each OTA output to vref lowers the gain to about 56, so that the finite-gain
+# term (about -0.16 %) stands well above the bench's other errors (about 0.02 %)
+LOAD = ("rload vout vref 1meg", "rgload gout vcm 1meg")
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return transistor.step_run(KIT, ROOT, tmp_path_factory.mktemp("int_step"))
+
+
+@pytest.fixture(scope="module")
+def loaded(tmp_path_factory):
+    return transistor.step_run(KIT, ROOT, tmp_path_factory.mktemp("int_step_loaded"), extra=LOAD)
+
+
+def predictions(gain, folder):
+    # the engine and the ideal bench at the gain that the same run measures, with the OTA's Cp at inn
+    case = ideal.Case("compensated", 1 / 25, gain, cp=8.8 / UNIT_FF)
+    return ideal.engine(case)[0], ideal.step_bench(case, folder)
+
+
+def test_loaded_step_error_against_the_engine_and_the_ideal_bench(loaded, tmp_path):
+    engine, bench = predictions(loaded["ota_gain"], tmp_path / "ideal")
+    measured = loaded["step_error_signed_pct"] / 100
+    print(f"A {loaded['ota_gain']:.2f}: transistor {100 * measured:.4f} %, engine {100 * engine:.4f} %, "
+          f"ideal bench {100 * bench:.4f} %")
+    assert 30 < loaded["ota_gain"] < 100
+    assert measured == pytest.approx(engine, rel=0.25)
+    assert measured == pytest.approx(bench, rel=0.25)
+
+
+def test_step_error_sign_at_the_ota_gain(typical, tmp_path):
+    # at A = 224 the finite-gain term (-0.041 %) is of the size of the other errors, so only its sign is held
+    engine, bench = predictions(typical["ota_gain"], tmp_path / "ideal")
+    measured = typical["step_error_signed_pct"] / 100
+    print(f"A {typical['ota_gain']:.1f}: transistor {100 * measured:.4f} %, engine {100 * engine:.4f} %, "
+          f"ideal bench {100 * bench:.4f} %")
+    assert measured < 0 and engine < 0 and bench < 0
+    assert abs(measured - engine) < 2e-4
+
+
+def test_supply_against_the_ota_alone(typical):
+    # the OTA draws 20 uA at tt and the reference 2 uA; the switches' share is their leakage
+    assert typical["supply_ua"] == pytest.approx(22.0, abs=0.2)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(transistor.BenchError, match="nokit_corner"):
+        transistor.bench_deck(KIT, ROOT, "int_step", "nokit_corner")
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(transistor.BenchError, match="no bench"):
+        transistor.bench_deck(KIT, tmp_path, "int_step", "tt")
+
+
+def test_missing_schematic_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "int_step.sp").write_text((ROOT / "benches" / "int_step.sp").read_text())
+    with pytest.raises(transistor.BenchError, match="no schematic of ota"):
+        transistor.bench_deck(KIT, tmp_path, "int_step", "tt")
+
+
+def test_bench_without_options_line_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / "int_step.sp").read_text()
+    (tmp_path / "benches" / "int_step.sp").write_text(
+        "\n".join(line for line in text.splitlines() if not line.startswith(".options")))
+    with pytest.raises(transistor.BenchError, match="0 .options lines"):
+        transistor.bench_deck(KIT, tmp_path, "int_step", "tt", options=transistor.REFERENCE_OPTIONS)
+
+
+def test_extra_lines_go_before_the_control_section():
+    deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt", extra=LOAD)
+    assert deck.index("rgload gout vcm 1meg") < deck.index(".control")
+
+
+def test_garbled_bench_output_fails(tmp_path, monkeypatch):
+    deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt").replace("print increment", "print ota_gain")
+    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 164.0625u", "tran 2n 20u"))
+    with pytest.raises(spice.SpiceError):
+        transistor.step_run(KIT, ROOT, tmp_path, options=None, timeout=120)

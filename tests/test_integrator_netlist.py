@@ -1,0 +1,147 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from nundrift import capacitors, cli, kits, netlist, sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMITTED = ROOT / "design" / "sky130" / "sizes.toml"
+BENCH = ROOT / "benches" / "int_step.sp"
+KIT = kits.load("sky130")
+
+
+def written(path=COMMITTED):
+    table, switches = sizes.read_integrator(path)
+    return netlist.integrator_subckt(KIT, table, sizes.read_switches(path, switches)), table
+
+
+def capacitors_between(lines, top, bottom):
+    found = []
+    for line in lines:
+        fields = line.split()
+        if fields[0].startswith("xc") and fields[1] == top and fields[2] == bottom:
+            width = float(re.search(r"w=(\S+)", line).group(1))
+            length = float(re.search(r"l=(\S+)", line).group(1))
+            found.append(capacitors.capacitance(KIT, width, length))
+    return found
+
+
+def test_ports_and_no_ideal_element():
+    lines, _ = written()
+    assert lines[0].split()[2:] == list(netlist.INTEGRATOR_PORTS)
+    assert lines[-1] == ".ends integrator"
+    for line in lines[1:-1]:
+        assert line[0] == "x", line
+        assert not re.search(r"\bm=", line), line
+    assert "xota vcm inn vout ibias vdd vss ota" in lines
+
+
+def test_code_8_gives_exactly_25_units():
+    lines, table = written()
+    unit = capacitors.capacitance(KIT, table["unit_side_um"], table["unit_side_um"])
+    fixed = capacitors_between(lines, "x", "vout")
+    assert sum(1 for one in fixed if one == unit) == 24
+    bits = [capacitors_between(lines, "x", f"tb{bit}")[0] for bit in range(4)]
+    # trim[3] is the only bit on at code 8
+    assert (sum(fixed) + bits[3]) / unit == pytest.approx(25, abs=2e-3)
+    for bit, value in enumerate(bits):
+        assert value / unit == pytest.approx(2**bit / 32, rel=0.01)
+
+
+def test_one_unit_each_for_c1_c3_and_ch():
+    lines, table = written()
+    unit = capacitors.capacitance(KIT, table["unit_side_um"], table["unit_side_um"])
+    assert capacitors_between(lines, "x", "c1b") == [unit]
+    assert capacitors_between(lines, "c3t", "vout") == [unit]
+    # top plate on the op-amp input, bottom plate off it
+    assert capacitors_between(lines, "inn", "hb") == [unit]
+    assert not [line for line in lines if line.startswith("xc") and line.split()[2] == "inn"]
+
+
+def test_switch_kinds_and_phases():
+    lines, _ = written()
+    devices = {line.split()[0]: line.split() for line in lines if line.split()[0].startswith("xs")}
+    assert devices["xsinn"][2] == "p1" and devices["xsinp"][2] == "p1_b"
+    assert "xsc1p" not in devices and devices["xsc1n"][2] == "p2"
+    assert devices["xsc3rn"][2] == "p1a" and devices["xsc3xn"][2] == "p2a"
+    assert devices["xsxn"][1:4] == ["x", "pe", "inn"]
+    # dummy on the op-amp side, half the width, clocked in antiphase
+    assert devices["xsxd"][1:4] == ["inn", "pe_b", "inn"]
+    assert "w=0.78" in " ".join(devices["xsxd"]) and "w=1.56" in " ".join(devices["xsxn"])
+    assert devices["xsrst"][1:4] == ["x", "rst", "vout"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[switch.x]", "[unused_x]", "no \\[switch.x\\] table"),
+    ("[switch.trim]", "[unused_trim]", "no \\[switch.trim\\] table"),
+    ("unit_side_um = ", "unit_side_mm = ", "no integrator unit_side_um"),
+    ("trim_bits_units = ", "trim_steps = ", "no integrator trim_bits_units"),
+])
+def test_missing_part_of_the_sizes_fails(tmp_path, old, new, message):
+    path = tmp_path / "sizes.toml"
+    text = COMMITTED.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(sizes.SizesError, match=message):
+        table, switches = sizes.read_integrator(path)
+        sizes.read_switches(path, switches)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('kind = "n"\nw = 1.56', 'kind = "tg"\nw = 1.56', "switch x must be of kind n"),
+    ("w_dummy = 0.78", "w_dummy = 0.0", "no dummy"),
+    ("[switch.signal]\nkind = \"tg\"\nw = 11.79", "[switch.signal]\nkind = \"tg\"\nw = \"wide\"", "bad size"),
+    ("[switch.vref]\nkind = \"n\"\nw = 2.39", "[switch.vref]\nkind = \"n\"\nw = -2.39", "positive"),
+])
+def test_garbled_switch_fails(tmp_path, old, new, message):
+    path = tmp_path / "sizes.toml"
+    text = COMMITTED.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(sizes.SizesError, match=message):
+        sizes.read_switches(path, sizes.read_integrator(path)[1])
+
+
+def test_trim_bit_under_the_smallest_capacitor_fails():
+    with pytest.raises(netlist.NetlistError, match="under the kit"):
+        netlist.fraction_side(KIT, 13.405, 1 / 128)
+
+
+def test_build_writes_nothing_from_bad_sizes(tmp_path, capsys):
+    design = tmp_path / "design" / "sky130"
+    design.mkdir(parents=True)
+    (design / "sizes.toml").write_text(COMMITTED.read_text().replace("[switch.x]", "[unused]", 1))
+    assert cli.main(["build", "--kit", "sky130", "--root", str(tmp_path)]) == 2
+    assert "switch.x" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def pulses_of(deck):
+    found = {}
+    for line in deck.splitlines():
+        match = re.match(r"v(\w+) (\w+) 0 pulse\((.*)\)", line)
+        if match:
+            fields = match.group(3).split()
+            start, edge, _, width, repeat = (float(one[:-1]) * 1e-9 for one in fields[2:7])
+            found[match.group(2)] = (start, start + edge + width, repeat)
+    return found
+
+
+def test_step_bench_has_the_ideal_clock():
+    clock = netlist.Clock()
+    found = pulses_of(BENCH.read_text())
+    for name, (rise, fall, repeat) in clock.pulses().items():
+        for net in (name, f"{name}_b"):
+            assert found[net] == pytest.approx((rise, fall, repeat), abs=1e-13), net
+    assert len(found) == 12
+
+
+def test_step_bench_samples_at_the_end_of_2o():
+    clock = netlist.Clock()
+    times = clock.sample_times(clock.period, 20)
+    deck = BENCH.read_text()
+    first = [float(one) * 1e-6 for one in re.findall(r"_first find v\(vout\) at=(\S+)u", deck)]
+    last = [float(one) * 1e-6 for one in re.findall(r"_last find v\(vout\) at=(\S+)u", deck)]
+    assert first == pytest.approx([times[9]] * 2, abs=1e-13)
+    assert last == pytest.approx([times[19]] * 2, abs=1e-13)

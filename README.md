@@ -10,24 +10,24 @@ SPICE netlist and drawn as GDS, then judged by the sign-off command.
 
 On a fresh machine with the tools below, two commands do all set-up:
 
-    make            # size the SKY130 OTA and integrator, build the OTA: netlist and sizes in design/sky130/, GDS in build/
+    make            # size the SKY130 OTA and integrator, write their netlists and sizes to design/sky130/, the OTA's GDS to build/
     make test       # unit tests, a fresh build, and signoff run on what was built
 
 `make` is the main job on its embedded default (`KIT=sky130`). It first
 installs the package with its dependencies and test extra
-(`pip install -e ".[test]"`, once, recorded in `build/.installed`), then runs
-`nundrift size --kit sky130`, which builds gm/ID tables with ngspice, sizes
-the OTA, then sizes the integrator for the paper's case (k, the smallest
-op-amp gain, the unit capacitor, the trim and the switches, from the
-equation engine and the reconstructed charge model) and prints a short
-table, and `nundrift build --kit sky130`, which writes the OTA netlist and
-layout. `make test` does the same install when it has not been done, runs
-the unit tests across the cores (pytest-xdist, one worker a core by default;
-`make test JOBS=2` sets
-the number of workers), and ends with the sign-off run. Every make target
-puts this tree's `src/` first on the Python path, so a clone is never run
-with the sources of another clone's editable install. `.ci/run` installs
-the system tools with apt and then calls `make test`.
+(`pip install -e ".[test]"`, once, recorded in `build/.installed`), then
+runs `nundrift size --kit sky130`, which builds gm/ID tables with ngspice,
+sizes the OTA, then sizes the integrator for the paper's case (k, the
+smallest op-amp gain, the unit capacitor, the trim and the switches, from
+the equation engine and the reconstructed charge model) and prints a short
+table, and `nundrift build --kit sky130`, which writes the OTA and
+integrator netlists and the OTA layout. `make test` does the same install
+when it has not been done, runs the unit tests across the cores
+(pytest-xdist, one worker a core; `make test JOBS=2` sets the number of
+workers), and ends with the sign-off run. Every make target puts this
+tree's `src/` first on the Python path, so a clone never runs the sources
+of another clone's editable install. `.ci/run` installs the system tools
+with apt and then calls `make test`.
 
 ## Tools the project needs
 
@@ -60,7 +60,7 @@ from the project's lock.
 |---|---|
 | `src/nundrift/` | the sizing tool, kit data, netlist writers, layout generators, own checks |
 | `design/<kit>/` | committed sizes and netlists, written by `make` |
-| `benches/` | ngspice testbenches that `signoff` runs |
+| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step`) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for the fault patches |
 | `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, bench times |
