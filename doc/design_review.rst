@@ -37,8 +37,12 @@ Findings of the plan review
        integrator deck with the kits' MIM devices, mismatch on and 20
        seeds, prints the step error of every sample
        (test_mim_mismatch_samples; Ideal-element models). ``nundrift size`` prints the step-error
-       yield under the older SKY130 figure. Integrator step: the 20-sample
-       ``step_error`` row (pending).
+       yield under the older SKY130 figure. The 20-sample ``step_error``
+       row holds the transistor-level schematic in every sign-off run
+       (``step_error/schematic``); in ``signoff sim ... int_step
+       --schematic`` of 2026-12-25 the samples gave 0.007 % to 0.193 % in
+       magnitude, sigma 0.065 % (Integrator sizing, Step bench). The
+       layout half is pending.
    * - R2
      - The offset row fails at high OTA gain. The charge of the switch
        between x and the OTA input follows Vos and does not scale with 1/A,
@@ -86,18 +90,21 @@ Findings of the plan review
      - Clock generator as its own cell, ideal phases in integrator
        benches, at most 20 periods per polarity, faults aimed at plain
        rows, and a measured bench-time table.
-     - The bench-time table (Bench run times) with the OTA bench and the
-       wall time of the whole sign-off run in CI. Integrator benches add
-       their lines when they land.
+     - The bench-time table (Bench run times) with the OTA bench, the
+       step bench ``int_step`` (26 runs a sign-off run, 52 to 66 core
+       seconds each, measured 2026-12-25) and the wall times of the unit
+       tests and of the whole ``.ci/run`` before and after the unit tests
+       were spread over the cores.
    * - R5
      - A row with samples runs at the typical corner only, so
        ``step_error`` alone leaves slow and fast unchecked.
      - high
      - The locked plain row ``step_error_corners`` holds the same figure
        and limit at every corner.
-     - Listed in the pending list with the other integrator rows until
-       the integrator exists; the sign-off run lists it at tt, slow and
-       fast.
+     - Every sign-off run holds ``step_error_corners/schematic`` at tt,
+       slow and fast on the transistor-level schematic (-0.034 %, -0.061 %
+       and +0.072 % in ``signoff sim`` of 2026-12-25). The layout half is
+       pending until the integrator layout exists.
    * - R6
      - The clock order around the overlapping phases was not constrained.
        If e rises while a phase-2 switch on x is still closed, charge

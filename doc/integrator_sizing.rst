@@ -84,3 +84,218 @@ unit and the finite-gain error grows with Ch. The signal switch is large
 because the slow-cold crossing sets its worst resistance; its charge
 injection is held off the integrating node by bottom-plate sampling, which
 the integrator benches must show.
+
+Transistor-level netlist
+------------------------
+
+``nundrift build --kit sky130`` writes the cell ``integrator`` to
+design/sky130/integrator.spice from the sizes file. It holds the OTA as a
+subcell and nothing but the kit's devices. Every capacitor is a
+``cap_mim_m3_1`` instance with its top plate on the node named first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Nodes (top, bottom)
+     - Devices
+   * - C1
+     - x, c1b
+     - one unit
+   * - C3
+     - c3t, vout
+     - one unit
+   * - Ch
+     - inn, hb
+     - one unit; its bottom plate is off the op-amp input
+   * - C2, fixed part
+     - x, vout
+     - 24 units and one capacitor of 0.75 unit (11.59 µm square)
+   * - C2, trim bits 0 to 3
+     - x, tb0 to tb3
+     - 1/32, 1/16, 1/8 and 1/4 unit (2.245, 3.24, 4.64 and 6.63 µm square)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Between
+     - Phase
+     - Device (sizes file)
+   * - input
+     - c1b, vin
+     - 1
+     - transmission gate (signal)
+   * - C1 to vref
+     - c1b, vref
+     - 2
+     - NMOS (vref)
+   * - C3 to vref
+     - c3t, vref
+     - 1a
+     - NMOS (vref)
+   * - C3 to x
+     - c3t, x
+     - 2a
+     - NMOS (vref), since x stays at vref
+   * - Ch to vref
+     - hb, vref
+     - e
+     - NMOS (vref)
+   * - Ch to x
+     - hb, x
+     - o
+     - NMOS (vref)
+   * - x
+     - x, inn
+     - e
+     - NMOS (x), with a dummy of half its width on inn, clocked by pe_b
+   * - trim bit on
+     - tbN, vout
+     - trim[N]
+     - transmission gate (trim)
+   * - trim bit off
+     - tbN, vref
+     - complement of trim[N]
+     - NMOS (trim)
+   * - reset
+     - x, vout
+     - rst
+     - NMOS (reset)
+
+Each trim bit has its own inverter of the trim switch's size, so the cell
+needs no complement of the static code. The sizing adds two switches to the
+sizes file: the reset switch takes the vref switch's NMOS, since it clears
+C2 at vref (86 kΩ against 25 units gives 0.79 µs, about a tenth of the
+reset period at the slow-cold crossing), and the trim switches are the
+smallest transmission gate (0.42 and 0.63 µm), since they are static and in
+series with at most a quarter unit. The charge that the input gate leaves
+on c1b when phase 1 ends does not reach C2, because x floats until e and
+c1b is driven to vref before x joins the op-amp input.
+
+Step bench
+----------
+
+``benches/int_step.sp`` drives the phases from pulse sources with the
+timing of the ideal benches and trim code 8, and starts from a reset
+through the first period. It runs 20 periods with vin = vref + 0.5 V and
+again with vref - 0.5 V, and takes the output at the end of 2o of periods
+10 and 20. The increment per period is the difference of the two slopes
+over 1 V, and ``step_error_pct`` is its distance from k²/(1+k). The output
+moves by about 15 mV in 20 periods, well inside the OTA's ±0.3 V range.
+``supply_ua`` is the mean of the integrator's supply and ``ibias`` current
+over the 20 periods after the reset, and a second OTA in the same deck, a
+follower whose feedback is shifted by 10 mV, gives the op-amp gain at that
+corner (``ota_gain``).
+
+The increment is 0.77 mV per period, and the slopes must hold to about a
+microvolt. ngspice's default charge tolerance (10 fC) left the step error
+anywhere from -0.46 % to +0.22 % at tt depending on the integration method.
+With chgtol = 10⁻¹⁸ C the bench runs gear at reltol = 10⁻⁵, in about 60 s a
+run. At tt the same deck at reltol = 10⁻⁶ gave -0.006 % to -0.034 % with
+trap and gear against the bench's -0.034 %, so the figures carry a solver
+error of about ±0.015 %; at fast it gave +0.071 % against +0.072 % (runs of
+2026-12-25 on the schematic).
+
+Schematic figures from ``signoff sim signoff/nundrift_sky130.toml int_step
+--schematic`` on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step error
+     - Supply current, ibias included
+     - OTA gain in the same run
+   * - tt
+     - -0.034 %
+     - 22.00 µA
+     - 223.5
+   * - slow
+     - -0.061 %
+     - 22.68 µA
+     - 237.0
+   * - fast
+     - +0.072 %
+     - 21.35 µA
+     - 213.6
+   * - tt, 20 mismatch samples
+     - -0.193 % to +0.066 %, sigma 0.065 %
+     - 20.73 to 23.68 µA
+     - 130 to 349
+
+The sample sigma of 0.065 % is larger than the 0.050 % that the capacitor
+mismatch alone gives, since the OTA's gain and offset move with mismatch
+too. The supply current is the OTA's 20 µA and the reference's 2 µA; the
+switches draw only leakage, and the clock generator's current is not yet
+counted. At fast the step error is positive, which the finite gain alone
+does not give (-0.037 % at A = 214). It stays at +0.071 % at reltol = 10⁻⁶,
+so it is a property of the circuit, not of the solver. Its source is not
+yet found, and it is 0.93 % inside the limit.
+
+Second simulation
+-----------------
+
+test_int_step runs the same bench on the committed schematic at tt outside
+sign-off and compares its step error with the engine's prediction and with
+the ideal-element bench, both at the gain that the run measures and with
+the OTA's 8.8 fF of input capacitance. At the OTA's own gain the
+finite-gain term is no larger than the bench's other errors, so the test
+also runs the bench with 1 MΩ from each OTA output to vref, which lowers
+the gain to about 52 and makes the finite-gain term dominant.
+
+.. list-table:: Run of 2026-12-25 (test_int_step, tt)
+   :header-rows: 1
+
+   * - Case
+     - Transistor level
+     - Engine
+     - Ideal-element bench
+   * - A = 223.5 (the OTA as built)
+     - -0.0333 %
+     - -0.0414 %
+     - -0.0416 %
+   * - A = 52.45 (outputs loaded by 1 MΩ)
+     - -0.2224 %
+     - -0.2497 %
+     - -0.2499 %
+
+The loaded case agrees within 11 %, so a factor of 2 or a swapped sign in
+the engine's finite-gain term would show; the test holds it to 25 %. At
+the OTA's own gain the test holds the sign and a difference under 0.02 %.
+The transistor level gives 0.008 % and 0.027 % less error than the engine
+in the two cases. That difference is within the solver error at the OTA's
+own gain, and its source is not separated in the loaded case.
+
+Crossings
+---------
+
+The step bench ran once outside CI at the crossings on 2026-12-25, from the
+sign-off decks of the slow and fast corners with the temperature, supply
+or res/cap files changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step error
+     - Supply current
+     - OTA gain
+   * - ss, 1.62 V, -40 °C (high R and C)
+     - -0.052 %
+     - 20.53 µA
+     - 216.4
+   * - ff, 1.62 V, 125 °C (low R and C)
+     - -0.029 %
+     - 22.46 µA
+     - 133.3
+   * - ss, 1.62 V, 125 °C, low R and C
+     - -0.048 %
+     - 22.61 µA
+     - 236.7
+   * - ff, 1.98 V, -40 °C, high R and C
+     - +0.070 %
+     - 21.54 µA
+     - 205.3
+
+Every crossing meets the step and supply limits, so none is listed.

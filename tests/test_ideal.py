@@ -83,8 +83,10 @@ def test_bad_case(case):
 
 
 def test_failed_run_is_an_error(tmp_path, monkeypatch):
-    monkeypatch.setattr(ideal, "LAST", 400)
-    with pytest.raises((spice.SpiceError, IndexError)):
+    # the run stops before the last sample, so its measurement fails
+    written = ideal.deck
+    monkeypatch.setattr(ideal, "deck", lambda *args, **keywords: written(*args, **keywords).replace("tran 2n", "tran 2n 50u 0 20n uic\n* cut"))
+    with pytest.raises(spice.SpiceError):
         ideal.step_bench(ideal.Case("compensated", 1 / 25, 100), tmp_path)
 
 

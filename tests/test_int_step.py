@@ -24,10 +24,15 @@ def loaded(tmp_path_factory):
     return transistor.step_run(KIT, ROOT, tmp_path_factory.mktemp("int_step_loaded"), extra=LOAD)
 
 
+# the bench's slopes run from the end of period 3 to the end of period 11 after the reset,
+# which are samples 2 and 10 of the ideal bench
+WINDOW = (2, 10)
+
+
 def predictions(gain, folder):
     # the engine and the ideal bench at the gain that the same run measures, with the OTA's Cp at inn
     case = ideal.Case("compensated", 1 / 25, gain, cp=8.8 / UNIT_FF)
-    return ideal.engine(case)[0], ideal.step_bench(case, folder)
+    return ideal.engine(case, WINDOW)[0], ideal.step_bench(case, folder, swing=0.7, window=WINDOW)
 
 
 def test_loaded_step_error_against_the_engine_and_the_ideal_bench(loaded, tmp_path):
@@ -82,12 +87,12 @@ def test_bench_without_options_line_fails(tmp_path):
 
 
 def test_extra_lines_go_before_the_control_section():
-    deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt", extra=LOAD)
-    assert deck.index("rgload gout vcm 1meg") < deck.index(".control")
+    deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt", extra=LOAD, control=("op",))
+    assert deck.index("rgload gout vcm 1meg") < deck.index(".control\nop\n") < deck.index("tran ")
 
 
 def test_garbled_bench_output_fails(tmp_path, monkeypatch):
-    deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt").replace("print increment", "print ota_gain")
-    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 164.0625u", "tran 2n 20u"))
+    deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt").replace("print increment", "print supply_ua")
+    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 93.75u", "tran 2n 20u"))
     with pytest.raises(spice.SpiceError):
         transistor.step_run(KIT, ROOT, tmp_path, options=None, timeout=120)

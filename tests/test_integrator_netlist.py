@@ -77,8 +77,12 @@ def test_switch_kinds_and_phases():
     ("[switch.trim]", "[unused_trim]", "no \\[switch.trim\\] table"),
     ("unit_side_um = ", "unit_side_mm = ", "no integrator unit_side_um"),
     ("trim_bits_units = ", "trim_steps = ", "no integrator trim_bits_units"),
+    ('kind = "n"\nw = 1.56', 'kind = "tg"\nw = 1.56', "switch x must be of kind n"),
+    ("w_dummy = 0.78", "w_dummy = 0.0", "no dummy"),
+    ("[switch.signal]\nkind = \"tg\"\nw = 11.79", "[switch.signal]\nkind = \"tg\"\nw = \"wide\"", "bad size"),
+    ("[switch.vref]\nkind = \"n\"\nw = 2.39", "[switch.vref]\nkind = \"n\"\nw = -2.39", "positive"),
 ])
-def test_missing_part_of_the_sizes_fails(tmp_path, old, new, message):
+def test_missing_or_garbled_sizes_fail(tmp_path, old, new, message):
     path = tmp_path / "sizes.toml"
     text = COMMITTED.read_text()
     assert old in text
@@ -86,21 +90,6 @@ def test_missing_part_of_the_sizes_fails(tmp_path, old, new, message):
     with pytest.raises(sizes.SizesError, match=message):
         table, switches = sizes.read_integrator(path)
         sizes.read_switches(path, switches)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ('kind = "n"\nw = 1.56', 'kind = "tg"\nw = 1.56', "switch x must be of kind n"),
-    ("w_dummy = 0.78", "w_dummy = 0.0", "no dummy"),
-    ("[switch.signal]\nkind = \"tg\"\nw = 11.79", "[switch.signal]\nkind = \"tg\"\nw = \"wide\"", "bad size"),
-    ("[switch.vref]\nkind = \"n\"\nw = 2.39", "[switch.vref]\nkind = \"n\"\nw = -2.39", "positive"),
-])
-def test_garbled_switch_fails(tmp_path, old, new, message):
-    path = tmp_path / "sizes.toml"
-    text = COMMITTED.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-    with pytest.raises(sizes.SizesError, match=message):
-        sizes.read_switches(path, sizes.read_integrator(path)[1])
 
 
 def test_trim_bit_under_the_smallest_capacitor_fails():
@@ -139,9 +128,10 @@ def test_step_bench_has_the_ideal_clock():
 
 def test_step_bench_samples_at_the_end_of_2o():
     clock = netlist.Clock()
-    times = clock.sample_times(clock.period, 20)
+    times = clock.sample_times(clock.period, 11)
     deck = BENCH.read_text()
     first = [float(one) * 1e-6 for one in re.findall(r"_first find v\(vout\) at=(\S+)u", deck)]
     last = [float(one) * 1e-6 for one in re.findall(r"_last find v\(vout\) at=(\S+)u", deck)]
-    assert first == pytest.approx([times[9]] * 2, abs=1e-13)
-    assert last == pytest.approx([times[19]] * 2, abs=1e-13)
+    # the ends of periods 3 and 11 after the reset
+    assert first == pytest.approx([times[2]] * 2, abs=1e-13)
+    assert last == pytest.approx([times[10]] * 2, abs=1e-13)

@@ -14,7 +14,6 @@ UNIT = 1e-12
 RON = 100.0
 ROFF = 1e13
 FIRST, LAST = 9, 19
-PERIODS = LAST + 1
 
 
 class BenchError(ValueError):
@@ -49,9 +48,10 @@ class Case:
         raise BenchError(f"unknown circuit '{self.circuit}'")
 
 
-def deck(case, clock, drive, title, unit=UNIT, lines=None):
+def deck(case, clock, drive, title, unit=UNIT, lines=None, window=None):
     """Two copies of the circuit, p and n, with their own vin and vos (`drive` maps
-    vin_p, vin_n, vos_p, vos_n to volts), sampled at the end of 2o of every period."""
+    vin_p, vin_n, vos_p, vos_n to volts), sampled at the end of 2o of the window's periods."""
+    first, last = window or (FIRST, LAST)
     circuit = case.build()
     values = {reconstruction.k: sympy.nsimplify(case.k)}
     # the clock runs from the start; the first period is the reset
@@ -81,28 +81,30 @@ def deck(case, clock, drive, title, unit=UNIT, lines=None):
             text.append(f"rshort_{copy} hb_{copy} 0 1")
         elif case.ch_short:
             raise BenchError(f"unknown Ch short '{case.ch_short}'")
-    times = clock.sample_times(start + clock.period, PERIODS)
+    times = clock.sample_times(start + clock.period, last + 1)
     text += [".options reltol=1e-6 vntol=1e-9",
              ".control",
              f"tran 2n {times[-1] + clock.period / 8:.6e} 0 20n uic"]
-    for number in (FIRST, LAST):
+    for number in (first, last):
         for copy in ("p", "n"):
             text.append(f"meas tran out_{copy}_{number} find v(out_{copy}) at={times[number]:.9e}")
     text += [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 
-def slopes(run):
-    names = [f"out_{copy}_{number}" for copy in ("p", "n") for number in (FIRST, LAST)]
+def slopes(run, window=None):
+    first, last = window or (FIRST, LAST)
+    names = [f"out_{copy}_{number}" for copy in ("p", "n") for number in (first, last)]
     found = run.figures(names)
-    return {copy: (found[f"out_{copy}_{LAST}"] - found[f"out_{copy}_{FIRST}"]) / (LAST - FIRST) for copy in ("p", "n")}
+    return {copy: (found[f"out_{copy}_{last}"] - found[f"out_{copy}_{first}"]) / (last - first) for copy in ("p", "n")}
 
 
-def step_bench(case, folder, clock=netlist.Clock(), swing=0.5):
-    """Relative error of the step increment per period against k^2/(1+k), by two slopes."""
+def step_bench(case, folder, clock=netlist.Clock(), swing=0.5, window=None):
+    """Relative error of the step increment per period against k^2/(1+k), by two slopes
+    between the ends of 2o of the window's periods (counted from 0 after the reset)."""
     drive = {"vin_p": swing, "vin_n": -swing, "vos_p": 0.0, "vos_n": 0.0}
-    run = spice.run(deck(case, clock, drive, "ideal integrator step bench"), Path(folder))
-    found = slopes(run)
+    run = spice.run(deck(case, clock, drive, "ideal integrator step bench", window=window), Path(folder))
+    found = slopes(run, window)
     increment = abs(found["p"] - found["n"]) / (2 * swing)
     return increment / (case.k**2 / (1 + case.k)) - 1
 
@@ -140,15 +142,16 @@ def filter_step(top, bottom, periods):
     return output
 
 
-def engine(case):
+def engine(case, window=None):
     """(step error, gamma/(k/A)) that the charge model predicts for the benches' method."""
+    first, last = window or (FIRST, LAST)
     circuit = case.build()
     response, offset = charge.solve(circuit, with_delay=False)
     found = []
     for expression in (response, offset):
         top, bottom = sequence(expression, case.k, case.gain)
-        output = filter_step(top, bottom, PERIODS)
-        found.append((output[LAST] - output[FIRST]) / (LAST - FIRST))
+        output = filter_step(top, bottom, last + 1)
+        found.append((output[last] - output[first]) / (last - first))
     step = abs(found[0]) / (case.k**2 / (1 + case.k)) - 1
     return step, found[1] / (case.k / case.gain)
 

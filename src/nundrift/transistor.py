@@ -5,17 +5,41 @@ from pathlib import Path
 from . import spice
 
 STEP_FIGURES = ("ota_gain", "increment", "step_error_signed_pct", "supply_ua")
-# gear at reltol 1e-6 keeps the slopes to about 0.002 % of the increment
 REFERENCE_OPTIONS = ".options method=gear reltol=1e-6 chgtol=1e-18 vntol=1e-9 abstol=1e-13"
+
+
+# the op-amp gain at the run's corner: a second OTA as a follower, its feedback shifted by 10 mV
+GAIN_LINES = (
+    "vgvdd gvdd 0 {vdd}",
+    "vgref_src gref_supply 0 {vdd}",
+    "igbias gref_supply gbias 2u",
+    "xgain vcm ginn gout gbias gvdd vss ota",
+    "egfb gfb 0 gout 0 1",
+    "vgd ginn gfb 0",
+    "cgl gout 0 1p",
+)
+GAIN_CONTROL = (
+    "op",
+    "let gain_out = v(gout)",
+    "let gain_error = v(vcm) - v(ginn)",
+    "set gain_out = $&gain_out",
+    "set gain_error = $&gain_error",
+    "alter vgd dc=10m",
+    "op",
+    "let ota_gain = (v(gout) - $gain_out)/(v(vcm) - v(ginn) - $gain_error)",
+    "print ota_gain",
+    "alter vgd dc=0",
+)
 
 
 class BenchError(ValueError):
     pass
 
 
-def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=None, extra=()):
+def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=None, extra=(), control=()):
     """The bench with the kit's models at a corner of the kit's sizing table and the committed
-    cells; `options` replaces the bench's own .options line, and `extra` lines go in before .control."""
+    cells; `options` replaces the bench's own .options line, `extra` lines go in before .control
+    and `control` lines at the start of it."""
     if corner not in kit.CORNERS:
         raise BenchError(f"kit '{kit.NAME}' has no corner '{corner}'")
     process, supply, temperature = kit.CORNERS[corner]
@@ -28,10 +52,10 @@ def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=No
         if len(found) != 1:
             raise BenchError(f"{path} has {len(found)} .options lines, and one is needed to replace")
         body = body.replace(found[0], options, 1)
-    if extra:
+    if extra or control:
         if body.count("\n.control\n") != 1:
             raise BenchError(f"{path} has no single .control section")
-        body = body.replace("\n.control\n", "\n" + "\n".join(extra) + "\n.control\n", 1)
+        body = body.replace("\n.control\n", "\n".join(("", *extra, ".control", *control, "")), 1)
 
     lines = [title, *kit.model_lines(process), f".temp {temperature:g}", f".param vdd={supply:g}"]
     for cell in cells:
@@ -43,6 +67,7 @@ def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=No
 
 
 def step_run(kit, root, folder, corner="tt", options=None, extra=(), timeout=900):
-    """Figures of the step bench on the committed schematic."""
-    deck = bench_deck(kit, root, "int_step", corner, options=options, extra=extra)
+    """Figures of the step bench on the committed schematic, with the op-amp gain of the same run."""
+    deck = bench_deck(kit, root, "int_step", corner, options=options, extra=(*GAIN_LINES, *extra),
+                      control=GAIN_CONTROL)
     return spice.run(deck, Path(folder), name="int_step", timeout=timeout).figures(STEP_FIGURES)
