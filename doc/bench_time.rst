@@ -22,13 +22,12 @@ CI budget (35 minutes for both kits in parallel).
      - about 18
 
    * - ``int_step`` (SKY130, schematic until the layout exists)
-     - two operating points, two transients of 21 periods (164 µs) each,
-       42 periods in all
+     - two transients of 12 periods (93.75 µs) each, 24 periods in all
      - 20 mismatch samples at tt (``step_error``), 3 corners
        (``step_error_corners`` and ``supply_current`` share them), and 3
        more for the fault ``c2_extra_unit``: 26
-     - 52 to 66, or 1.2 to 1.6 per simulated period
-     - about 1,600
+     - 21 to 27, or about 1 per simulated period
+     - about 620
 
    * - ideal step and offset benches (unit tests, not ``signoff``)
      - one transient of 21 periods, two copies of the circuit
@@ -40,15 +39,17 @@ The core seconds of ``ota_ac`` were measured by running the deck that
 ``signoff run`` left for each corner (extracted OTA, one thread) under
 ``/usr/bin/time`` on 2026-12-24, after the settling transient was added.
 They are the user time of ngspice, model loading included; the transient
-adds about 2 to 2.6 s to each run. Those of ``int_step`` come from
-``signoff sim signoff/nundrift_sky130.toml int_step --schematic`` on
-2026-12-25 (20 samples and the tt run took 18 min 22 s of user time, 52 s a
-run) and from single runs of the corner and crossing decks under
-``/usr/bin/time`` (59 to 66 s). The tolerances that the step bench needs
-(gear, reltol = 10⁻⁵, chgtol = 10⁻¹⁸ C) set that cost; reltol = 10⁻⁶ takes
-about 110 s a run. On two cores the 26 runs take about 13 minutes of the
-35-minute sign-off slot, which leaves about 20 minutes for the offset, trim
-and clock benches of the next steps.
+adds about 2 to 2.6 s to each run. Those of ``int_step`` are the user
+time of single runs of the corner and crossing decks that ``signoff sim``
+left on 2026-12-25 (21 to 27 s), and the 20 samples and the tt run of
+``signoff sim signoff/nundrift_sky130.toml int_step --schematic`` took 9 min
+2 s of user time in all. The tolerances that the step bench needs (gear,
+reltol = 10⁻⁵, chgtol = 10⁻¹⁸ C) set that cost. A first form of the bench
+with 20 periods a polarity and a second OTA in the transient for the gain
+took 52 to 66 s a run on the schematic and about four times as long with
+the extracted OTA, which would have taken 43 minutes of a two-core machine;
+the second OTA now runs only in the unit test that needs the gain. On two
+cores the 26 runs take about 5 minutes of the 35-minute sign-off slot.
 
 Whole sign-off run
 ------------------
@@ -57,16 +58,30 @@ Whole sign-off run
    :header-rows: 1
 
    * - Run
-     - Wall time
-   * - ``signoff run signoff/nundrift_sky130.toml`` inside ``make test``
+     - Unit tests
+     - Sign-off
+     - Whole run
+   * - ``.ci/run`` at commit 7e46912, before the unit tests were spread
+       over the cores (410 unit tests on one core)
+     - 6 min 2 s
      - about 10 s
-   * - ``.ci/run`` on a fresh clone with an empty HOME (installs, 410 unit
-       tests, sizing, build, sign-off)
-     - 5 min 25 s
+     - 8 min 40 s
+   * - ``make test`` in a fresh clone at commit 20aa0c4, unit tests over
+       8 workers (409 tests)
+     - 2 min 19 s
+     - about 10 s
+     - 4 min 20 s
+   * - ``.ci/run`` on a fresh clone at commit 0a5e9ab, with the integrator
+       and ``int_step`` (436 unit tests over 8 workers)
+     - 2 min 30 s
+     - about 2 min 20 s (``spec`` 75 s, ``faults`` 56 s)
+     - 7 min 17 s
 
-Both figures come from the CI run of 2026-12-25 after the ideal-element
-benches were added, on a machine where ``nproc`` reports 8 cores. The unit
-tests take 3 min 42 s of it (the reconstruction search, the switch
-sizing and the rebuild of the sizes file are the longest) and
-``nundrift size`` about 90 s, of which the OTA takes 20 s and the switch
-sizing about 50 s.
+All runs are fresh clones with an empty HOME on a machine where ``nproc``
+reports 8 cores, on 2026-12-25. The figures of the first run were reported
+with the request to spread the unit tests and were not taken again. In the
+working tree the unit tests took 6 min 40 s on one core at commit
+7e46912, and 4 min 21 s over two workers and 2 min 27 s over eight at
+commit 20aa0c4. With eight workers the unit tests last as long as their longest
+test, the rebuild of the sizes file (about 130 s), and ``nundrift size``
+adds about 2 min 30 s more to ``make test``.

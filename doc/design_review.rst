@@ -40,8 +40,8 @@ Findings of the plan review
        yield under the older SKY130 figure. The 20-sample ``step_error``
        row holds the transistor-level schematic in every sign-off run
        (``step_error/schematic``); in ``signoff sim ... int_step
-       --schematic`` of 2026-12-25 the samples gave 0.007 % to 0.193 % in
-       magnitude, sigma 0.065 % (Integrator sizing, Step bench). The
+       --schematic`` of 2026-12-25 the samples gave 0.004 % to 0.176 % in
+       magnitude, sigma 0.059 % (Integrator sizing, Step bench). The
        layout half is pending.
    * - R2
      - The offset row fails at high OTA gain. The charge of the switch
@@ -102,8 +102,8 @@ Findings of the plan review
      - The locked plain row ``step_error_corners`` holds the same figure
        and limit at every corner.
      - Every sign-off run holds ``step_error_corners/schematic`` at tt,
-       slow and fast on the transistor-level schematic (-0.034 %, -0.061 %
-       and +0.072 % in ``signoff sim`` of 2026-12-25). The layout half is
+       slow and fast on the transistor-level schematic (-0.040 %, -0.055 %
+       and +0.036 % in ``signoff sim`` of 2026-12-25). The layout half is
        pending until the integrator layout exists.
    * - R6
      - The clock order around the overlapping phases was not constrained.

@@ -178,24 +178,27 @@ Step bench
 
 ``benches/int_step.sp`` drives the phases from pulse sources with the
 timing of the ideal benches and trim code 8, and starts from a reset
-through the first period. It runs 20 periods with vin = vref + 0.5 V and
-again with vref - 0.5 V, and takes the output at the end of 2o of periods
-10 and 20. The increment per period is the difference of the two slopes
-over 1 V, and ``step_error_pct`` is its distance from k²/(1+k). The output
-moves by about 15 mV in 20 periods, well inside the OTA's ±0.3 V range.
+through the first period. It runs 11 periods after the reset with
+vin = vref + 0.7 V and again with vref - 0.7 V, and takes the output at the
+end of 2o of periods 3 and 11. The increment per period is the difference
+of the two slopes over 1.4 V, and ``step_error_pct`` is its distance from
+k²/(1+k). The output moves by about 12 mV in a run, well inside the OTA's
+±0.3 V range, and the input stays 0.11 V inside the rails at 1.62 V.
 ``supply_ua`` is the mean of the integrator's supply and ``ibias`` current
-over the 20 periods after the reset, and a second OTA in the same deck, a
-follower whose feedback is shifted by 10 mV, gives the op-amp gain at that
-corner (``ota_gain``).
+over the 11 periods after the reset.
 
-The increment is 0.77 mV per period, and the slopes must hold to about a
-microvolt. ngspice's default charge tolerance (10 fC) left the step error
-anywhere from -0.46 % to +0.22 % at tt depending on the integration method.
-With chgtol = 10⁻¹⁸ C the bench runs gear at reltol = 10⁻⁵, in about 60 s a
-run. At tt the same deck at reltol = 10⁻⁶ gave -0.006 % to -0.034 % with
-trap and gear against the bench's -0.034 %, so the figures carry a solver
-error of about ±0.015 %; at fast it gave +0.071 % against +0.072 % (runs of
-2026-12-25 on the schematic).
+The charge model gives the same increment in every period after the
+reset, so the eight-period slope of the bench and the ten-period slope of
+the ideal benches differ by 0.001 % at A = 224. The increment is about
+1 mV per period, and the slopes must hold to a microvolt. ngspice's
+default charge tolerance (10 fC) left the step error anywhere from -0.46 %
+to +0.22 % at tt depending on the integration method, in a first form of
+the bench with 20 periods at 0.5 V. With chgtol = 10⁻¹⁸ C the bench runs
+gear at reltol = 10⁻⁵. The same deck at reltol = 10⁻⁶ with gear and with
+trap gave -0.0305 % and -0.0310 % at tt against the bench's -0.0387 %,
+and -0.0075 % and -0.0076 % at ff with nominal R and C against -0.0079 %,
+so the bench's solver error is under 0.01 % (runs of 2026-12-25 on the
+schematic with the kit's corner libraries).
 
 Schematic figures from ``signoff sim signoff/nundrift_sky130.toml int_step
 --schematic`` on 2026-12-25:
@@ -206,43 +209,42 @@ Schematic figures from ``signoff sim signoff/nundrift_sky130.toml int_step
    * - Corner
      - Step error
      - Supply current, ibias included
-     - OTA gain in the same run
    * - tt
-     - -0.034 %
+     - -0.040 %
      - 22.00 µA
-     - 223.5
    * - slow
-     - -0.061 %
+     - -0.055 %
      - 22.68 µA
-     - 237.0
    * - fast
-     - +0.072 %
+     - +0.036 %
      - 21.35 µA
-     - 213.6
    * - tt, 20 mismatch samples
-     - -0.193 % to +0.066 %, sigma 0.065 %
+     - -0.176 % to +0.067 %, sigma 0.059 %
      - 20.73 to 23.68 µA
-     - 130 to 349
 
-The sample sigma of 0.065 % is larger than the 0.050 % that the capacitor
+The sample sigma of 0.059 % is larger than the 0.050 % that the capacitor
 mismatch alone gives, since the OTA's gain and offset move with mismatch
 too. The supply current is the OTA's 20 µA and the reference's 2 µA; the
 switches draw only leakage, and the clock generator's current is not yet
-counted. At fast the step error is positive, which the finite gain alone
-does not give (-0.037 % at A = 214). It stays at +0.071 % at reltol = 10⁻⁶,
-so it is a property of the circuit, not of the solver. Its source is not
-yet found, and it is 0.93 % inside the limit.
+counted. At the fast corner the step error is positive, which the finite
+gain alone does not give (-0.04 % at A = 214). It stays at +0.037 % at
+reltol = 10⁻⁶, so it belongs to the circuit and not to the solver, and it
+comes with the low-capacitance files of that corner (-0.008 % with nominal
+R and C). Its mechanism is not yet found, and it lies 0.96 % inside the
+limit.
 
 Second simulation
 -----------------
 
 test_int_step runs the same bench on the committed schematic at tt outside
-sign-off and compares its step error with the engine's prediction and with
-the ideal-element bench, both at the gain that the run measures and with
-the OTA's 8.8 fF of input capacitance. At the OTA's own gain the
-finite-gain term is no larger than the bench's other errors, so the test
-also runs the bench with 1 MΩ from each OTA output to vref, which lowers
-the gain to about 52 and makes the finite-gain term dominant.
+sign-off, with a second OTA in the deck as a follower whose feedback is
+shifted by 10 mV, which gives the op-amp gain at that corner. It compares
+the step error with the engine's prediction and with the ideal-element
+bench over the same periods, both at the measured gain and with the OTA's
+8.8 fF of input capacitance. At the OTA's own gain the finite-gain term is
+only about four times the solver error, so the test also runs the bench
+with 1 MΩ from each OTA output to vref, which lowers the gain to about 52
+and makes the finite-gain term dominant.
 
 .. list-table:: Run of 2026-12-25 (test_int_step, tt)
    :header-rows: 1
@@ -252,20 +254,19 @@ the gain to about 52 and makes the finite-gain term dominant.
      - Engine
      - Ideal-element bench
    * - A = 223.5 (the OTA as built)
-     - -0.0333 %
-     - -0.0414 %
-     - -0.0416 %
+     - -0.0387 %
+     - -0.0408 %
+     - -0.0409 %
    * - A = 52.45 (outputs loaded by 1 MΩ)
-     - -0.2224 %
-     - -0.2497 %
-     - -0.2499 %
+     - -0.2099 %
+     - -0.2378 %
+     - -0.2379 %
 
-The loaded case agrees within 11 %, so a factor of 2 or a swapped sign in
+The loaded case agrees within 12 %, so a factor of 2 or a swapped sign in
 the engine's finite-gain term would show; the test holds it to 25 %. At
 the OTA's own gain the test holds the sign and a difference under 0.02 %.
-The transistor level gives 0.008 % and 0.027 % less error than the engine
-in the two cases. That difference is within the solver error at the OTA's
-own gain, and its source is not separated in the loaded case.
+The transistor level gives 0.002 % and 0.028 % less error than the engine
+in the two cases, and the source of that difference is not separated.
 
 Crossings
 ---------
@@ -280,22 +281,17 @@ or res/cap files changed.
    * - Crossing
      - Step error
      - Supply current
-     - OTA gain
    * - ss, 1.62 V, -40 °C (high R and C)
-     - -0.052 %
+     - -0.002 %
      - 20.53 µA
-     - 216.4
    * - ff, 1.62 V, 125 °C (low R and C)
-     - -0.029 %
+     - -0.052 %
      - 22.46 µA
-     - 133.3
    * - ss, 1.62 V, 125 °C, low R and C
-     - -0.048 %
+     - -0.059 %
      - 22.61 µA
-     - 236.7
    * - ff, 1.98 V, -40 °C, high R and C
-     - +0.070 %
+     - +0.034 %
      - 21.54 µA
-     - 205.3
 
 Every crossing meets the step and supply limits, so none is listed.
