@@ -29,6 +29,13 @@ CI budget (35 minutes for both kits in parallel).
      - 21 to 27, or about 1 per simulated period
      - about 620
 
+   * - ``int_offset`` (SKY130, schematic until the layout exists)
+     - two transients of 12 periods each, 24 periods in all
+     - 20 mismatch samples at tt (``offset_factor_samples``), 3 corners
+       (``offset_factor``), and 3 more for the fault ``ch_shorted``: 26
+     - about 25, as ``int_step``
+     - about 650
+
    * - ideal step and offset benches (unit tests, not ``signoff``)
      - one transient of 21 periods, two copies of the circuit
      - about 40 in the unit tests, and 2 sessions of 20 seeds
@@ -49,7 +56,10 @@ with 20 periods a polarity and a second OTA in the transient for the gain
 took 52 to 66 s a run on the schematic and about four times as long with
 the extracted OTA, which would have taken 43 minutes of a two-core machine;
 the second OTA now runs only in the unit test that needs the gain. On two
-cores the 26 runs take about 5 minutes of the 35-minute sign-off slot.
+cores the 26 runs of each bench take about 5 minutes, 10 minutes for both
+benches of the 35-minute sign-off slot. In ``signoff run`` of 2026-12-25
+the ``spec`` check with both benches took 149 s and the four faults 45 s on
+8 cores.
 
 Whole sign-off run
 ------------------

@@ -61,14 +61,21 @@ Findings of the plan review
        term that scales with A comes from the charge left on the op-amp
        side after the dummy, not from the charge left on x.
        ``nundrift size`` prints the terms, A_max and Cp_max (Integrator
-       sizing). With the x switch sized for settling and a split of 30/70
-       to 70/30 the budget is not met (A_max 74 against an OTA gain of
-       206 to 237); this stays with the ``offset_factor`` row in the
-       pending list. The ideal offset bench at A = 3000 follows the model
-       to 0.004·k/A (test_numerical_floor_at_gain_3000); the bench's
-       switch-charge source agrees with the model at A = 100 and not at
-       316 and 1000 (listed miss). Offset bench and ``offset_factor`` at
-       every corner come with the integrator (pending).
+       sizing). The transistor-level offset bench ``int_offset`` showed
+       that the x switch leaves almost all of its channel charge on x, so
+       the half-size dummy over-compensated (γ/(k/A) 2.30 at tt). The x
+       switch is now 0.63 µm with no dummy, a change of the plan reviewed
+       below (Review of the x switch). ``offset_factor/schematic`` holds
+       in every sign-off run (1.027, 0.915 and 1.332 at tt, slow and fast
+       in ``signoff run`` of 2026-12-25), the engine's prediction agrees
+       with the bench within 25 % at tt (test_int_offset), and the fault
+       ``ch_shorted`` is caught. The 20-sample project row misses with one
+       sample at 1.682 (pending). The ideal offset bench at A = 3000
+       follows the model to 0.004·k/A (test_numerical_floor_at_gain_3000),
+       and the transistor-level bench's floor is 0.022·k/A at slow
+       (Integrator sizing, Offset). The ideal bench's switch-charge
+       source agrees with the model at A = 100 and not at 316 and 1000
+       (listed miss).
    * - R3
      - Cp/Ch had no limit. The offset ratio crosses 1.5 near Cp/Ch = 0.15,
        and long input devices alone can carry 40 fF.
@@ -83,6 +90,10 @@ Findings of the plan review
        planned. The ideal-element benches with Cp of 0, 10, 20 and 40 fF
        agree with the model within 0.1 % and confirm the coefficient
        (test_explicit_cp_against_the_engine, test_cp_term_is_not_the_plans).
+       On the transistor-level schematic at tt the offset bench gives
+       1.030 against 1.062 from the engine with the OTA's 8.8 fF and none
+       of the x switch's charge on the op-amp side (test_int_offset, run
+       of 2026-12-25).
    * - R4
      - CI would overrun 60 minutes with sampled rows, ±Vs pairs, noise at
        fs and faults re-running sampled rows.

@@ -19,23 +19,28 @@ this order.
 5. The switches from settling: two switches in series with their load must
    settle to 0.05 % in half of a quarter period less the gaps (966.6 ns),
    at every corner and at ss, low supply, -40 °C, over the signal range.
-   Switches that only see vref are NMOS; the switch from x to the op-amp
-   input is an NMOS with a half-size dummy; the others are transmission
-   gates.
+   Switches that only see vref are NMOS, and the others are transmission
+   gates. The switch from x to the op-amp input is then set to the
+   smallest NMOS, with no dummy (see Offset).
 6. The offset terms of the accepted charge model with the OTA's largest
    gain and input capacitance (schematic figure plus 10 fF of wiring) and
    the x switch's channel charge, and the A_max and Cp_max that keep them
    within 0.3.
 
-The x switch's channel charge is taken to split anywhere from 30/70 to
-70/30 between x and the op-amp side when the switch opens. The half-size
-dummy takes back half of it on the op-amp side, so up to 0.2 of the channel
-charge stays there (Cq_op) and up to 0.7 lands on x (Cq_x).
+The share of the x switch's channel charge that lands on the op-amp side
+when it opens was first taken anywhere from 30 % to 70 %, so that a
+half-size dummy left up to 0.2 of the charge there. The transistor-level
+offset bench found 0 to 5 % instead, since x carries far more capacitance
+than the op-amp input. The engine now takes 0 to 10 % with no dummy, so up
+to 0.1 of the channel charge stays on the op-amp side (Cq_op) and all of it
+may land on x (Cq_x). The channel charge of the smallest switch is scaled
+from the settled size by its width.
 
 Figures
 -------
 
-From ``make sizes`` on 2026-12-24 (the [integrator] and [switch.*] tables of
+From ``make sizes`` on 2026-12-24, and on 2026-12-25 for the x switch and
+the offset terms (the [integrator] and [switch.*] tables of
 design/sky130/sizes.toml).
 
 .. list-table::
@@ -62,25 +67,21 @@ design/sky130/sizes.toml).
    * - vref switch
      - NMOS 2.39/0.15 µm, 86.3 kΩ at worst
    * - x switch
-     - NMOS 1.56/0.15 µm with a 0.78 µm dummy, 160 kΩ at worst, channel
-       charge 1.18 fF per volt
+     - NMOS 0.42/0.15 µm, no dummy, channel charge 0.317 fF per volt (the
+       settling rule alone gives 1.56 µm and 160 kΩ at worst)
    * - Cp with wiring, Cq_x, Cq_op
-     - 19.1 fF, 0.82 fF, 0.24 fF
+     - 19.1 fF, 0.317 fF, 0.032 fF
    * - offset terms
-     - Cp 0.158, x side 0.005, op-amp side -0.445 at A = 237 (47.5 dB at
-       slow)
+     - Cp 0.158, x side 0.002, op-amp side -0.060 at A = 237 (47.5 dB at
+       slow), γ/(k/A) 1.099 at worst
    * - A_max and Cp_max for a budget of 0.3
-     - 74 and 36.3 fF
+     - 558 and 36.3 fF
 
-The offset budget is not met. With the split taken as wide as 30/70, the
-charge that the x switch may leave on the op-amp side allows A = 74, just
-over the 73.7 that the gain-error share needs, while the OTA gives 206 to
-237 over the corners. The ways out are a smaller x switch (node x moves
-little while the switch is closed, so the settling rule used here may be
-pessimistic for it), a closer bound on the split, or a lower OTA gain
-inside its window; they are design work of the integrator step. A larger
-Ch does not help much, because the Cp term falls only to about 2·Cp per
-unit and the finite-gain error grows with Ch. The signal switch is large
+The offset budget is met on paper with the smallest x switch and no dummy.
+With the first split and the settled switch with its dummy, it allowed only
+A = 74 against an OTA gain of 206 to 237. A larger Ch does not help much,
+because the Cp term falls only to about 2·Cp per unit and the finite-gain
+error grows with Ch. The signal switch is large
 because the slow-cold crossing sets its worst resistance; its charge
 injection is held off the integrating node by bottom-plate sampling, which
 the integrator benches must show.
@@ -200,8 +201,10 @@ and -0.0075 % and -0.0076 % at ff with nominal R and C against -0.0079 %,
 so the bench's solver error is under 0.01 % (runs of 2026-12-25 on the
 schematic with the kit's corner libraries).
 
-Schematic figures from ``signoff sim signoff/nundrift_sky130.toml int_step
---schematic`` on 2026-12-25:
+Schematic figures of the design with the 0.63 µm x switch, from ``signoff
+run signoff/nundrift_sky130.toml`` on 2026-12-25 (the first figures of the
+bench came with a 1.56 µm x switch and its dummy, and differed by under
+0.07 %):
 
 .. list-table::
    :header-rows: 1
@@ -210,28 +213,28 @@ Schematic figures from ``signoff sim signoff/nundrift_sky130.toml int_step
      - Step error
      - Supply current, ibias included
    * - tt
-     - -0.040 %
+     - -0.030 %
      - 22.00 µA
    * - slow
-     - -0.055 %
+     - -0.124 %
      - 22.68 µA
    * - fast
-     - +0.036 %
+     - +0.065 %
      - 21.35 µA
    * - tt, 20 mismatch samples
-     - -0.176 % to +0.067 %, sigma 0.059 %
+     - -0.174 % to +0.069 %, sigma 0.060 %
      - 20.73 to 23.68 µA
 
-The sample sigma of 0.059 % is larger than the 0.050 % that the capacitor
+The sample sigma of 0.060 % is larger than the 0.050 % that the capacitor
 mismatch alone gives, since the OTA's gain and offset move with mismatch
 too. The supply current is the OTA's 20 µA and the reference's 2 µA; the
 switches draw only leakage, and the clock generator's current is not yet
 counted. At the fast corner the step error is positive, which the finite
-gain alone does not give (-0.04 % at A = 214). It stays at +0.037 % at
-reltol = 10⁻⁶, so it belongs to the circuit and not to the solver, and it
-comes with the low-capacitance files of that corner (-0.008 % with nominal
-R and C). Its mechanism is not yet found, and it lies 0.96 % inside the
-limit.
+gain alone does not give (-0.04 % at A = 214). With the first x switch it
+was +0.036 % at the bench's tolerances and +0.037 % at reltol = 10⁻⁶, so
+it belongs to the circuit and not to the solver, and it came with the
+low-capacitance files of that corner (-0.008 % with nominal R and C). Its
+mechanism is not yet found, and it lies 0.93 % inside the limit.
 
 Second simulation
 -----------------
@@ -246,7 +249,7 @@ only about four times the solver error, so the test also runs the bench
 with 1 MΩ from each OTA output to vref, which lowers the gain to about 52
 and makes the finite-gain term dominant.
 
-.. list-table:: Run of 2026-12-25 (test_int_step, tt)
+.. list-table:: Runs of 2026-12-25 (test_int_step, tt, with the first x switch unless noted)
    :header-rows: 1
 
    * - Case
@@ -254,26 +257,28 @@ and makes the finite-gain term dominant.
      - Engine
      - Ideal-element bench
    * - A = 223.5 (the OTA as built)
-     - -0.0387 %
+     - -0.0387 % (-0.0300 % with the 0.63 µm x switch)
      - -0.0408 %
      - -0.0409 %
    * - A = 52.45 (outputs loaded by 1 MΩ)
-     - -0.2099 %
+     - -0.2099 % (-0.2302 % with the 0.63 µm x switch)
      - -0.2378 %
      - -0.2379 %
 
-The loaded case agrees within 12 %, so a factor of 2 or a swapped sign in
+The loaded case agrees within 12 % (3 % with the 0.63 µm x switch), so a
+factor of 2 or a swapped sign in
 the engine's finite-gain term would show; the test holds it to 25 %. At
 the OTA's own gain the test holds the sign and a difference under 0.02 %.
-The transistor level gives 0.002 % and 0.028 % less error than the engine
-in the two cases, and the source of that difference is not separated.
+The transistor level gives 0.002 % to 0.011 % and 0.008 % to 0.028 % less
+error than the engine in the two cases, and the source of that difference
+is not separated.
 
 Crossings
 ---------
 
-The step bench ran once outside CI at the crossings on 2026-12-25, from the
-sign-off decks of the slow and fast corners with the temperature, supply
-or res/cap files changed.
+The step and offset benches ran once outside CI at the crossings on
+2026-12-25, from the sign-off decks of the slow and fast corners with the
+temperature, supply or res/cap files changed, with the 0.63 µm x switch.
 
 .. list-table::
    :header-rows: 1
@@ -281,17 +286,154 @@ or res/cap files changed.
    * - Crossing
      - Step error
      - Supply current
+     - γ/(k/A)
    * - ss, 1.62 V, -40 °C (high R and C)
-     - -0.002 %
-     - 20.53 µA
+     - -0.053 %
+     - 20.52 µA
+     - 1.366
    * - ff, 1.62 V, 125 °C (low R and C)
-     - -0.052 %
+     - -0.031 %
      - 22.46 µA
+     - 1.142
    * - ss, 1.62 V, 125 °C, low R and C
-     - -0.059 %
+     - -0.110 %
      - 22.61 µA
+     - 0.937
    * - ff, 1.98 V, -40 °C, high R and C
-     - +0.034 %
+     - +0.063 %
      - 21.54 µA
+     - 1.273
 
-Every crossing meets the step and supply limits, so none is listed.
+Every crossing meets the step, supply and offset limits, so none is
+listed. The first crossing is what set the x switch's width: with 0.42 µm
+its step error was +5.3 %, because the switch hardly conducts at mid-rail
+there and x no longer joins the op-amp input in e.
+
+Offset
+------
+
+``benches/int_offset.sp`` holds vin at vref and runs 11 periods after the
+reset with vcm = vref + 50 mV and again with vref - 50 mV. γ is the
+difference of the two output slopes over the last 8 periods, divided by
+100 mV, and ``offset_ratio`` is γ/(k/A). The gain A is that of the
+integrator's own op-amp: in each run its output and inverting input are
+read at the end of 2e in the reset period and in period 11, where the
+output has moved by a few millivolts at a fixed non-inverting input, and
+A is the mean of the two runs. At tt it gives 223.5, against 224 from the
+OTA bench.
+
+Two other ways of taking A were tried first and dropped. A follower step
+of the integrator's own op-amp moves its common mode with its output, so
+under mismatch its common-mode offset change, which is of the size of
+1/A, entered the figure (γ/(k/A) from -32.7 to 6.1 over 20 samples). The
+open-loop gain of a second OTA in the deck was right at the corners but
+has its own mismatch, and the OTA's gain varies from about 100 to 340
+between samples, so the ratio spread from 0.37 to 3.58 with 7 of 20
+samples outside.
+
+Design of the x switch
+~~~~~~~~~~~~~~~~~~~~~~
+
+The charge model allowed A_max = 74 with the settled x switch and its
+dummy. The offset bench showed why the ratio was high instead of low: the
+switch leaves almost all of its channel charge on x, whose capacitance is
+about 27 units against one on the op-amp input, so the half-size dummy
+draws more charge from the op-amp input than the switch leaves there.
+
+.. list-table:: γ/(k/A) of the attempts, runs of 2026-12-25 on the schematic
+   :header-rows: 1
+
+   * - x switch
+     - tt
+     - slow
+     - fast
+     - Gain taken from
+   * - 1.56 µm, dummy 0.78 µm (the first design)
+     - 2.30
+     - not run
+     - not run
+     - second OTA as a follower, 10 mV shift
+   * - 1.56 µm, dummy 0.42 µm
+     - 1.86
+     - not run
+     - not run
+     - the same
+   * - 1.56 µm, no dummy
+     - 1.33
+     - 0.81
+     - 1.97
+     - the same, kit corner libraries without the res/cap files
+   * - 0.42 µm, no dummy
+     - 1.08
+     - 1.01
+     - 1.26
+     - the same, kit corner libraries
+   * - 0.42 µm, no dummy
+     - 1.007
+     - 0.959
+     - 1.219
+     - open-loop gain of a second OTA
+   * - 0.84 µm, no dummy
+     - not run
+     - not run
+     - 1.439
+     - the same
+   * - 0.63 µm, no dummy (chosen)
+     - 1.027
+     - 0.915
+     - 1.332
+     - the integrator's own op-amp
+
+The 0.42 µm switch meets the offset row at the corners but fails the step
+row at the slow-cold crossing (+5.3 %), and 0.84 µm leaves only 0.06 of
+margin at fast. The x switch is therefore 1.5 times the kit minimum width,
+0.63 µm, with no dummy, and ``nundrift size`` writes it so. A larger Ch,
+a transmission gate and a lower OTA gain were not tried, since the
+smaller switch alone met the row at every corner and crossing.
+
+With the chosen switch the engine takes 0 to 10 % of the channel charge on
+the op-amp side and predicts γ/(k/A) of 1.07 at worst (Cp 0.158, x side
+0.003, op-amp side -0.090 at A = 237). The first figure of that range,
+with none of the charge on the op-amp side, is the engine's prediction of
+the bench; test_int_offset compares it at tt at the gain that the bench
+measures, with the OTA's 8.8 fF of input capacitance, and holds the
+bench within 25 % of it and of the ideal-element bench. In its run of
+2026-12-25 the bench gave 1.030 against 1.062 from the engine and 1.063
+from the ideal-element bench, and the bench's gain of 223.53 agreed with
+223.49 from the second OTA of the step test.
+
+The bench's numerical floor was taken once, at tt and slow, by the same
+deck at reltol = 10⁻⁶: 1.0296 against 1.0289 at tt and 0.869 against
+0.891 at slow. The larger difference, 0.022·k/A at slow, is a fifth of the
+tenth of k/A that the bench must resolve (runs of 2026-12-25 with the
+kit's corner libraries).
+
+Figures of the chosen design from ``signoff run
+signoff/nundrift_sky130.toml`` on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - γ/(k/A)
+     - A of the integrator's op-amp
+   * - tt
+     - 1.027
+     - 223.5
+   * - slow
+     - 0.915
+     - 235.0
+   * - fast
+     - 1.332
+     - 219.1
+   * - tt, 20 mismatch samples
+     - 0.764 to 1.682, mean 1.04, sigma 0.22; one sample outside
+     - 101 to 271
+
+The sample outside the window, 1.682, is the one whose op-amp gain is
+lowest (101) and whose offset is largest (about 80 mV). The OTA's offset
+under mismatch has a sigma of about 37 mV, mostly from its 0.15 µm mirror
+and cascode devices, and its gain moves with it. The project row
+``offset_factor_samples`` is listed as a miss with this figure. Mending
+it is OTA work: longer mirror devices lower the offset and the spread of
+the gain, and the OTA rows must be held again.

@@ -65,10 +65,10 @@ def test_switch_kinds_and_phases():
     assert devices["xsinn"][2] == "p1" and devices["xsinp"][2] == "p1_b"
     assert "xsc1p" not in devices and devices["xsc1n"][2] == "p2"
     assert devices["xsc3rn"][2] == "p1a" and devices["xsc3xn"][2] == "p2a"
+    # one and a half kit minimum widths, with no dummy
     assert devices["xsxn"][1:4] == ["x", "pe", "inn"]
-    # dummy on the op-amp side, half the width, clocked in antiphase
-    assert devices["xsxd"][1:4] == ["inn", "pe_b", "inn"]
-    assert "w=0.78" in " ".join(devices["xsxd"]) and "w=1.56" in " ".join(devices["xsxn"])
+    assert "w=0.63 l=0.15 nf=1" in " ".join(devices["xsxn"])
+    assert "xsxd" not in devices and "xsxp" not in devices
     assert devices["xsrst"][1:4] == ["x", "rst", "vout"]
 
 
@@ -77,8 +77,9 @@ def test_switch_kinds_and_phases():
     ("[switch.trim]", "[unused_trim]", "no \\[switch.trim\\] table"),
     ("unit_side_um = ", "unit_side_mm = ", "no integrator unit_side_um"),
     ("trim_bits_units = ", "trim_steps = ", "no integrator trim_bits_units"),
-    ('kind = "n"\nw = 1.56', 'kind = "tg"\nw = 1.56', "switch x must be of kind n"),
-    ("w_dummy = 0.78", "w_dummy = 0.0", "no dummy"),
+    ('[switch.x]\nkind = "n"', '[switch.x]\nkind = "tg"', "switch x must be of kind n"),
+    ('[switch.vref]\nkind = "n"\nw = 2.39\nw_pmos = 0.0\nnf = 1\nl = 0.15\nw_dummy = 0.0',
+     '[switch.vref]\nkind = "n"\nw = 2.39\nw_pmos = 0.0\nnf = 1\nl = 0.15\nw_dummy = 1.0', "only the x switch"),
     ("[switch.signal]\nkind = \"tg\"\nw = 11.79", "[switch.signal]\nkind = \"tg\"\nw = \"wide\"", "bad size"),
     ("[switch.vref]\nkind = \"n\"\nw = 2.39", "[switch.vref]\nkind = \"n\"\nw = -2.39", "positive"),
 ])
@@ -117,21 +118,34 @@ def pulses_of(deck):
     return found
 
 
-def test_step_bench_has_the_ideal_clock():
+@pytest.mark.parametrize("bench", ["int_step", "int_offset"])
+def test_bench_has_the_ideal_clock(bench):
     clock = netlist.Clock()
-    found = pulses_of(BENCH.read_text())
+    found = pulses_of((ROOT / "benches" / f"{bench}.sp").read_text())
     for name, (rise, fall, repeat) in clock.pulses().items():
         for net in (name, f"{name}_b"):
             assert found[net] == pytest.approx((rise, fall, repeat), abs=1e-13), net
     assert len(found) == 12
 
 
-def test_step_bench_samples_at_the_end_of_2o():
+@pytest.mark.parametrize("bench", ["int_step", "int_offset"])
+def test_bench_samples_at_the_end_of_2o(bench):
     clock = netlist.Clock()
     times = clock.sample_times(clock.period, 11)
-    deck = BENCH.read_text()
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     first = [float(one) * 1e-6 for one in re.findall(r"_first find v\(vout\) at=(\S+)u", deck)]
     last = [float(one) * 1e-6 for one in re.findall(r"_last find v\(vout\) at=(\S+)u", deck)]
     # the ends of periods 3 and 11 after the reset
     assert first == pytest.approx([times[2]] * 2, abs=1e-13)
     assert last == pytest.approx([times[10]] * 2, abs=1e-13)
+
+
+def test_x_dummy_is_written_when_the_sizes_give_one(tmp_path):
+    path = tmp_path / "sizes.toml"
+    text = COMMITTED.read_text()
+    old = '[switch.x]\nkind = "n"\nw = 0.63\nw_pmos = 0.0\nnf = 1\nl = 0.15\nw_dummy = 0.0'
+    assert old in text
+    path.write_text(text.replace(old, old.replace("w_dummy = 0.0", "w_dummy = 0.315")))
+    lines, _ = written(path)
+    assert [line for line in lines if line.startswith("xsxd ")] == [
+        "xsxd inn pe_b inn vss sky130_fd_pr__nfet_01v8 w=0.315 l=0.15 nf=1"]

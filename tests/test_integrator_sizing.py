@@ -79,6 +79,24 @@ def test_offset_limits_by_hand():
     assert not found["within"]
 
 
+def test_offset_limits_without_dummy_by_hand():
+    # 0 to 10 % of 0.32 fF on the op-amp side: x side 0.32 fF, op-amp side 0.032 fF
+    found = sizing.offset_limits(K, 367e-15, 19.1e-15, 0.32e-15, 237, split=(0.0, 0.1), dummy=False)
+    assert found["cp_term"] == pytest.approx(3.0385 * 19.1 / 367, rel=1e-4)
+    assert found["x_term"] == pytest.approx(2.0770 * 0.32 / 367, rel=1e-3)
+    assert found["op_term"] == pytest.approx(-2.9231 * 237 * 0.032 / 367, rel=1e-3)
+    assert found["within"]
+    # the same split with a dummy leaves 0.5 of the charge there
+    assert sizing.offset_limits(K, 367e-15, 19.1e-15, 0.32e-15, 237, split=(0.0, 0.1))["cq_op"] == \
+        pytest.approx(0.16e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("split", [(-0.1, 0.1), (0.0, 1.2)])
+def test_offset_limits_reject_a_share_outside_0_to_1(split):
+    with pytest.raises(sizing.SizingError):
+        sizing.offset_limits(K, 367e-15, 19.1e-15, 0.32e-15, 237, split=split, dummy=False)
+
+
 def test_offset_limits_just_inside_and_past():
     # with Cp and the x side taking 0.18031 of the budget, the op-amp side may take 0.11969
     inside = sizing.offset_limits(K, 367e-15, 21.3e-15, 1.0e-15, 75.0)

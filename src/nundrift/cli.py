@@ -21,7 +21,7 @@ INTEGRATOR_SHOWN = (
     ("unit side", "unit_side_um", "{:.3f} um"), ("increment sigma", "increment_sigma_pct", "{:.4f} %"),
     ("trim fixed part", "trim_fixed_units", "{} units"), ("Cp with wiring", "cp_ff", "{:.1f} fF"),
     ("x switch channel charge", "cq_channel_ff", "{:.3g} fF/V"), ("on x, worst split", "cq_x_ff", "{:.3g} fF/V"),
-    ("on the op-amp side after the dummy", "cq_op_ff", "{:.3g} fF/V"), ("gamma/(k/A)", "offset_ratio", "{:.3f}"),
+    ("on the op-amp side", "cq_op_ff", "{:.3g} fF/V"), ("gamma/(k/A)", "offset_ratio", "{:.3f}"),
     ("A_max for the offset budget", "offset_gain_max", "{:.0f}"), ("Cp_max", "offset_cp_max_ff", "{:.1f} fF"),
 )
 

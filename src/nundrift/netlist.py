@@ -195,10 +195,11 @@ def integrator_subckt(kit, table, switches):
     lines += switch_lines(kit, "shr", switches["vref"], "hb", "vref", "pe", "pe_b")
     lines += switch_lines(kit, "shx", switches["vref"], "hb", "x", "po", "po_b")
 
-    # x to the op-amp input in e, with the antiphase dummy on the op-amp side
+    # x to the op-amp input in e, and its antiphase dummy on the op-amp side where it has one
     x = switches["x"]
     lines += switch_lines(kit, "sx", x, "x", "inn", "pe", "pe_b")
-    lines.append(instance_line(kit, "sxd", "n", "inn", "pe_b", "inn", "vss", x.w_dummy, x.l, x.nf))
+    if x.w_dummy > 0:
+        lines.append(instance_line(kit, "sxd", "n", "inn", "pe_b", "inn", "vss", x.w_dummy, x.l, x.nf))
 
     # C2: whole units, the fixed fraction, and the trim bits switched at their bottom plates
     lines += units("cc2", "x", "vout", whole)

@@ -140,7 +140,7 @@ def read_switches(path, switches):
             raise SizesError(f"{path}: sizes of switch {role} must be positive: {entry}")
         if (kind == "tg") != (size.w_pmos > 0):
             raise SizesError(f"{path}: switch {role} of kind {kind} has a PMOS width of {size.w_pmos:g}")
-        if role == "x" and size.w_dummy <= 0:
-            raise SizesError(f"{path}: the x switch has no dummy")
+        if role != "x" and size.w_dummy > 0:
+            raise SizesError(f"{path}: only the x switch may have a dummy, not {role}")
         sizes[role] = size
     return sizes

@@ -360,10 +360,17 @@ TRIM_STEP = 1 / 32
 TRIM_BITS = 4
 TRIM_CENTRE = 8
 STEP_LIMIT = 0.01
-# the x switch's channel charge splits between x and the op-amp side when it opens; the
-# split is taken anywhere from 30/70 to 70/30, so the half-size dummy on the op-amp side
-# leaves up to 0.2 of the channel charge there
+# share of the x switch's channel charge that lands on the op-amp side when it opens; a
+# split of 30/70 to 70/30 was assumed first, and with the half-size dummy it leaves up to 0.2
+# of the channel charge there
 SPLIT_LIMITS = (0.3, 0.7)
+# The transistor-level offset bench found 0 to 5 % on the op-amp side, since x carries far
+# more capacitance than the op-amp input, so the x switch has no dummy, which would take back
+# half its own charge from the op-amp input.
+X_SPLIT = (0.0, 0.1)
+# x switch width in kit minimum widths: at 1 the step error reached +5.3 % at ss, 1.62 V,
+# -40 C, and at 2 the offset ratio reached 1.44 at the fast corner
+X_WIDTH_MINIMA = 1.5
 
 
 def k_for(time_constant, fs):
@@ -443,12 +450,16 @@ def trim_error(trim, code, units):
     return (units * (units + 1)) / (c2 * (c2 + 1)) - 1
 
 
-def offset_limits(k, unit, cp, channel, gain_max, split=SPLIT_LIMITS):
+def offset_limits(k, unit, cp, channel, gain_max, split=SPLIT_LIMITS, dummy=True):
     """Offset-ratio terms of the accepted charge model with Ch of one unit, the worst split of
-    the x switch's channel charge, and the limits they leave."""
+    the x switch's channel charge (shares on the op-amp side), and the limits they leave. A
+    half-size dummy takes back half of the channel charge from the op-amp side."""
     terms = reconstruction.offset_coefficients(k)
-    x_side = max(split) * channel
-    op_side = max(abs(0.5 - share) for share in split) * channel
+    if not all(0 <= share <= 1 for share in split):
+        raise SizingError(f"the shares of the channel charge must lie between 0 and 1, not {split}")
+    x_side = max(1 - share for share in split) * channel
+    taken = 0.5 if dummy else 0.0
+    op_side = max(abs(share - taken) for share in split) * channel
     cp_term = terms["cp"] * cp / unit
     x_term = terms["x"] * x_side / unit
     op_term = terms["op"] * gain_max * op_side / unit
@@ -501,7 +512,11 @@ def size_integrator(kit, folder, ota_figures, time_constant=TIME_CONSTANT, fs=PA
 
     found, _ = switches.size_switches(kit, unit.capacitance, Path(folder) / "switches")
     ota = ota_extremes(ota_figures)
-    offset = offset_limits(k, unit.capacitance, ota["cp"], found["x"].charge, ota["gain_max"])
+    # the x switch, whose channel charge scales from the settled size
+    settled = found["x"]
+    x_width = round(round(X_WIDTH_MINIMA * kit.W_MIN / kit.GRID) * kit.GRID, 6)
+    x_channel = settled.charge * x_width / settled.width
+    offset = offset_limits(k, unit.capacitance, ota["cp"], x_channel, ota["gain_max"], split=X_SPLIT, dummy=False)
 
     result = {
         "fs_hz": fs,
@@ -524,7 +539,7 @@ def size_integrator(kit, folder, ota_figures, time_constant=TIME_CONSTANT, fs=PA
         "ota_gain_max_db": ota["gain_max_db"],
         "ota_gain_min_db": ota["gain_min_db"],
         "cp_ff": ota["cp"] * 1e15,
-        "cq_channel_ff": found["x"].charge * 1e15,
+        "cq_channel_ff": x_channel * 1e15,
         "cq_x_ff": offset["cq_x"] * 1e15,
         "cq_op_ff": offset["cq_op"] * 1e15,
         "offset_cp_coefficient": offset["cp_coefficient"],
@@ -552,6 +567,8 @@ def size_integrator(kit, folder, ota_figures, time_constant=TIME_CONSTANT, fs=PA
 
     # The reset switch clears C2 at vref, so it takes the vref switch's NMOS; the trim
     # switches are static and in series with at most a quarter unit, so they are the smallest gate.
+    switch_table["x"] = {"kind": "n", "w": x_width, "w_pmos": 0.0, "nf": 1, "l": kit.L_MIN, "w_dummy": 0.0,
+                         "settling_w": settled.width, "settling_ron_ohm": settled.ron}
     vref = found["vref"]
     switch_table["reset"] = {"kind": "n", "w": vref.width, "w_pmos": 0.0, "nf": vref.fingers, "l": vref.length,
                              "w_dummy": 0.0, "ron_ohm": vref.ron, "ron_corner": vref.corner,

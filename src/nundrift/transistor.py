@@ -71,3 +71,12 @@ def step_run(kit, root, folder, corner="tt", options=None, extra=(), timeout=900
     deck = bench_deck(kit, root, "int_step", corner, options=options, extra=(*GAIN_LINES, *extra),
                       control=GAIN_CONTROL)
     return spice.run(deck, Path(folder), name="int_step", timeout=timeout).figures(STEP_FIGURES)
+
+
+OFFSET_FIGURES = ("ota_gain", "gamma", "offset_ratio")
+
+
+def offset_run(kit, root, folder, corner="tt", options=None, timeout=900):
+    """Figures of the offset bench on the committed schematic; it measures its own op-amp gain."""
+    deck = bench_deck(kit, root, "int_offset", corner, options=options)
+    return spice.run(deck, Path(folder), name="int_offset", timeout=timeout).figures(OFFSET_FIGURES)

@@ -60,7 +60,7 @@ from the project's lock.
 |---|---|
 | `src/nundrift/` | the sizing tool, kit data, netlist writers, layout generators, own checks |
 | `design/<kit>/` | committed sizes and netlists, written by `make` |
-| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step`) |
+| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step`, `int_offset`) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for the fault patches |
 | `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, bench times |
