@@ -46,7 +46,7 @@ xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po p
 set num_threads=1
 * The slopes run over the 8 periods before the end of 2o of period 11 after the reset.
 * The op-amp's gain comes from its output and inverting input at the end of 2e in the reset
-* period and in period 11: the output moves by tens of millivolts between them while its
+* period and in period 11: the output moves by 0.4 to 4 mV between them while its
 * non-inverting input stays at vcm, so common-mode effects stay out of the figure.
 tran 2n 93.75u 0 10n
 meas tran rise_first find v(vout) at=31.241u

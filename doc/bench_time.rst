@@ -86,6 +86,11 @@ Whole sign-off run
      - 2 min 30 s
      - about 2 min 20 s (``spec`` 75 s, ``faults`` 56 s)
      - 7 min 17 s
+   * - ``.ci/run`` on a fresh clone at commit 2d8c61f, with ``int_offset``
+       (446 unit tests over 8 workers)
+     - 2 min 58 s
+     - about 3 min 40 s (``spec`` 157 s, ``faults`` 54 s)
+     - 9 min 11 s
 
 All runs are fresh clones with an empty HOME on a machine where ``nproc``
 reports 8 cores, on 2026-12-25. The figures of the first run were reported

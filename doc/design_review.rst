@@ -305,3 +305,92 @@ an own time-domain model of the accepted circuit.
        each order; the notes say so.
      - test_clock_reading_e_before_o; Reconstruction of the integrator,
        Clock reading.
+
+Review of the x switch
+----------------------
+
+The x switch departs from the plan: 0.63 µm with no dummy instead of the
+smallest NMOS that settles in time with a half-size antiphase dummy (see
+Integrator sizing, Offset). The change was reviewed by a reviewer with no
+part in it, first against a 0.42 µm switch, with own ngspice runs of the
+schematic at corners, crossings and mismatch seeds on 2026-12-25. Its
+findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A 0.42 µm switch does not settle at ss, 1.62 V and low
+       temperature (5.62 MΩ at mid-rail). The step error reached +5.3 % at
+       -40 °C, -1.12 % at 0 °C and -8.4 % in one mismatch seed at 27 °C.
+       x is 0.56 to 0.82 V from the op-amp input when e closes, since the
+       op-amp runs open loop in the gap before e, so x does not move
+       little.
+     - high
+     - The switch is 0.63 µm (1.5 kit minimum widths), which gives
+       -0.053 % at -40 °C and -0.105 % at 0 °C. It still breaks the
+       engine's settling rule by 4.2 times (674 kΩ), and its width is a
+       constant set from the bench runs, not a rule.
+     - The crossings in Integrator sizing. The settling rule for x and
+       a crossing row at ss, 1.62 V, -40 °C and 0 °C are not built
+       (pending).
+   * - X2
+     - The offset ratio leaves the window in mismatch samples at tt
+       (1.64 in one seed with an OTA offset of 34 mV, whichever gain is
+       used).
+     - high
+     - None yet; it needs a lower OTA offset (longer mirror devices) or
+       a cancellation of the term that grows with it.
+     - ``offset_factor_samples/schematic`` listed as a miss with 1.682
+       in one of 20 samples (pending).
+   * - X3
+     - Each way of taking A has a fault: the follower mixes in the
+       common-mode offset change and has not settled at the slow-cold
+       crossing; a second OTA has its own mismatch; the chord of the
+       integrator's own op-amp spans only 0.4 to 4 mV, gives 308 and 154
+       in the two runs at the slow-cold crossing, and divides by zero in
+       one seed with Vos of 10 mV.
+     - medium
+     - The bench keeps the chord at Vos = 50 mV, and its comment gives
+       the real span. A gain taken at a fixed input common mode with a
+       controlled output step and a check that the points have settled
+       is not built.
+     - Pending (unbuilt:check:offset_gain).
+   * - X4
+     - The engine's band does not hold the transistor figures: the ratio
+       at fast grows with the switch's width, which the op-amp-side term
+       (it can only lower the ratio) does not model, and the sizes file
+       printed only one end of the band. The fast figure, 1.332, is
+       0.332 from 1, over the design budget of 0.3.
+     - medium
+     - The notes give the band (1.07 to 1.16) and say that at fast the
+       engine is a guide and the bench decides.
+     - Integrator sizing, Offset; pending (unbuilt:check:offset_engine_band).
+   * - X5
+     - At ss, 1.62 V, -40 °C the reset does not clear C2 when vout starts
+       high (0.29 V left across it with the 0.63 µm switch). This was so
+       before the change.
+     - low
+     - None yet.
+     - Pending (unbuilt:crossing:reset_ss_1v62_m40c).
+   * - X6
+     - The notes and the sizes file did not match the tree, and the
+       departure from the plan was not recorded.
+     - low
+     - The notes were brought to the 0.63 µm switch and record the
+       decision here and in Integrator sizing.
+     - This table; Integrator sizing, Offset.
+
+The reviewer found sound: the channel charge scaled by width (within 2 % of
+the kit's AC probe at the worst corner), clock feedthrough that depends on
+the op-amp input level (0.02 of the ratio at fast), the offset ratio at the
+crossings with a 0.42 µm switch, the sample times and the sign of γ, the
+numerical floor (1.1 % of the ratio at fast, under 0.1 % at tt), mismatch
+kept across the two runs, and the netlist writer's and sizes reader's
+handling of the dummy.

@@ -67,17 +67,18 @@ design/sky130/sizes.toml).
    * - vref switch
      - NMOS 2.39/0.15 µm, 86.3 kΩ at worst
    * - x switch
-     - NMOS 0.42/0.15 µm, no dummy, channel charge 0.317 fF per volt (the
+     - NMOS 0.63/0.15 µm, no dummy, channel charge 0.475 fF per volt (the
        settling rule alone gives 1.56 µm and 160 kΩ at worst)
    * - Cp with wiring, Cq_x, Cq_op
-     - 19.1 fF, 0.317 fF, 0.032 fF
+     - 19.1 fF, 0.475 fF, 0.048 fF
    * - offset terms
-     - Cp 0.158, x side 0.002, op-amp side -0.060 at A = 237 (47.5 dB at
-       slow), γ/(k/A) 1.099 at worst
+     - Cp 0.158, x side 0.003, op-amp side -0.090 at A = 237 (47.5 dB at
+       slow); γ/(k/A) from 1.070 (10 % of the charge on the op-amp side)
+       to 1.160 (none)
    * - A_max and Cp_max for a budget of 0.3
-     - 558 and 36.3 fF
+     - 370 and 36.3 fF
 
-The offset budget is met on paper with the smallest x switch and no dummy.
+The offset budget is met on paper with the 0.63 µm x switch and no dummy.
 With the first split and the settled switch with its dummy, it allowed only
 A = 74 against an OTA gain of 206 to 237. A larger Ch does not help much,
 because the Cp term falls only to about 2·Cp per unit and the finite-gain
@@ -150,7 +151,8 @@ subcell and nothing but the kit's devices. Every capacitor is a
    * - x
      - x, inn
      - e
-     - NMOS (x), with a dummy of half its width on inn, clocked by pe_b
+     - NMOS (x), 0.63 µm with no dummy (see Offset); the writer adds an
+       antiphase dummy on inn when the sizes file gives one
    * - trim bit on
      - tbN, vout
      - trim[N]
@@ -304,10 +306,13 @@ temperature, supply or res/cap files changed, with the 0.63 µm x switch.
      - 21.54 µA
      - 1.273
 
-Every crossing meets the step, supply and offset limits, so none is
-listed. The first crossing is what set the x switch's width: with 0.42 µm
-its step error was +5.3 %, because the switch hardly conducts at mid-rail
-there and x no longer joins the op-amp input in e.
+Every crossing meets the step, supply and offset limits. At ss, 1.62 V and
+0 °C the step error is -0.105 % and γ/(k/A) 1.037. The first crossing is
+what set the x switch's width: with 0.42 µm its step error was +5.3 %,
+because the switch hardly conducts at mid-rail there and x no longer joins
+the op-amp input in e. At that crossing the reset also leaves 0.29 V
+across C2 when vout starts high, which the two-slope method hides but a
+chip would not; it is listed.
 
 Offset
 ------
@@ -392,8 +397,12 @@ a transmission gate and a lower OTA gain were not tried, since the
 smaller switch alone met the row at every corner and crossing.
 
 With the chosen switch the engine takes 0 to 10 % of the channel charge on
-the op-amp side and predicts γ/(k/A) of 1.07 at worst (Cp 0.158, x side
-0.003, op-amp side -0.090 at A = 237). The first figure of that range,
+the op-amp side and predicts γ/(k/A) from 1.07 to 1.16 (Cp 0.158, x side
+0.003, op-amp side 0 to -0.090 at A = 237, with 10 fF of wiring in Cp).
+That band does not hold the transistor figure at the fast corner (1.332),
+which grows with the switch's width (1.22 at 0.42 µm, 1.97 at 1.56 µm
+without a dummy), a dependence the settled-charge model lacks; there the
+engine is a guide and the bench decides. The first figure of that range,
 with none of the charge on the op-amp side, is the engine's prediction of
 the bench; test_int_offset compares it at tt at the gain that the bench
 measures, with the OTA's 8.8 fF of input capacitance, and holds the
