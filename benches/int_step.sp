@@ -1,6 +1,8 @@
 int_step: step increment of the integrator by two slopes, and its supply current
 .param vref={vdd/2}
 .param vs=0.7
+* trim code 8 (25 units of C2); the calibration's sweep sets the bits by name
+.param trim3=1 trim2=0 trim1=0 trim0=0
 
 * bin the fet models on the width of one finger
 .option wnflag=1
@@ -33,12 +35,12 @@ vpe_b pe_b 0 pulse({vdd} 0 7n 1n 1n 1938.125n 3906.25n)
 vpo po 0 pulse(0 {vdd} 1960.125n 1n 1n 1938.125n 3906.25n)
 vpo_b po_b 0 pulse({vdd} 0 1960.125n 1n 1n 1938.125n 3906.25n)
 
-* reset through the first period, trim at code 8
+* reset through the first period; static trim bits
 vrst rst 0 pwl(0 {vdd} 7.8125u {vdd} 7.8135u 0)
-vtrim3 t3 0 {vdd}
-vtrim2 t2 0 0
-vtrim1 t1 0 0
-vtrim0 t0 0 0
+vtrim3 t3 0 {trim3*vdd}
+vtrim2 t2 0 {trim2*vdd}
+vtrim1 t1 0 {trim1*vdd}
+vtrim0 t0 0 {trim0*vdd}
 
 xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po po_b rst t3 t2 t1 t0 vout integrator
 
@@ -63,6 +65,10 @@ tran 2n 93.75u 0 10n
 meas tran fall_first find v(vout) at=31.241u
 meas tran fall_last find v(vout) at=93.741u
 let fall = (fall_last - fall_first)/8
+* the step response that the calibration reads: output slopes in volts a period
+let rise_slope = $rise
+let fall_slope = fall
+print rise_slope fall_slope
 
 * k = 1/25: ideal increment k^2/(1+k) per period and volt
 let increment = abs($rise - fall)/(2*0.7)

@@ -36,6 +36,12 @@ CI budget (35 minutes for both kits in parallel).
      - about 25, as ``int_step``
      - about 650
 
+   * - ``int_trim`` (SKY130, schematic until the layout exists)
+     - four transients of 12 periods each, 48 periods in all
+     - 20 mismatch samples at tt (``step_error_trimmed``)
+     - 43 to 53
+     - about 1000
+
    * - ideal step and offset benches (unit tests, not ``signoff``)
      - one transient of 21 periods, two copies of the circuit
      - about 40 in the unit tests, and 2 sessions of 20 seeds
@@ -59,7 +65,10 @@ the second OTA now runs only in the unit test that needs the gain. On two
 cores the 26 runs of each bench take about 5 minutes, 10 minutes for both
 benches of the 35-minute sign-off slot. In ``signoff run`` of 2026-12-25
 the ``spec`` check with both benches took 149 s and the four faults 45 s on
-8 cores.
+8 cores. The ``int_trim`` figures are the ``signoff sim`` run at tt (43 s)
+and a run of the same deck by ``nundrift.transistor`` (53 s) on
+2026-12-25. The calibration tests (test_int_trim) add 52 step-bench runs
+and one ``int_trim`` run to the unit tests, about 1400 core seconds.
 
 Whole sign-off run
 ------------------

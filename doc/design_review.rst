@@ -157,7 +157,12 @@ Findings of the plan review
        and an error under 0.01 % of the finite-gain error
        (test_trim_code_8_is_exactly_25_units). All 16 codes on the ideal
        model follow the engine, and code 8 equals the finite-gain error to
-       10⁻⁶ (test_trim_codes).
+       10⁻⁶ (test_trim_codes). At transistor level code 8 gives the step
+       error of a plain 25-unit C2 within 0.004 %, and the calibration
+       picks the best code of a 16-code sweep on C2 errors planted at
+       +0.6 %, -0.5 % and between codes 9 and 10 (test_int_trim); three
+       more cases ran once outside CI (integrator sizing notes, Trim and
+       calibration).
 
 Cases from the second review
 ----------------------------

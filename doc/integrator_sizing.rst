@@ -188,7 +188,10 @@ of the two slopes over 1.4 V, and ``step_error_pct`` is its distance from
 k²/(1+k). The output moves by about 12 mV in a run, well inside the OTA's
 ±0.3 V range, and the input stays 0.11 V inside the rails at 1.62 V.
 ``supply_ua`` is the mean of the integrator's supply and ``ibias`` current
-over the 11 periods after the reset.
+over the 11 periods after the reset. The bench also prints the two slopes
+(``rise_slope`` and ``fall_slope``) that the calibration reads. The trim
+bits are the parameters ``trim3`` to ``trim0`` (code 8 in the deck), which
+the calibration's runs set.
 
 The charge model gives the same increment in every period after the
 reset, so the eight-period slope of the bench and the ten-period slope of
@@ -446,3 +449,310 @@ and cascode devices, and its gain moves with it. The project row
 ``offset_factor_samples`` is listed as a miss with this figure. Mending
 it is OTA work: longer mirror devices lower the offset and the spread of
 the gain, and the OTA rows must be held again.
+
+Trim and calibration
+--------------------
+
+C2 is 24.75 fixed units and four binary bits of 1/32 to 1/4 unit, so code 8
+gives exactly 25 units. The trim reaches C2 from 1.0 % under 25 units
+(code 0) to 0.875 % over it (code 15). Since the increment goes as
+C1·C3/(C2·(C2 + C3)), one code step moves the step gain by about 0.245 %,
+and the range is +1.96 % to -1.72 % of gain. A capacitor error larger than
+that is beyond the trim.
+
+``nundrift calibrate --kit sky130`` runs the step bench at code 8 on the
+committed schematic (``--response LOG`` reads the slopes from a step-bench
+log instead) and takes the two output slopes that the bench prints,
+``rise_slope`` and ``fall_slope``, in volts a period. The gain error at
+code 8 is
+
+   e = |rise − fall| / (2 · 0.7 V) / (k²/(1 + k)) − 1
+
+and the error left at code n is predicted from the nominal capacitors as
+(1 + e) · 25 · 26 / (C2(n) · (C2(n) + 1)) − 1, with C2(n) = 24.75 + n/32
+units. The routine picks the code with the least predicted error (the
+lower code on a tie) and confirms it with one more run of the step bench
+at that code. When an end code still leaves more than half a step on the
+side that the trim cannot reach, the error is beyond the trim range, the
+end code is kept and the routine says so. Slopes that are missing, not
+numbers, given twice with different values, or of the same sign are
+rejected. ``--sweep`` also runs the step bench at all 16 codes, each in its
+own run folder, which is the second simulation of the routine.
+
+``benches/int_trim.sp`` does the same in one ngspice session: the step
+response at code 8, the routine's arithmetic in the control script, the
+bits of the code set by ``alterparam`` and the step-error method at that
+code after ``reset``. It prints ``code8_error_pct``, ``trim_code``,
+``trim_beyond`` and ``trimmed_error_pct``. Sign-off keeps a sample's
+mismatch across ``alterparam`` and ``reset``, so the code is chosen and
+measured on the same sample. test_calibrate cuts the arithmetic out of the
+deck and runs it on given errors against the routine, and test_int_trim
+runs the whole bench on a planted netlist and holds its code and trimmed
+error to the routine and a confirming run.
+
+Code sweep at tt
+~~~~~~~~~~~~~~~~
+
+From ``nundrift calibrate --kit sky130 --sweep`` on 2026-12-25 (schematic,
+the netlists of commit dfc275e, which the calibration leaves unchanged).
+The predicted column is the routine's, from the code-8 response.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - C2 (units)
+     - Predicted
+     - Simulated
+   * - 0
+     - 24.750
+     - +1.9596 %
+     - +1.9606 %
+   * - 1
+     - 24.781
+     - +1.7076 %
+     - +1.7035 %
+   * - 2
+     - 24.813
+     - +1.4565 %
+     - +1.4586 %
+   * - 3
+     - 24.844
+     - +1.2064 %
+     - +1.2038 %
+   * - 4
+     - 24.875
+     - +0.9572 %
+     - +0.9566 %
+   * - 5
+     - 24.906
+     - +0.7089 %
+     - +0.7152 %
+   * - 6
+     - 24.938
+     - +0.4615 %
+     - +0.4662 %
+   * - 7
+     - 24.969
+     - +0.2150 %
+     - +0.2404 %
+   * - 8
+     - 25.000
+     - -0.0306 %
+     - -0.0306 %
+   * - 9
+     - 25.031
+     - -0.2752 %
+     - -0.2726 %
+   * - 10
+     - 25.063
+     - -0.5190 %
+     - -0.5169 %
+   * - 11
+     - 25.094
+     - -0.7619 %
+     - -0.7427 %
+   * - 12
+     - 25.125
+     - -1.0039 %
+     - -0.9986 %
+   * - 13
+     - 25.156
+     - -1.2450 %
+     - -1.2180 %
+   * - 14
+     - 25.188
+     - -1.4852 %
+     - -1.4774 %
+   * - 15
+     - 25.219
+     - -1.7245 %
+     - -1.6881 %
+
+Code 8 is the best code, and the routine keeps it. The simulated codes
+follow the prediction within 0.036 %. The largest differences, at codes
+7, 11, 13 and 15, recur at the same codes in every planted sweep below and
+belong to the bench's solver: the same codes at reltol = 10⁻⁶ (gear,
+chgtol = 10⁻¹⁸ C) differ from the prediction by at most 0.005 % (codes 6,
+7, 8, 9, 12, 13, 14 and 15, run of 2026-12-25). The trim capacitors
+themselves are within 0.006 of a step of their nominal sizes on the kit's
+area and perimeter figures.
+
+At code 8 the trim network is nearly invisible. Against a copy whose C2 is
+25 plain units without the trim capacitors, switches and inverters, both at
+reltol = 10⁻⁶, code 8 gives -0.0207 % and the plain copy -0.0173 %
+(test_code_8_gives_the_untrimmed_step_error, which holds them within
+0.01 %). The bits are static, so the trim switches inject no charge, and
+the 7/32 unit of the bits that are off adds to the capacitance on x.
+
+Planted capacitor errors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/trim_cases.py makes copies of the design whose C2 is off by a
+planted amount, by resizing its fixed 0.75-unit capacitor. The routine must
+pick the code that the 16-code sweep of the same copy shows best. A C2
+larger by 1.2 % or smaller by 1.0 % lies beyond the trim, so two cases
+inside the range make a gain error of about -1.2 % and +1.0 % instead, and
+the 1.2 % and 1.0 % cases stand just past each end. Two cases fall between
+codes 9 and 10, nearer each code in turn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - C2 change
+     - Error at code 8
+     - Routine
+     - Sweep's best
+     - Error at that code
+   * - ``c2_large``
+     - +0.6 %
+     - -1.196 %
+     - 3, predicts +0.026 %
+     - 3
+     - +0.016 %
+   * - ``c2_small``
+     - -0.5 %
+     - +0.958 %
+     - 12, predicts -0.025 %
+     - 12
+     - -0.022 %
+   * - ``c2_between``
+     - -0.184 %
+     - +0.329 %
+     - 9, predicts +0.084 %
+     - 9
+     - +0.087 % (code 10: -0.159 %)
+   * - ``c2_between_upper``
+     - -0.221 %
+     - +0.403 %
+     - 10, predicts -0.088 %
+     - 10
+     - -0.086 % (code 9: +0.159 %)
+   * - ``c2_past_low_end``
+     - +1.2 %
+     - -2.342 %
+     - 0, beyond the range, predicts -0.397 %
+     - 0
+     - -0.420 %
+   * - ``c2_past_high_end``
+     - -1.0 %
+     - +1.959 %
+     - 15, beyond the range, predicts +0.231 %
+     - 15
+     - +0.256 %
+
+The first three are test_int_trim's cases and run in every CI run (figures
+from the test run of 2026-12-25). The last three were run once outside CI
+with ``nundrift calibrate --kit sky130 --sweep --root`` on a copy made by
+``trim_cases.planted_root`` on 2026-12-25. test_calibrate holds the
+routine to synthetic responses of both signs, errors just either side of
+the midpoint between two codes in both orders, and errors just inside and
+just past each end.
+
+The routine trusts the nominal step. Where the true error lies within the
+bench's solver error (0.036 %, about 0.15 step) of the midpoint between two
+codes, the routine and the sweep can disagree. The trimmed error is then
+at most half a step and that error, about 0.16 %.
+
+Trimmed step error
+~~~~~~~~~~~~~~~~~~
+
+The stretch row ``step_error_trimmed`` (at most 0.25 % over 20 samples)
+is met on the schematic. In ``signoff run signoff/nundrift_sky130.toml`` on
+2026-12-25 the 20 samples at tt gave these errors at code 8 and after
+trim:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code 8
+     - Code
+     - Trimmed
+   * - 1
+     - -0.0671 %
+     - 8
+     - -0.0671 %
+   * - 2
+     - +0.0373 %
+     - 8
+     - +0.0373 %
+   * - 3
+     - +0.0002 %
+     - 8
+     - +0.0002 %
+   * - 4
+     - -0.0486 %
+     - 8
+     - -0.0486 %
+   * - 5
+     - +0.0269 %
+     - 8
+     - +0.0269 %
+   * - 6
+     - -0.1159 %
+     - 8
+     - -0.1159 %
+   * - 7
+     - +0.0530 %
+     - 8
+     - +0.0530 %
+   * - 8
+     - -0.1739 %
+     - 7
+     - +0.0826 %
+   * - 9
+     - -0.0555 %
+     - 8
+     - -0.0555 %
+   * - 10
+     - -0.0538 %
+     - 8
+     - -0.0538 %
+   * - 11
+     - +0.0158 %
+     - 8
+     - +0.0158 %
+   * - 12
+     - -0.0178 %
+     - 8
+     - -0.0178 %
+   * - 13
+     - -0.0573 %
+     - 8
+     - -0.0573 %
+   * - 14
+     - -0.0195 %
+     - 8
+     - -0.0195 %
+   * - 15
+     - -0.0219 %
+     - 8
+     - -0.0219 %
+   * - 16
+     - -0.0457 %
+     - 8
+     - -0.0457 %
+   * - 17
+     - +0.0539 %
+     - 8
+     - +0.0539 %
+   * - 18
+     - -0.0143 %
+     - 8
+     - -0.0143 %
+   * - 19
+     - -0.0967 %
+     - 8
+     - -0.0967 %
+   * - 20
+     - +0.0692 %
+     - 8
+     - +0.0692 %
+
+Only sample 8 lies more than half a step from code 8, and code 7 brings it
+from -0.174 % to +0.083 %. The largest trimmed error is 0.116 % (sample 6),
+just under half a step, so on the schematic the trim mostly guards against
+capacitor errors larger than the mismatch of the 20 samples. The row is
+measured on the schematic only until the integrator layout exists.

@@ -1,10 +1,11 @@
-"""Command line: nundrift size|build --kit KIT."""
+"""Command line: nundrift size|build|calibrate --kit KIT."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import capacitors, charge, gmid, kits, netlist, reconstruction, sizes, sizing, spice, switches
+from . import calibrate as calibration
+from . import capacitors, charge, gmid, kits, netlist, reconstruction, sizes, sizing, spice, switches, transistor
 
 
 def committed_sizes(root, kit):
@@ -75,18 +76,45 @@ def build(kit, root):
     print(f"wrote {spice.relative_to(root)}, {integrator.relative_to(root)} and {gds.relative_to(root)}")
 
 
+def calibrate(kit, root, corner, response, swept):
+    if corner not in kit.CORNERS:
+        raise transistor.BenchError(f"kit '{kit.NAME}' has no corner '{corner}'")
+    folder = root / "build" / kit.NAME / "calibrate" / corner
+    plan, (rise, fall), choice, confirmed = calibration.calibrate(kit, root, folder, corner, response)
+    print(f"step response at code {plan.centre} ({corner}): slopes {1e3 * rise:+.6f} and {1e3 * fall:+.6f} mV "
+          f"a period at +-{calibration.SWING:g} V")
+    print(choice.describe(plan))
+    print(f"confirmed at code {choice.code}: step error {100 * confirmed:+.4f} %")
+    if swept:
+        _, errors = calibration.sweep(kit, root, folder / "sweep", corner)
+        print(f"{'code':>4s}  {'C2 units':>9s}  {'predicted':>10s}  {'simulated':>10s}")
+        for code, error in errors.items():
+            print(f"{code:4d}  {plan.c2(code):9.5f}  {100 * plan.predicted(choice.error, code):+9.4f}%  "
+                  f"{100 * error:+9.4f}%")
+        best = calibration.best_code(errors)
+        print(f"the sweep's best code is {best}; the calibration chose {choice.code}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nundrift")
-    parser.add_argument("command", choices=("size", "build"))
+    parser.add_argument("command", choices=("size", "build", "calibrate"))
     parser.add_argument("--kit", required=True)
     parser.add_argument("--root", default=".", help="project folder")
+    parser.add_argument("--corner", default="tt", help="calibrate: the corner of the runs")
+    parser.add_argument("--response", help="calibrate: a step-bench log to read instead of a run at code 8")
+    parser.add_argument("--sweep", action="store_true", help="calibrate: also simulate every code")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)
-        {"size": size, "build": build}[args.command](kit, Path(args.root).resolve())
+        root = Path(args.root).resolve()
+        if args.command == "calibrate":
+            calibrate(kit, root, args.corner, args.response, args.sweep)
+        else:
+            {"size": size, "build": build}[args.command](kit, root)
     except (kits.UnknownKit, sizes.SizesError, sizing.SizingError, gmid.TableError, spice.SpiceError,
             capacitors.CapacitorError, switches.SwitchError, charge.ChargeError,
-            reconstruction.ReconstructionError, netlist.NetlistError, FileNotFoundError) as error:
+            reconstruction.ReconstructionError, netlist.NetlistError, transistor.BenchError,
+            calibration.CalibrationError, FileNotFoundError) as error:
         print(f"nundrift: {error}", file=sys.stderr)
         return 2
     return 0

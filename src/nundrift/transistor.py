@@ -1,5 +1,6 @@
 """The project's benches run on the committed schematics outside sign-off, for second simulations."""
 
+import re
 from pathlib import Path
 
 from . import spice
@@ -36,10 +37,24 @@ class BenchError(ValueError):
     pass
 
 
-def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=None, extra=(), control=()):
+def set_params(body, params, where):
+    """Gives each named parameter of the bench's .param lines a new value."""
+    lines = body.splitlines()
+    for name, value in params.items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}=\S+")
+        found = [number for number, line in enumerate(lines)
+                 if line.startswith(".param ") and pattern.search(line)]
+        if len(found) != 1:
+            raise BenchError(f"{where} has {len(found)} .param lines for '{name}', and one is needed to set it")
+        lines[found[0]] = pattern.sub(f"{name}={value:g}", lines[found[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=None, extra=(), control=(),
+               params=None):
     """The bench with the kit's models at a corner of the kit's sizing table and the committed
-    cells; `options` replaces the bench's own .options line, `extra` lines go in before .control
-    and `control` lines at the start of it."""
+    cells; `options` replaces the bench's own .options line, `params` sets values on its .param
+    lines, `extra` lines go in before .control and `control` lines at the start of it."""
     if corner not in kit.CORNERS:
         raise BenchError(f"kit '{kit.NAME}' has no corner '{corner}'")
     process, supply, temperature = kit.CORNERS[corner]
@@ -52,6 +67,8 @@ def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=No
         if len(found) != 1:
             raise BenchError(f"{path} has {len(found)} .options lines, and one is needed to replace")
         body = body.replace(found[0], options, 1)
+    if params:
+        body = set_params(body, params, path)
     if extra or control:
         if body.count("\n.control\n") != 1:
             raise BenchError(f"{path} has no single .control section")
@@ -71,6 +88,23 @@ def step_run(kit, root, folder, corner="tt", options=None, extra=(), timeout=900
     deck = bench_deck(kit, root, "int_step", corner, options=options, extra=(*GAIN_LINES, *extra),
                       control=GAIN_CONTROL)
     return spice.run(deck, Path(folder), name="int_step", timeout=timeout).figures(STEP_FIGURES)
+
+
+TRIM_PARAMS = ("trim0", "trim1", "trim2", "trim3")
+SLOPE_FIGURES = ("rise_slope", "fall_slope", "step_error_signed_pct")
+
+
+def code_params(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2**len(TRIM_PARAMS):
+        raise BenchError(f"trim code {code!r} is outside 0 to {2**len(TRIM_PARAMS) - 1}")
+    return {name: code >> bit & 1 for bit, name in enumerate(TRIM_PARAMS)}
+
+
+def step_slopes(kit, root, folder, code, corner="tt", timeout=900):
+    """The step bench's slopes and step error at a trim code, on the committed schematic."""
+    deck = bench_deck(kit, root, "int_step", corner, params=code_params(code))
+    result = spice.run(deck, Path(folder), name="int_step", timeout=timeout)
+    return result.figures(SLOPE_FIGURES), result
 
 
 OFFSET_FIGURES = ("ota_gain", "gamma", "offset_ratio")

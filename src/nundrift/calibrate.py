@@ -1,0 +1,165 @@
+"""Trim calibration: one step response at the centre code gives the gain error and the code
+that cancels it, and one more run at that code confirms it."""
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import capacitors, sizes, sizing, transistor
+
+SWING = 0.7
+RESPONSE_NAMES = ("rise_slope", "fall_slope")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CalibrationError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Plan:
+    units: float        # C2 at the centre code, in units
+    fixed: float        # the part of C2 that no bit switches
+    bits: tuple         # trim bits, least significant first, in units
+    centre: int
+
+    @property
+    def codes(self):
+        return range(2 ** len(self.bits))
+
+    def c2(self, code):
+        return sizing.c2_at({"fixed": self.fixed, "bits": self.bits}, code)
+
+    def ideal_increment(self):
+        return capacitors.increment(1, self.units, 1)
+
+    def predicted(self, error, code):
+        """Gain error left at `code` for a gain error `error` at the centre code: the increment
+        goes as 1/(C2 (C2 + C3)) with C1 and C3 one unit each."""
+        return (1 + error) * (1 + sizing.trim_error({"fixed": self.fixed, "bits": self.bits}, code, self.units)) - 1
+
+
+def read_plan(path):
+    table, _ = sizes.read_integrator(path)
+    bits = table["trim_bits_units"]
+    if not isinstance(bits, list) or not bits or not all(
+            isinstance(one, (int, float)) and not isinstance(one, bool) and one > 0 for one in bits):
+        raise CalibrationError(f"{path}: the trim bits must be a list of positive sizes, not {bits!r}")
+    plan = Plan(float(table["c2_units"]), float(table["trim_fixed_units"]), tuple(float(one) for one in bits),
+                sizing.TRIM_CENTRE)
+    if not math.isclose(plan.c2(plan.centre), plan.units, rel_tol=1e-9):
+        raise CalibrationError(f"{path}: code {plan.centre} gives {plan.c2(plan.centre):g} units of C2, "
+                               f"not the {plan.units:g} of the design")
+    return plan
+
+
+def read_response(text, where="the step response"):
+    """The two slopes that the step bench prints, in volts a period."""
+    found = {}
+    for line in text.splitlines():
+        for name in RESPONSE_NAMES:
+            match = re.match(rf"^\s*{name}\s*=\s*(\S+)\s*$", line)
+            if not match:
+                continue
+            raw = match.group(1)
+            if not re.fullmatch(NUMBER, raw):
+                raise CalibrationError(f"{where}: '{line.strip()}' does not give a number")
+            value = float(raw)
+            if not math.isfinite(value):
+                raise CalibrationError(f"{where}: '{line.strip()}' is not finite")
+            if name in found and found[name] != value:
+                raise CalibrationError(f"{where} gives {name} twice, {found[name]:g} and {value:g}")
+            found[name] = value
+    missing = [name for name in RESPONSE_NAMES if name not in found]
+    if missing:
+        raise CalibrationError(f"{where} has no {' or '.join(missing)}")
+    return found["rise_slope"], found["fall_slope"]
+
+
+def gain_error(rise, fall, plan, swing=SWING):
+    """Relative error of the step increment against C1 C3/(C2 (C2 + C3)) at the centre code."""
+    for name, value in (("rise", rise), ("fall", fall), ("swing", swing)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise CalibrationError(f"the {name} slope is not a finite number: {value!r}")
+    if swing <= 0:
+        raise CalibrationError(f"the step swing must be positive, not {swing:g} V")
+    if rise == 0 or fall == 0 or (rise > 0) == (fall > 0):
+        raise CalibrationError(f"the slopes {rise:g} and {fall:g} V a period are not the response to steps "
+                               f"of both signs, which move the output in opposite senses")
+    return abs(rise - fall) / (2 * swing) / plan.ideal_increment() - 1
+
+
+@dataclass(frozen=True)
+class Choice:
+    error: float        # at the centre code
+    code: int
+    predicted: float    # left at the code
+    beyond: bool        # the error is beyond the trim range and the code is an end code
+
+    def describe(self, plan):
+        text = (f"gain error at code {plan.centre}: {100 * self.error:+.4f} %; code {self.code} "
+                f"leaves {100 * self.predicted:+.4f} %")
+        if self.beyond:
+            text += f"; the error is beyond the trim range, so the end code {self.code} is kept"
+        return text
+
+
+def choose(error, plan):
+    """The code with the least predicted error, the lower code on a tie."""
+    left = [(abs(plan.predicted(error, code)), code) for code in plan.codes]
+    _, code = min(left)
+    predicted = plan.predicted(error, code)
+    last = len(plan.codes) - 1
+    beyond = False
+    if code in (0, last):
+        neighbour = 1 if code == 0 else last - 1
+        half_step = abs(plan.predicted(error, code) - plan.predicted(error, neighbour)) / 2
+        beyond = abs(predicted) > half_step and (predicted < 0) == (code == 0)
+    return Choice(error, code, predicted, beyond)
+
+
+def confirm(kit, root, folder, code, corner="tt"):
+    figures, _ = transistor.step_slopes(kit, root, Path(folder), code, corner)
+    return figures["step_error_signed_pct"] / 100
+
+
+def calibrate(kit, root, folder, corner="tt", response=None):
+    """Reads the step response at the centre code (from a bench log, or a run of the step bench on
+    the committed schematic), picks the code and confirms it with one more run."""
+    root, folder = Path(root), Path(folder)
+    plan = read_plan(root / "design" / kit.NAME / "sizes.toml")
+    if response is None:
+        _, result = transistor.step_slopes(kit, root, folder / f"code{plan.centre}", plan.centre, corner)
+        text, where = result.stdout, folder / f"code{plan.centre}"
+    else:
+        response = Path(response)
+        if not response.is_file():
+            raise CalibrationError(f"no step response at {response}")
+        text, where = response.read_text(errors="replace"), response
+    rise, fall = read_response(text, where)
+    choice = choose(gain_error(rise, fall, plan), plan)
+    confirmed = confirm(kit, root, folder / f"code{choice.code}_confirm", choice.code, corner)
+    return plan, (rise, fall), choice, confirmed
+
+
+def sweep(kit, root, folder, corner="tt", jobs=None):
+    """The step error at every code, each in its own run folder; the second simulation of the
+    calibration."""
+    root, folder = Path(root), Path(folder)
+    plan = read_plan(root / "design" / kit.NAME / "sizes.toml")
+
+    def one(code):
+        return code, confirm(kit, root, folder / f"code{code}", code, corner)
+
+    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+        return plan, dict(pool.map(one, plan.codes))
+
+
+def best_code(errors):
+    """The code with the least error magnitude in a sweep, the lower code on a tie."""
+    if not errors:
+        raise CalibrationError("the sweep holds no codes")
+    return min((abs(error), code) for code, error in errors.items())[1]

@@ -29,6 +29,13 @@ tree's `src/` first on the Python path, so a clone never runs the sources
 of another clone's editable install. `.ci/run` installs the system tools
 with apt and then calls `make test`.
 
+`nundrift calibrate --kit sky130` is the trim calibration. It runs the
+step bench at trim code 8 on the committed schematic (or reads the slopes
+from a step-bench log given with `--response`), picks the code that
+cancels the gain error, and confirms it with one more run at that code.
+`--corner` chooses the corner and `--sweep` also simulates all 16 codes.
+Its runs are kept in `build/sky130/calibrate/`.
+
 ## Tools the project needs
 
 | tool | used for |
@@ -60,7 +67,7 @@ from the project's lock.
 |---|---|
 | `src/nundrift/` | the sizing tool, kit data, netlist writers, layout generators, own checks |
 | `design/<kit>/` | committed sizes and netlists, written by `make` |
-| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step`, `int_offset`) |
+| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step`, `int_offset`, `int_trim`) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for the fault patches |
 | `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, bench times |
