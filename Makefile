@@ -1,6 +1,11 @@
 KIT ?= sky130
+KITS = sky130 sg13g2
 PYTHON ?= python3
 JOBS ?= auto
+
+# cells whose schematics each kit commits
+CELLS_sky130 = ota integrator
+CELLS_sg13g2 = ota
 
 # this tree's sources come first, ahead of an editable install made from another clone
 export PYTHONPATH := $(CURDIR)/src
@@ -8,7 +13,7 @@ export OMP_NUM_THREADS := 1
 
 INSTALLED = build/.installed
 
-.PHONY: all sizes design build test signoff clean
+.PHONY: all sizes design build test signoff signoffs $(addprefix signoff-,$(KITS)) clean
 
 all: sizes design
 
@@ -24,16 +29,26 @@ build: $(INSTALLED)
 	$(PYTHON) -m nundrift.cli build --kit $(KIT)
 
 design: build
-	cp build/$(KIT)/spice/ota.spice build/$(KIT)/spice/integrator.spice design/$(KIT)/
+	cp $(foreach cell,$(CELLS_$(KIT)),build/$(KIT)/spice/$(cell).spice) design/$(KIT)/
 
 signoff: build
 	signoff run signoff/nundrift_$(KIT).toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
+# a fresh sizing for the rebuilt check, the build, and the kit's sign-off run
+$(addprefix signoff-,$(KITS)): signoff-%: $(INSTALLED)
+	$(PYTHON) -m nundrift.cli size --kit $*
+	$(PYTHON) -m nundrift.cli build --kit $*
+	signoff run signoff/nundrift_$*.toml
+
+# both kits at once, sharing the cores; each run's output is printed whole when it ends
+signoffs: $(INSTALLED)
+	$(MAKE) --no-print-directory -j2 -O $(addprefix signoff-,$(KITS)); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist worksteal tests
-	$(PYTHON) -m nundrift.cli size --kit $(KIT)
-	$(MAKE) signoff
+	$(MAKE) --no-print-directory signoffs
 
 clean:
 	rm -rf build

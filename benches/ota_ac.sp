@@ -68,6 +68,16 @@ ac dec 10 1 100
 let gain = vdb(out) - vdb(inn)
 meas ac gain_high_db find gain at=10
 
+* and 0.15 V under and over vref, the output range planned for the 1.2 V kit
+alter vhold dc=-0.15
+ac dec 10 1 100
+let gain = vdb(out) - vdb(inn)
+meas ac gain_low_150mv_db find gain at=10
+alter vhold dc=0.15
+ac dec 10 1 100
+let gain = vdb(out) - vdb(inn)
+meas ac gain_high_150mv_db find gain at=10
+
 * 0.3 V steps up and down through vref, settled to 0.05 % of the step
 tran 2n 13u 0 4n
 meas tran rise_final find v(sout) at=6.99u

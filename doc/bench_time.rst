@@ -21,6 +21,12 @@ CI budget (35 minutes for both kits in parallel).
      - 2.6 to 3.3
      - about 18
 
+   * - ``ota_ac`` (SG13G2, schematic until the layout exists)
+     - as on SKY130
+     - 3 corners, and 3 more for the fault ``ota_pair_shrunk``
+     - about 1
+     - about 6
+
    * - ``int_step`` (SKY130, schematic until the layout exists)
      - two transients of 12 periods (93.75 µs) each, 24 periods in all
      - 20 mismatch samples at tt (``step_error``), 3 corners
@@ -65,7 +71,8 @@ the second OTA now runs only in the unit test that needs the gain. On two
 cores the 26 runs of each bench take about 5 minutes, 10 minutes for both
 benches of the 35-minute sign-off slot. In ``signoff run`` of 2026-12-25
 the ``spec`` check with both benches took 149 s and the four faults 45 s on
-8 cores. The ``int_trim`` figures are the ``signoff sim`` run at tt (43 s)
+8 cores. The whole ``signoff run signoff/nundrift_sg13g2.toml`` of
+2026-12-25 took 6 s of wall time with its fault. The ``int_trim`` figures are the ``signoff sim`` run at tt (43 s)
 and a run of the same deck by ``nundrift.transistor`` (53 s) on
 2026-12-25. The calibration tests (test_int_trim) add 52 step-bench runs
 and one ``int_trim`` run to the unit tests, about 1400 core seconds.
@@ -100,6 +107,12 @@ Whole sign-off run
      - 2 min 58 s
      - about 3 min 40 s (``spec`` 157 s, ``faults`` 54 s)
      - 9 min 11 s
+
+   * - ``.ci/run`` on a fresh clone at commit 2572a3c, with ``int_trim``
+       and the calibration tests (499 unit tests over 8 workers)
+     - 5 min 19 s
+     - about 4 min 40 s (``spec`` 254 s, ``faults`` 45 s)
+     - 12 min 28 s
 
 All runs are fresh clones with an empty HOME on a machine where ``nproc``
 reports 8 cores, on 2026-12-25. The figures of the first run were reported

@@ -41,42 +41,60 @@ Figures
 
 From ``make sizes`` on 2026-12-24, and on 2026-12-25 for the x switch and
 the offset terms (the [integrator] and [switch.*] tables of
-design/sky130/sizes.toml).
+design/sky130/sizes.toml), and from ``make sizes KIT=sg13g2`` on
+2026-12-25 (design/sg13g2/sizes.toml). Only the SKY130 integrator is built
+so far; the SG13G2 figures are the sizing's.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - SKY130
+     - SG13G2
    * - k, C2
+     - 1/25, 25 units
      - 1/25, 25 units
    * - smallest A
      - 73.7 (37.3 dB); model error -0.144 %, Table 1 -0.150 %
+     - the same
    * - unit capacitor
      - 13.405 µm square, 367.5 fF
+     - 17.305 µm square, 452.0 fF
    * - sigma of the unit and of the increment
      - 0.0347 % and 0.0500 %
+     - 0.0578 % and 0.0833 %
    * - step-error yield within 1 % with the other shares as a fixed 0.85 %
      - 99.87 %, or 69.3 % under the older SKY130 MIM figure (increment
        sigma 0.298 %)
+     - not computed (the kit has one MIM figure)
    * - trim range, code 0 and code 15
      - +1.99 % and -1.69 %
+     - the same
    * - signal switch
      - transmission gate, NMOS 11.79 µm and PMOS 17.7 µm in 6 fingers,
        L 0.15 µm, 86.3 kΩ at worst (ss, 1.62 V, -40 °C)
+     - transmission gate, NMOS and PMOS 2.025 µm, L 0.13 µm, 70.3 kΩ at
+       worst (ss, 1.08 V, -40 °C)
    * - vref switch
      - NMOS 2.39/0.15 µm, 86.3 kΩ at worst
+     - NMOS 2.185/0.13 µm, 70.3 kΩ at worst
    * - x switch
      - NMOS 0.63/0.15 µm, no dummy, channel charge 0.475 fF per volt (the
        settling rule alone gives 1.56 µm and 160 kΩ at worst)
+     - NMOS 0.225/0.13 µm, no dummy, 0.173 fF per volt (the settling rule
+       alone gives 1.48 µm and 131 kΩ at worst)
    * - Cp with wiring, Cq_x, Cq_op
      - 19.1 fF, 0.475 fF, 0.048 fF
+     - 24.0 fF, 0.173 fF, 0.017 fF
    * - offset terms
      - Cp 0.158, x side 0.003, op-amp side -0.090 at A = 237 (47.5 dB at
        slow); γ/(k/A) from 1.070 (10 % of the charge on the op-amp side)
        to 1.160 (none)
+     - Cp 0.161, x side 0.001, op-amp side -0.035 at A = 308 (49.8 dB at
+       tt); γ/(k/A) from 1.128 to 1.162
    * - A_max and Cp_max for a budget of 0.3
      - 370 and 36.3 fF
+     - 1228 and 44.6 fF
 
 The offset budget is met on paper with the 0.63 µm x switch and no dummy.
 With the first split and the settled switch with its dummy, it allowed only

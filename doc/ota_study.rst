@@ -516,3 +516,322 @@ of one finger, which gives wrong currents or a fatal model check. The
 testbench and every deck of the sizing tool therefore set
 ``.option wnflag=1``, which bins on the width of one finger. signoff runs
 ngspice in HSPICE compatibility mode, which bins the same way.
+
+OTA on SG13G2
+=============
+
+The SG13G2 op-amp keeps the cell of the SKY130 design: a single-stage
+folded cascode with an NMOS input pair on ``sg13_lv_nmos``, PMOS folding
+sources and cascodes on ``sg13_lv_pmos``, an NMOS low-voltage cascode
+mirror and its bias from the 2 µA reference on ``ibias``. The ports are
+those of the SKY130 cell. ``nundrift size --kit sg13g2`` sizes it from
+gm/ID tables of the two devices (PSP models through the kit's OSDI file)
+by the SKY130 method, with the kit's own settings, and writes
+design/sg13g2/sizes.toml; ``nundrift build --kit sg13g2`` writes
+design/sg13g2/ota.spice. The cell has no layout yet.
+
+At 1.2 V the supply is the constraint. A plain five-transistor OTA gives
+only 24.5 to 28.8 dB on this kit, so the output must be cascoded, and at
+1.08 V a cascoded output keeps about 0.25 V for each pair of stacked
+devices when it sits at vref. The kit's NMOS also has far less intrinsic
+gain than its PMOS: at L = 1 µm and gm/ID 15 the tables give gm/gds of 28
+for the NMOS and 135 for the PMOS at tt, which is why the NMOS mirror and
+reference devices are 2 µm long.
+
+Choice of topology
+------------------
+
+TOPOLOGY_TABLE
+
+Sizes and settings
+------------------
+
+The sizing settings that differ from SKY130 are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - SG13G2
+     - SKY130
+   * - reference and tail devices
+     - 1/2 µm fingers, gm/ID 18
+     - 1/1 µm fingers, gm/ID 18
+   * - input pair
+     - 2/0.5 µm fingers, gm/ID 22
+     - 2/0.5 µm fingers, gm/ID 18
+   * - folding sources
+     - 1/1 µm fingers, gm/ID 14
+     - 1/0.5 µm fingers, gm/ID 12
+   * - PMOS cascodes, NMOS cascodes, mirror
+     - gm/ID 16, 20 and 16
+     - gm/ID 12, 20 and 12
+   * - headroom left by the cascode bias (folding sources, mirror)
+     - 0.2 V and 0.2 V
+     - 0.35 V and 0.3 V
+   * - slew aim into 10 pF (sets the tail)
+     - 0.7 V/µs (7 µA)
+     - 0.8 V/µs (8 µA)
+   * - output-range figures the sizing holds
+     - 0.15 V either side of vref
+     - 0.3 V either side of vref
+
+The slew aim is lower because the kit's NMOS mirrors give more current
+than their ratio at a larger drain voltage. ``mb2`` works at 0.75 V
+(``vbp``) against 0.29 V on the reference diode at tt, so the folding
+sources carry about 17 % more than planned (9.3 µA against 8 µA), and a
+tail of 8 µA put the supply at 24.7 µA at tt and 26.0 µA at fast. With
+7 µA the cell draws 21.4 to 23.7 µA. The pair runs at gm/ID 22 because at 18 the slow corner settled
+in 1.96 µs. The folding-node swing limit of SKY130 (4 times the input)
+is kept. A first sizing that allowed 12 chose 0.35 µm PMOS cascodes
+and gave 17.4 to 19.0 fF of input capacitance, against 13.0 to 14.0 fF
+with the limit, whose 2 µm cascodes also gave 2 dB more gain.
+
+The sizing's check runs the bench with gear integration on this kit. One
+candidate of the first search (0.25 µm mirror) rang under the bench's
+trapezoidal integration with the PSP models and took about 4 minutes at
+the slow corner, against 2 s with gear and the same figures. The second
+check met every target. The cell (from design/sg13g2/sizes.toml) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (total), µm
+     - L, µm
+     - Fingers
+   * - ``mtail``
+     - 14
+     - 2
+     - 14
+   * - ``minp``, ``minn``
+     - 6
+     - 0.5
+     - 3
+   * - ``mps1``, ``mps2``
+     - 16
+     - 1
+     - 16
+   * - ``mpc1``, ``mpc2``
+     - 22
+     - 2
+     - 11
+   * - ``mnc1``, ``mnc2``
+     - 3
+     - 0.13
+     - 3
+   * - ``mnm1``, ``mnm2``
+     - 6
+     - 2
+     - 6
+   * - ``mb1``
+     - 4
+     - 2
+     - 4
+   * - ``mb2``, ``mb4``
+     - 2
+     - 2
+     - 2
+   * - ``mb3``, ``mb6``
+     - 2
+     - 1
+     - 2
+   * - ``mb5``
+     - 0.15
+     - 0.5
+     - 1
+   * - ``mb7``
+     - 0.15
+     - 4
+     - 1
+
+Performance
+-----------
+
+Schematic figures of the ``ota_ac`` bench from ``signoff run
+signoff/nundrift_sg13g2.toml`` on 2026-12-25 (the same as the sizing's
+check):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (1.2 V, 27 °C)
+     - slow (ss, 1.08 V, 125 °C)
+     - fast (ff, 1.32 V, -40 °C)
+   * - DC gain
+     - 49.78 dB
+     - 47.48 dB
+     - 47.73 dB
+   * - gain, output 0.15 V under / over vref
+     - 47.87 / 50.84 dB
+     - 45.04 / 44.07 dB
+     - 44.27 / 50.27 dB
+   * - gain, output 0.3 V under / over vref
+     - 44.51 / 43.65 dB
+     - 29.52 / 23.22 dB
+     - 40.32 / 51.12 dB
+   * - phase margin, 10 pF (1 pF)
+     - 88.4° (71.8°)
+     - 88.7° (74.0°)
+     - 88.0° (67.8°)
+   * - unity-gain frequency
+     - 1.29 MHz
+     - 0.96 MHz
+     - 1.72 MHz
+   * - input capacitance (no wiring)
+     - 13.77 fF
+     - 14.01 fF
+     - 13.03 fF
+   * - supply current with bias branches
+     - 22.38 µA
+     - 21.52 µA
+     - 23.64 µA
+   * - settling of a 0.3 V step to 0.05 %, rising / falling
+     - 1.06 / 1.14 µs
+     - 1.34 / 1.44 µs
+     - 0.87 / 0.90 µs
+
+``ota_gain`` and the project rows ``ota_range_low`` and ``ota_range_high``
+(0.15 V either side of vref, the output range of the plan for this kit),
+``ota_gain_max``, ``ota_cp``, ``ota_pm``, ``ota_supply`` and the two
+settling rows are met on the schematic at every corner. The upper end of
+the gain window, 61.7 dB, is the A_max of 1228 that the engine's offset
+budget gives with this kit's Cp (24.0 fF with 10 fF of wiring) and the
+charge of the 0.225 µm x switch; the sizing itself still centres the gain
+between 43 and 52 dB, as on SKY130. The phase margin with 1 pF, which no
+row holds, falls to 67.8° at fast, since the 2 µm PMOS cascodes put a
+pole at the folding node.
+
+The rows ``ota_gain_low`` and ``ota_gain_high`` hold the SKY130 range,
+0.3 V either side of vref, and are missed at slow (29.5 and 23.2 dB). At 1.08 V the output at vref - 0.3 V
+leaves 0.24 V across the NMOS cascode and mirror, and at vref + 0.3 V the
+same across the PMOS folding source and cascode. Each device needs about
+4·kT/q to stay saturated in weak inversion, 0.14 V at 125 °C, so two of
+them need 0.27 V. Three sizings were tried at that range, with the
+cascode bias leaving 0.2, 0.15 and 0.1 V across the sources and mirror
+(and higher gm/ID on the devices of the output stack):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Headroom
+     - slow, 0.3 V under / over vref
+     - slow, DC gain
+     - tt, DC gain
+   * - 0.2 V (the design)
+     - 29.5 / 23.2 dB
+     - 47.5 dB
+     - 49.8 dB
+   * - 0.15 V
+     - 19.9 / 28.6 dB
+     - 38.9 dB
+     - 42.6 dB
+   * - 0.1 V
+     - 29.3 / 34.8 dB
+     - 37.8 dB
+     - 40.2 dB
+
+Less headroom gains a little at the ends and loses the gain at vref, so
+the wider range is out of reach for a single-stage cascoded output at
+1.08 V and both rows stay listed with these figures. The integrator
+benches swing the output by about 12 mV, well inside the 0.15 V range.
+
+Second calculation
+------------------
+
+test_ota_sg13g2 reads gm, gds and gmb of the pair, the folding source, the
+two cascodes and the mirror from the bench's own operating point at tt and
+computes the folded-cascode gain by hand (the formula of the SKY130 test).
+In its run of 2026-12-25 the hand figure was 50.23 dB against 49.78 dB
+from the AC sweep; the test holds them within 2 dB. The gm/ID tables'
+estimate is 54.38 dB at tt, 4.6 dB high, and 52.55 and 56.26 dB at slow
+and fast (5.1 and 8.5 dB high). The tables are taken at 0.4 V across the
+device, while the folding sources and the mirror work at about 0.15 to
+0.27 V, where their output conductance is much higher. The sizing adds
+the bench's difference to its estimate before it searches again, so the
+estimate only guides the first search; the test holds the tt estimate
+within 6 dB of the bench, which catches a factor of 2.
+
+Headroom at the crossings
+-------------------------
+
+Operating points with the output at vref, from the bench's deck with the
+corner's models, supply and temperature changed (runs of 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss, 1.08 V, -40 °C: VDS / VDSsat
+     - slow: VDS / VDSsat
+     - tt: VDS / VDSsat
+   * - tail ``mtail``
+     - 0.162 / 0.104 V
+     - 0.268 / 0.170 V
+     - 0.301 / 0.130 V
+   * - folding source ``mps2``
+     - 0.155 / 0.119 V
+     - 0.213 / 0.182 V
+     - 0.169 / 0.147 V
+   * - PMOS cascode ``mpc2``
+     - 0.385 / 0.116 V
+     - 0.328 / 0.180 V
+     - 0.432 / 0.144 V
+   * - NMOS cascode ``mnc2``
+     - 0.422 / 0.103 V
+     - 0.271 / 0.156 V
+     - 0.426 / 0.133 V
+   * - mirror ``mnm2``
+     - 0.117 / 0.120 V
+     - 0.268 / 0.190 V
+     - 0.173 / 0.149 V
+
+At ss, 1.08 V, -40 °C the mirror sits at the edge of saturation and the
+folding source 36 mV above it, while each cascode keeps about 0.3 V
+spare at vref. The spare is what the output uses as it swings: 0.15 V
+either side still leaves both cascodes saturated.
+
+The shortest bench ran once outside CI at the crossings of the supply and
+temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DC gain
+     - 0.15 V under / over
+     - 0.3 V under / over
+     - PM
+     - Cp
+     - Supply
+     - Settling rise / fall
+   * - ss, 1.08 V, -40 °C
+     - 49.14 dB
+     - 46.11 / 50.87 dB
+     - 41.72 / 39.39 dB
+     - 88.3°
+     - 14.04 fF
+     - 19.78 µA
+     - 1.01 / 1.27 µs
+   * - ff, 1.08 V, 125 °C
+     - 47.06 dB
+     - 44.64 / 45.68 dB
+     - 29.79 / 23.65 dB
+     - 88.7°
+     - 13.67 fF
+     - 23.13 µA
+     - 1.29 / 1.35 µs
+   * - ss, 1.32 V, 125 °C
+     - 49.11 dB
+     - 47.76 / 49.84 dB
+     - 41.93 / 39.65 dB
+     - 88.7°
+     - 13.06 fF
+     - 23.19 µA
+     - 1.27 / 1.33 µs
+
+Every row that the design meets at the corners is met at the crossings
+too. The 0.3 V range misses at low supply and high temperature, as at
+slow. The OTA holds no passive device, so the crossing of passives against
+transistors does not apply to it; it comes with the integrator.

@@ -62,8 +62,6 @@ def build(kit, root):
     if named != kit.NAME:
         raise sizes.SizesError(f"the sizes file is for kit '{named}', not '{kit.NAME}'")
 
-    from .layout import ota as ota_layout
-
     path = committed_sizes(root, kit)
     table, switch_tables = sizes.read_integrator(path)
     switch_sizes = sizes.read_switches(path, switch_tables)
@@ -72,6 +70,12 @@ def build(kit, root):
     folder = root / "build" / kit.NAME
     spice = netlist.write_ota(kit, found, folder / "spice" / "ota.spice", command)
     integrator = netlist.write_integrator(kit, table, switch_sizes, folder / "spice" / "integrator.spice", command)
+    if not getattr(kit, "LAYOUT", False):
+        print(f"wrote {spice.relative_to(root)} and {integrator.relative_to(root)}; "
+              f"kit {kit.NAME} has no layout generator yet, so no GDS")
+        return
+    from .layout import ota as ota_layout
+
     gds = ota_layout.build(kit, found, folder / "gds" / "ota.gds")
     print(f"wrote {spice.relative_to(root)}, {integrator.relative_to(root)} and {gds.relative_to(root)}")
 

@@ -4,7 +4,7 @@ from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import spice, switches
 
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0)
 FINGERS = (0.42, 1.0, 2.0)
@@ -57,22 +57,35 @@ def device_name(kind, finger, l):
     return f"{kind}{int(round(finger * 1000))}x{int(round(l * 1000))}"
 
 
+def lengths(kit):
+    return getattr(kit, "GMID_LENGTHS", LENGTHS)
+
+
+def fingers(kit):
+    return getattr(kit, "GMID_FINGERS", FINGERS)
+
+
+def probe(kit, kind, finger, l, column):
+    # the kit's name for an operating-point column, where it differs (PSP calls the drain current ids)
+    named = getattr(kit, "OP_COLUMNS", {}).get(column, column)
+    return f"{switches.device_path(kit, device_name(kind, finger, l), kind)}[{named}]"
+
+
 def sweep_deck(kit, corner):
     process, supply, temperature = kit.CORNERS[corner]
     lines = [f"gm/ID sweep of the core fets, corner {corner}", *kit.model_lines(process),
-             ".option wnflag=1", f".temp {temperature}",
+             *switches.kit_syntax(kit).options, f".temp {temperature}",
              "vgs g 0 0", f"vds d 0 {VDS}",
              "* pfet gate and drain mirrored below ground",
              "egp gp 0 g 0 -1", "edp dp 0 d 0 -1"]
     probes = []
-    for kind, model, gate, drain in (("n", kit.NMOS, "g", "d"), ("p", kit.PMOS, "gp", "dp")):
-        inner = f"m{model}"
-        for finger in FINGERS:
-            for l in LENGTHS:
+    for kind, gate, drain in (("n", "g", "d"), ("p", "gp", "dp")):
+        for finger in fingers(kit):
+            for l in lengths(kit):
                 name = device_name(kind, finger, l)
-                lines.append(f"x{name} {drain} {gate} 0 0 {model} w={finger:g} l={l:g} nf=1")
-                probes += [f"@m.x{name}.{inner}[{column}]" for column in COLUMNS]
-    lines += [".control", "set num_threads=1", f"save {' '.join(probes)}",
+                lines.append(switches.instance_line(kit, name, kind, drain, gate, "0", "0", finger, l))
+                probes += [probe(kit, kind, finger, l, column) for column in COLUMNS]
+    lines += [*switches.control_start(kit), f"save {' '.join(probes)}",
               f"dc vgs 0 {supply:g} {VGS_STEP:g}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata sweep.txt {' '.join(probes)}", ".endc", ".end"]
@@ -107,12 +120,11 @@ def parse_sweep(kit, corner, columns):
         raise TableError("the sweep output has no sweep column")
     vgs = columns[scale]
     data = []
-    for kind, model in (("n", kit.NMOS), ("p", kit.PMOS)):
-        for finger in FINGERS:
-            for l in LENGTHS:
-                probe = f"@m.x{device_name(kind, finger, l)}.m{model}"
+    for kind in ("n", "p"):
+        for finger in fingers(kit):
+            for l in lengths(kit):
                 try:
-                    current, gm, gds, cgg = (columns[f"{probe}[{column}]"] for column in COLUMNS)
+                    current, gm, gds, cgg = (columns[probe(kit, kind, finger, l, column)] for column in COLUMNS)
                 except KeyError as error:
                     raise TableError(f"the sweep output lacks {error}") from None
                 data.append(curve_data(kind, corner, finger, l, vgs, current, gm, gds, cgg))

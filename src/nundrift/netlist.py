@@ -10,9 +10,8 @@ from .switches import instance_line
 
 
 def device_line(kit, one, size):
-    model = kit.NMOS if one.kind == "n" else kit.PMOS
-    return (f"x{one.name} {one.drain} {one.gate} {one.source} {one.bulk} {model} "
-            f"w={size.total_width:g} l={size.l:g} nf={size.nf}")
+    return instance_line(kit, one.name, one.kind, one.drain, one.gate, one.source, one.bulk, size.total_width,
+                         size.l, size.nf)
 
 
 def ota_subckt(kit, sizes):

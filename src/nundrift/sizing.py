@@ -8,8 +8,8 @@ from pathlib import Path
 from . import equations, gmid, netlist, ota, reconstruction, spice
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "ota_ac.sp"
-BENCH_FIGURES = ("dc_gain_db", "gain_low_db", "gain_high_db", "pm_deg", "pm_light_deg", "ugf_hz", "cp_ff",
-                 "supply_ua", "settle_rise_us", "settle_fall_us")
+BENCH_FIGURES = ("dc_gain_db", "gain_low_db", "gain_high_db", "gain_low_150mv_db", "gain_high_150mv_db", "pm_deg",
+                 "pm_light_deg", "ugf_hz", "cp_ff", "supply_ua", "settle_rise_us", "settle_fall_us")
 CORNER_NAMES = ("tt", "slow", "fast")
 
 REFERENCE = 2e-6
@@ -17,6 +17,8 @@ BRANCH = 1e-6
 LOAD = 10e-12
 UGF_AIM = 1.0e6
 SLEW_AIM = 0.8e6
+# bench figures of the gain at the two ends of the output range
+RANGE_FIGURES = ("gain_low_db", "gain_high_db")
 # folding sources carry the tail current and this much more, so that one side keeps
 # its cascode on while the whole tail current flows in the other
 FOLD_SPARE = 1e-6
@@ -67,6 +69,27 @@ ROLES = {
 }
 
 
+TUNED = ("ROLES", "CASCODE_LENGTHS", "MIRROR_LENGTHS", "PSOURCE_HEADROOM", "MIRROR_HEADROOM", "GAIN_AIM_DB",
+         "GAIN_MAX_DB", "FOLD_SWING_MAX", "SLEW_AIM", "RANGE_FIGURES")
+
+
+def setting(kit, name):
+    """A sizing setting, from the kit's OTA_SETTINGS where it gives one."""
+    if name not in TUNED:
+        raise SizingError(f"'{name}' is not a sizing setting that a kit can tune")
+    value = getattr(kit, "OTA_SETTINGS", {}).get(name, globals()[name])
+    if name == "ROLES":
+        # a kit gives its roles as plain (kind, finger, l, gm/ID) tuples
+        try:
+            value = {role: one if isinstance(one, Role) else Role(*one) for role, one in value.items()}
+        except TypeError as error:
+            raise SizingError(f"kit {getattr(kit, 'NAME', kit)}: bad OTA roles: {error}") from None
+        missing = set(ROLES) - set(value)
+        if missing:
+            raise SizingError(f"kit {getattr(kit, 'NAME', kit)} gives no OTA role {', '.join(sorted(missing))}")
+    return value
+
+
 @dataclass(frozen=True)
 class Plan:
     pair_current: float
@@ -96,7 +119,7 @@ def size_ota(kit, run_folder):
     run_folder = Path(run_folder)
     tables = gmid.build(kit, run_folder / "gmid", corners)
 
-    pair_current = pair_bias(tables)
+    pair_current = pair_bias(kit, tables)
     offsets = {corner: 0.0 for corner in corners}
     tried = []
     for attempt in range(ATTEMPTS):
@@ -108,7 +131,7 @@ def size_ota(kit, run_folder):
         sizes = devices(kit, tables, plan)
         estimated = {corner: estimate_gain_db(tables, sizes, plan, corner) for corner in corners}
         results = check(kit, sizes, run_folder / f"check{attempt + 1}")
-        missed = unmet(results)
+        missed = unmet(results, kit)
         if not missed:
             return sizes, figures(results, estimated)
         offsets = {corner: results[corner]["dc_gain_db"] - estimated[corner] for corner in corners}
@@ -124,15 +147,15 @@ def kit_corners(kit):
 
 # currents and widths
 
-def pair_bias(tables):
+def pair_bias(kit, tables):
     """Current of one input device, in whole branch units for the tail.
 
     The tail must reach the unity-gain frequency aim and slew the heaviest load at the
     slew aim; the supply estimate must stay inside its aim.
     """
-    role = ROLES["pair"]
+    role = setting(kit, "ROLES")["pair"]
     ugf = 2 * math.pi * UGF_AIM * LOAD / role.gm_id
-    slew = SLEW_AIM * LOAD / 2
+    slew = setting(kit, "SLEW_AIM") * LOAD / 2
     units = max(2, math.ceil(2 * max(ugf, slew) / BRANCH - 1e-9))
     pair_current = units * BRANCH / 2
     supply = Plan(pair_current, units, ()).supply_estimate * 1e6
@@ -149,7 +172,8 @@ def fingers(tables, role, l, current, corner="tt", rounding=round):
 
 def devices(kit, tables, plan):
     pcascode_l, ncascode_l, mirror_l = plan.cascode_length
-    reference, pair, psource = ROLES["reference"], ROLES["pair"], ROLES["psource"]
+    roles = setting(kit, "ROLES")
+    reference, pair, psource = roles["reference"], roles["pair"], roles["psource"]
     # one unit of fingers carries one branch current; the reference diode takes two units
     units_n = fingers(tables, reference, reference.l, BRANCH)
     units_p = fingers(tables, psource, psource.l, BRANCH)
@@ -167,20 +191,20 @@ def devices(kit, tables, plan):
     found["mps1"] = found["mps2"] = ota.Size(psource.finger, psource.l, psource_units * units_p)
 
     for name, role, l in (("mpc", "pcascode", pcascode_l), ("mnc", "ncascode", ncascode_l), ("mnm", "mirror", mirror_l)):
-        size = ota.Size(ROLES[role].finger, l, fingers(tables, ROLES[role], l, cascode))
+        size = ota.Size(roles[role].finger, l, fingers(tables, roles[role], l, cascode))
         found[f"{name}1"] = found[f"{name}2"] = size
 
     pcascode_vgs = operating_point(tables, "tt", "p", found["mpc1"], cascode)["vgs"]
     ncascode_vgs = operating_point(tables, "tt", "n", found["mnc1"], cascode)["vgs"]
-    found["mb5"] = diode(tables, "p", BRANCH, pcascode_vgs + PSOURCE_HEADROOM)
-    found["mb7"] = diode(tables, "n", BRANCH, ncascode_vgs + MIRROR_HEADROOM)
+    found["mb5"] = diode(kit, tables, "p", BRANCH, pcascode_vgs + setting(kit, "PSOURCE_HEADROOM"))
+    found["mb7"] = diode(kit, tables, "n", BRANCH, ncascode_vgs + setting(kit, "MIRROR_HEADROOM"))
     return {one.name: snapped(kit, found[one.name]) for one in ota.DEVICES}
 
 
-def diode(tables, kind, current, vgs):
+def diode(kit, tables, kind, current, vgs):
     """The one-finger device whose gate voltage at the current is nearest the target."""
     choices = []
-    for finger, l in product(gmid.FINGERS, gmid.LENGTHS):
+    for finger, l in product(gmid.fingers(kit), gmid.lengths(kit)):
         try:
             point = gmid.curve(tables, "tt", kind, finger, l).at_density(current / finger)
         except gmid.TableError:
@@ -254,7 +278,9 @@ def estimate_swing(tables, sizes, plan, corner):
 def pick_lengths(kit, tables, pair_current, offsets):
     """Cascode and mirror lengths that centre the estimated gain in its window at every corner."""
     best = None
-    for lengths in product(CASCODE_LENGTHS, CASCODE_LENGTHS, MIRROR_LENGTHS):
+    cascodes, mirrors = setting(kit, "CASCODE_LENGTHS"), setting(kit, "MIRROR_LENGTHS")
+    aim, top = setting(kit, "GAIN_AIM_DB"), setting(kit, "GAIN_MAX_DB")
+    for lengths in product(cascodes, cascodes, mirrors):
         plan = Plan(pair_current, round(2 * pair_current / BRANCH), lengths)
         try:
             sizes = devices(kit, tables, plan)
@@ -263,11 +289,11 @@ def pick_lengths(kit, tables, pair_current, offsets):
             swing = max(estimate_swing(tables, sizes, plan, corner) for corner in offsets)
         except (gmid.TableError, SizingError):
             continue
-        if swing > FOLD_SWING_MAX:
+        if swing > setting(kit, "FOLD_SWING_MAX"):
             continue
         if input_capacitance_ff(tables, sizes, pair_current) > CP_MAX_FF - CP_WIRING_FF:
             continue
-        margin = min(min(gain - GAIN_AIM_DB, GAIN_MAX_DB - gain) for gain in gains.values())
+        margin = min(min(gain - aim, top - gain) for gain in gains.values())
         area = sum(size.total_width * size.l for size in sizes.values())
         candidate = (-round(margin, 2), round(area, 3), lengths)
         if best is None or candidate < best:
@@ -289,9 +315,17 @@ def bench_deck(kit, sizes, corner):
         raise SizingError(f"no testbench at {BENCH}")
     bench = BENCH.read_text().splitlines()
     process, supply, temperature = kit.CORNERS[corner]
-    head = [bench[0], *kit.model_lines(process), f".param vdd={supply:g}", f".temp {temperature:g}",
-            *netlist.ota_subckt(kit, sizes)]
-    return "\n".join(head + bench[1:]) + "\n"
+    head = [bench[0], *kit.model_lines(process), *getattr(kit, "SIZING_OPTIONS", ()), f".param vdd={supply:g}",
+            f".temp {temperature:g}", *netlist.ota_subckt(kit, sizes)]
+    body = bench[1:]
+    # the kit's compiled models load at the start of the control section
+    osdi = getattr(kit, "osdi_lines", list)()
+    if osdi:
+        if body.count(".control") != 1:
+            raise SizingError(f"{BENCH} has no single .control line to load the kit's models after")
+        at = body.index(".control") + 1
+        body = body[:at] + osdi + body[at:]
+    return "\n".join(head + body) + "\n"
 
 
 def check(kit, sizes, folder):
@@ -311,7 +345,13 @@ def worst(values, lowest=True):
     return corner, values[corner]
 
 
-def unmet(results):
+def unmet(results, kit=None):
+    if kit is None:
+        aim, top, (low, high) = GAIN_AIM_DB, GAIN_MAX_DB, RANGE_FIGURES
+    else:
+        aim, top = setting(kit, "GAIN_AIM_DB"), setting(kit, "GAIN_MAX_DB")
+        low, high = setting(kit, "RANGE_FIGURES")
+
     def column(name):
         missing = [corner for corner, figures in results.items() if name not in figures]
         if missing:
@@ -321,22 +361,22 @@ def unmet(results):
     missed = []
     # settling is the project's own aim: a 0.3 V step must settle within one quarter of the
     # 128 kHz period (1.95 us) with a little to spare
-    limits = (("dc_gain_db", True, GAIN_MIN_DB), ("gain_low_db", True, GAIN_MIN_DB),
-              ("gain_high_db", True, GAIN_MIN_DB), ("pm_deg", True, PM_MIN_DEG), ("ugf_hz", True, UGF_MIN_HZ),
-              ("dc_gain_db", False, GAIN_MAX_DB), ("cp_ff", False, CP_MAX_FF - CP_WIRING_FF),
+    limits = (("dc_gain_db", True, GAIN_MIN_DB), (low, True, GAIN_MIN_DB), (high, True, GAIN_MIN_DB), ("pm_deg", True, PM_MIN_DEG), ("ugf_hz", True, UGF_MIN_HZ),
+              ("dc_gain_db", False, top), ("cp_ff", False, CP_MAX_FF - CP_WIRING_FF),
               ("supply_ua", False, SUPPLY_MAX_UA), ("settle_rise_us", False, SETTLE_MAX_US),
               ("settle_fall_us", False, SETTLE_MAX_US))
     for name, lowest, limit in limits:
         corner, value = worst(column(name), lowest)
         if (value < limit) if lowest else (value > limit):
             missed.append(f"{name} = {value:.4g} at {corner} ({'min' if lowest else 'max'} {limit:g})")
-    if "slow" in results and results["slow"]["dc_gain_db"] < GAIN_AIM_DB:
-        missed.append(f"dc_gain_db = {results['slow']['dc_gain_db']:.4g} at slow (aim {GAIN_AIM_DB:g})")
+    if "slow" in results and results["slow"]["dc_gain_db"] < aim:
+        missed.append(f"dc_gain_db = {results['slow']['dc_gain_db']:.4g} at slow (aim {aim:g})")
     return missed
 
 
 def figures(results, estimated):
-    rounding = {"dc_gain_db": 2, "gain_low_db": 2, "gain_high_db": 2, "pm_deg": 1, "pm_light_deg": 1,
+    rounding = {"dc_gain_db": 2, "gain_low_db": 2, "gain_high_db": 2, "gain_low_150mv_db": 2,
+                "gain_high_150mv_db": 2, "pm_deg": 1, "pm_light_deg": 1,
                 "cp_ff": 2, "supply_ua": 2,
                 "settle_rise_us": 2, "settle_fall_us": 2}
     found = {}

@@ -85,3 +85,32 @@ def mim_model_lines(process, mismatch=False):
 
 def mim_instance(name, plus, minus, width, length):
     return f"x{name} {plus} {minus} {MIM} w={width}u l={length}u"
+
+
+# gm/ID tables: finger widths and lengths swept, and PSP's name for the drain current
+GMID_FINGERS = (0.15, 1.0, 2.0)
+GMID_LENGTHS = (0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0)
+OP_COLUMNS = {"id": "ids"}
+
+# Some candidates of the sizing ring under trapezoidal integration with the PSP models, and
+# their step transient then takes minutes at the slow corner; gear takes seconds.
+SIZING_OPTIONS = (".options method=gear",)
+
+# OTA sizing: the folded cascode at 1.2 V leaves about 0.2 V across each source and mirror
+OTA_SIZING = True
+OTA_SETTINGS = {
+    "ROLES": {
+        "reference": ("n", 1.0, 2.0, 18.0),
+        "pair": ("n", 2.0, 0.5, 22.0),
+        "psource": ("p", 1.0, 1.0, 14.0),
+        "pcascode": ("p", 2.0, 0.0, 16.0),
+        "ncascode": ("n", 1.0, 0.0, 20.0),
+        "mirror": ("n", 1.0, 0.0, 16.0),
+    },
+    "CASCODE_LENGTHS": (0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0),
+    "MIRROR_LENGTHS": (0.25, 0.5, 1.0, 2.0, 4.0),
+    "PSOURCE_HEADROOM": 0.2,
+    "MIRROR_HEADROOM": 0.2,
+    "SLEW_AIM": 0.7e6,
+    "RANGE_FIGURES": ("gain_low_150mv_db", "gain_high_150mv_db"),
+}

@@ -4,6 +4,7 @@ from . import pdk_root
 
 NAME = "sky130"
 OTA_SIZING = True
+LAYOUT = True
 SIGNOFF_KIT = "sky130"
 VDD = 1.8
 VREF = VDD / 2

@@ -11,7 +11,7 @@ SPICE netlist and drawn as GDS, then judged by the sign-off command.
 On a fresh machine with the tools below, two commands do all set-up:
 
     make            # size the SKY130 OTA and integrator, write their netlists and sizes to design/sky130/, the OTA's GDS to build/
-    make test       # unit tests, a fresh build, and signoff run on what was built
+    make test       # unit tests, then a fresh sizing, build and signoff run for each kit
 
 `make` is the main job on its embedded default (`KIT=sky130`). It first
 installs the package with its dependencies and test extra
@@ -21,10 +21,13 @@ sizes the OTA, then sizes the integrator for the paper's case (k, the
 smallest op-amp gain, the unit capacitor, the trim and the switches, from
 the equation engine and the reconstructed charge model) and prints a short
 table, and `nundrift build --kit sky130`, which writes the OTA and
-integrator netlists and the OTA layout. `make test` does the same install
-when it has not been done, runs the unit tests across the cores
-(pytest-xdist, one worker a core; `make test JOBS=2` sets the number of
-workers), and ends with the sign-off run. Every make target puts this
+integrator netlists and the OTA layout. `make KIT=sg13g2` does the same
+for SG13G2, where only the OTA is built so far and has no layout yet.
+`make test` does the same install when it has not been done, runs the
+unit tests across the cores (pytest-xdist, one worker a core;
+`make test JOBS=2` sets the number of workers), and ends with the sign-off
+runs of both kits at once (`make signoffs`), each after a fresh sizing and
+build of its kit; it fails when either run fails. Every make target puts this
 tree's `src/` first on the Python path, so a clone never runs the sources
 of another clone's editable install. `.ci/run` installs the system tools
 with apt and then calls `make test`.
@@ -44,7 +47,7 @@ Its runs are kept in `build/sky130/calibrate/`.
 | ngspice | gm/ID tables and the sizing checks |
 | KLayout (Python module `klayout`) | layout generators and the own layout checks |
 | Magic, netgen | called by `signoff` |
-| process kits under `$PDK_ROOT` | `sky130A` (and `ihp-sg13g2` later) |
+| process kits under `$PDK_ROOT` | `sky130A` and `ihp-sg13g2` (its ngspice models and the PSP OSDI file) |
 
 Python 3.11 with sympy, numpy and klayout, and pytest with pytest-xdist for
 the tests, as `pyproject.toml` lists them. Every package the specification names is
@@ -52,8 +55,9 @@ served, so none stands in for another.
 
 ## Sign-off
 
-`signoff run signoff/nundrift_sky130.toml` judges the SKY130 design. Only a
-run whose last line is `SIGNOFF PASS` is signed off. A last line of
+`signoff run signoff/nundrift_sky130.toml` judges the SKY130 design and
+`signoff run signoff/nundrift_sg13g2.toml` the SG13G2 one. Only a run whose
+last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the pending list,
 `signoff/pending`, which holds every row not yet met and every part of the
 specification not yet built, each with its reason. `make test` prints it.
