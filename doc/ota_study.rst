@@ -541,7 +541,92 @@ reference devices are 2 µm long.
 Choice of topology
 ------------------
 
-TOPOLOGY_TABLE
+Three alternatives were drawn as probe cells and run through the same
+``ota_ac`` bench at the three corners. The cells and the script that runs
+them are in study/ota_sg13g2/, and the table below is from its run of
+2026-12-25 (``PYTHONPATH=src python3 study/ota_sg13g2/run.py``, saved in
+study/ota_sg13g2/results.txt with the tt and fast rows).
+
+* The telescopic cascode: NMOS pair (4/0.13 µm) and tail, NMOS cascodes,
+  PMOS cascodes and a PMOS mirror, about the same current, with its
+  cascode gates biased from the reference by diode-connected devices. The
+  kit has no low-threshold LV device (its LV model files define only
+  ``sg13_lv_nmos`` and ``sg13_lv_pmos`` besides the ESD clamps), so the
+  pair is of minimum length, whose threshold leaves the tail a little more
+  room.
+* The chosen folded cascode with its cascode gates on ideal sources
+  (``vcp`` 0.65 V under vdd, ``vcn`` 0.73 V, the best of a sweep for the
+  worse of the two 0.15 V gains at slow), which shows what the cell's own
+  bias costs.
+* The chosen folded cascode with every current halved.
+
+.. list-table:: Slow corner (ss, 1.08 V, 125 °C)
+   :header-rows: 1
+
+   * - Cell
+     - DC gain
+     - 0.15 V under / over vref
+     - 0.3 V under / over vref
+     - Supply
+     - Settling rise / fall
+     - Cp
+     - PM
+   * - folded cascode (chosen)
+     - 47.48 dB
+     - 45.04 / 44.07 dB
+     - 29.52 / 23.22 dB
+     - 21.52 µA
+     - 1.34 / 1.44 µs
+     - 14.01 fF
+     - 88.7°
+   * - telescopic cascode
+     - 42.76 dB
+     - 39.46 / 41.90 dB
+     - 20.01 / 33.90 dB
+     - 18.33 µA
+     - 0.57 / 1.87 µs
+     - 17.33 fF
+     - 89.7°
+   * - folded, ideal cascode bias
+     - 47.22 dB
+     - 45.24 / 45.55 dB
+     - 30.52 / 23.58 dB
+     - 19.12 µA
+     - 1.36 / 1.46 µs
+     - 13.38 fF
+     - 88.7°
+   * - folded, half current
+     - 44.65 dB
+     - 41.23 / 46.50 dB
+     - 34.32 / 29.60 dB
+     - 10.96 µA
+     - 2.35 / 2.51 µs
+     - 11.09 fF
+     - 89.1°
+
+The telescopic cascode has its tail, pair and NMOS cascode in the 0.54 V
+under the input common mode. At slow the tail keeps only 0.07 V and works
+below saturation at every corner, so its current moves with the corner
+(18.3 to 25.3 µA) and its gain falls under 40 dB at the low end of the
+0.15 V range. It settles fast on a rising step but only just inside the
+limit on a falling one, when the falling input squeezes the tail, and its
+input capacitance reaches 21.8 fF at fast. The folded cascode keeps the
+input pair apart from the output stack, so the input common mode and the
+output range do not compete for the same headroom.
+
+The cell's own cascode bias costs little at slow: 0.2 and 1.5 dB at the
+two ends of the 0.15 V range and 2.4 µA for its two branches. At fast the
+fixed sources give 5.3 dB more at vref, so the cell's diodes track the
+corners less well than a bias tuned at one corner, but they need no bias
+voltage from outside the cell and hold the 0.15 V range at every corner.
+
+Halving every current halves the supply and lowers Cp, but settling takes
+2.35 and 2.51 µs at slow, over the 1.9 µs limit, and with the bias diodes
+at half current the gain collapses at tt and fast (39.5 and 32.9 dB).
+Re-sizing the two diodes for their old current density restored the gain
+in one run that is not kept in the table, but settling still missed
+(2.38 and 2.54 µs at slow). The folded cascode at the full current is
+therefore kept.
 
 Sizes and settings
 ------------------

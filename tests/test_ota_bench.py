@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from nundrift import kits, sizes, sizing, spice
+from nundrift import kits, sizes, sizing, spice, switches
 from nundrift.sizing import cascode_gain
 
 ROOT = sizing.BENCH.parents[1]
@@ -12,25 +12,28 @@ PROBE_HZ = 100
 LOAD_F = 10e-12
 
 
-def probe(kit, name):
-    model = kit.NMOS if sizing.ota.device(name).kind == "n" else kit.PMOS
-    return f"@m.xota.x{name}.m{model}"
+def bench_operating_point(kit, devices, parameters, folder):
+    """The bench's figures at tt with small-signal parameters of the named OTA devices from its
+    operating point, as DEVICE_PARAMETER."""
+    _, found = sizes.read_ota(ROOT / "design" / kit.NAME / "sizes.toml")
+    lines = sizing.bench_deck(kit, found, "tt").splitlines()
+    where = lines.index("op") + 1
+    prefix = switches.kit_syntax(kit).prefix
+    extra = []
+    for name in devices:
+        path = switches.device_path(kit, name, sizing.ota.device(name).kind).replace(f"@{prefix}.x",
+                                                                                   f"@{prefix}.xota.x", 1)
+        for parameter in parameters:
+            extra += [f"let {name}_{parameter} = {path}[{parameter}]", f"print {name}_{parameter}"]
+    deck = "\n".join(lines[:where] + extra + lines[where:])
+    run = spice.run(deck, folder)
+    names = [f"{name}_{parameter}" for name in devices for parameter in parameters]
+    return run.figures(names + list(sizing.BENCH_FIGURES))
 
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory):
-    kit = kits.load("sky130")
-    _, found = sizes.read_ota(ROOT / "design" / "sky130" / "sizes.toml")
-    lines = sizing.bench_deck(kit, found, "tt").splitlines()
-    where = lines.index("op") + 1
-    extra = []
-    for name in DEVICES:
-        for parameter in PARAMETERS:
-            extra += [f"let {name}_{parameter} = {probe(kit, name)}[{parameter}]", f"print {name}_{parameter}"]
-    deck = "\n".join(lines[:where] + extra + lines[where:])
-    run = spice.run(deck, tmp_path_factory.mktemp("ota_bench"))
-    names = [f"{name}_{parameter}" for name in DEVICES for parameter in PARAMETERS]
-    return run.figures(names + list(sizing.BENCH_FIGURES))
+    return bench_operating_point(kits.load("sky130"), DEVICES, PARAMETERS, tmp_path_factory.mktemp("ota_bench"))
 
 
 def test_gain_against_hand_calculation(operating_point):

@@ -1,13 +1,13 @@
 import math
 import shutil
-import subprocess
 import types
 from pathlib import Path
 
 import pytest
 
-from nundrift import cli, gmid, kits, sizes, sizing, spice, switches
+from nundrift import cli, gmid, kits, sizes, sizing
 from nundrift.sizing import cascode_gain
+from test_ota_bench import bench_operating_point
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = kits.load("sg13g2")
@@ -19,18 +19,7 @@ PARAMETERS = ("gm", "gds", "gmb")
 
 @pytest.fixture(scope="module")
 def operating_point(tmp_path_factory):
-    _, found = sizes.read_ota(COMMITTED)
-    lines = sizing.bench_deck(KIT, found, "tt").splitlines()
-    where = lines.index("op") + 1
-    extra = []
-    for name in DEVICES:
-        path = switches.device_path(KIT, name, sizing.ota.device(name).kind).replace("@n.x", "@n.xota.x", 1)
-        for parameter in PARAMETERS:
-            extra += [f"let {name}_{parameter} = {path}[{parameter}]", f"print {name}_{parameter}"]
-    deck = "\n".join(lines[:where] + extra + lines[where:])
-    run = spice.run(deck, tmp_path_factory.mktemp("ota_sg13g2"))
-    names = [f"{name}_{parameter}" for name in DEVICES for parameter in PARAMETERS]
-    return run.figures(names + list(sizing.BENCH_FIGURES))
+    return bench_operating_point(KIT, DEVICES, PARAMETERS, tmp_path_factory.mktemp("ota_sg13g2"))
 
 
 def test_gain_against_hand_calculation(operating_point):
@@ -76,17 +65,6 @@ def test_build_writes_the_netlist_without_a_layout(tmp_path, capsys):
     assert built.read_text() == (ROOT / "design" / "sg13g2" / "ota.spice").read_text()
     assert " ng=" in built.read_text() and " nf=" not in built.read_text()
     assert not (tmp_path / "build" / "sg13g2" / "gds").exists()
-
-
-def test_shrunk_pair_fault_drops_the_gain(tmp_path):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT / "design", copy / "design")
-    patch = ROOT / "tests" / "faults" / "ota_pair_shrunk_sg13g2.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    _, found = sizes.read_ota(copy / "design" / "sg13g2" / "sizes.toml")
-    assert found["minn"].total_width < sizes.read_ota(COMMITTED)[1]["minn"].total_width
-    run = spice.run(sizing.bench_deck(KIT, found, "slow"), tmp_path / "slow")
-    assert run.figures(["dc_gain_db"])["dc_gain_db"] < 40
 
 
 def test_gmid_tables_of_the_kit(tmp_path):

@@ -133,13 +133,16 @@ def test_sizing_rebuilds_the_committed_file(tmp_path):
                              for corner in sizing.CORNER_NAMES})
 
 
-def test_shrunk_pair_fault_drops_the_gain(tmp_path):
+@pytest.mark.parametrize("kit_name, patch", [("sky130", "ota_pair_shrunk.patch"),
+                                              ("sg13g2", "ota_pair_shrunk_sg13g2.patch")])
+def test_shrunk_pair_fault_drops_the_gain(kit_name, patch, tmp_path):
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "design", copy / "design")
-    patch = ROOT / "tests" / "faults" / "ota_pair_shrunk.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
-    _, found = sizes.read_ota(copy / "design" / "sky130" / "sizes.toml")
-    assert found["minn"].total_width < sizes.read_ota(COMMITTED)[1]["minn"].total_width
-    kit = kits.load("sky130")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True,
+                   capture_output=True)
+    _, found = sizes.read_ota(copy / "design" / kit_name / "sizes.toml")
+    _, committed = sizes.read_ota(ROOT / "design" / kit_name / "sizes.toml")
+    assert found["minn"].total_width < committed["minn"].total_width
+    kit = kits.load(kit_name)
     run = sizing.spice.run(sizing.bench_deck(kit, found, "slow"), tmp_path / "slow")
     assert run.figures(["dc_gain_db"])["dc_gain_db"] < 40

@@ -310,13 +310,14 @@ def input_capacitance_ff(tables, sizes, pair_current):
 
 # check with the testbench
 
-def bench_deck(kit, sizes, corner):
+def bench_deck(kit, sizes, corner, subcircuit=None):
+    """The OTA bench at a corner, on the OTA written from `sizes` or on the given subcircuit lines."""
     if not BENCH.is_file():
         raise SizingError(f"no testbench at {BENCH}")
     bench = BENCH.read_text().splitlines()
     process, supply, temperature = kit.CORNERS[corner]
     head = [bench[0], *kit.model_lines(process), *getattr(kit, "SIZING_OPTIONS", ()), f".param vdd={supply:g}",
-            f".temp {temperature:g}", *netlist.ota_subckt(kit, sizes)]
+            f".temp {temperature:g}", *(subcircuit or netlist.ota_subckt(kit, sizes))]
     body = bench[1:]
     # the kit's compiled models load at the start of the control section
     osdi = getattr(kit, "osdi_lines", list)()

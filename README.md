@@ -75,3 +75,4 @@ from the project's lock.
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for the fault patches |
 | `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, bench times |
+| `study/` | probe cells and scripts behind the topology choices of the OTA study, not part of any signed-off block |
