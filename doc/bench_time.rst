@@ -114,6 +114,13 @@ Whole sign-off run
      - about 4 min 40 s (``spec`` 254 s, ``faults`` 45 s)
      - 12 min 28 s
 
+   * - ``.ci/run`` on a fresh clone at commit ca641e3, with the SG13G2 OTA
+       and both kits' sign-off runs at once (514 unit tests over 8 workers)
+     - 4 min 49 s
+     - about 4 min 10 s for both runs (SKY130 ``spec`` 226 s and
+       ``faults`` 46 s; SG13G2 ``spec`` 2 s and ``faults`` 3 s)
+     - 11 min 32 s
+
 All runs are fresh clones with an empty HOME on a machine where ``nproc``
 reports 8 cores, on 2026-12-25. The figures of the first run were reported
 with the request to spread the unit tests and were not taken again. In the

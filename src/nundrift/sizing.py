@@ -74,7 +74,7 @@ TUNED = ("ROLES", "CASCODE_LENGTHS", "MIRROR_LENGTHS", "PSOURCE_HEADROOM", "MIRR
 
 
 def setting(kit, name):
-    """A sizing setting, from the kit's OTA_SETTINGS where it gives one."""
+    """A sizing setting, from the kit's OTA_SETTINGS where it gives one (the default for no kit)."""
     if name not in TUNED:
         raise SizingError(f"'{name}' is not a sizing setting that a kit can tune")
     value = getattr(kit, "OTA_SETTINGS", {}).get(name, globals()[name])
@@ -347,11 +347,8 @@ def worst(values, lowest=True):
 
 
 def unmet(results, kit=None):
-    if kit is None:
-        aim, top, (low, high) = GAIN_AIM_DB, GAIN_MAX_DB, RANGE_FIGURES
-    else:
-        aim, top = setting(kit, "GAIN_AIM_DB"), setting(kit, "GAIN_MAX_DB")
-        low, high = setting(kit, "RANGE_FIGURES")
+    aim, top = setting(kit, "GAIN_AIM_DB"), setting(kit, "GAIN_MAX_DB")
+    low, high = setting(kit, "RANGE_FIGURES")
 
     def column(name):
         missing = [corner for corner, figures in results.items() if name not in figures]
