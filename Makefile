@@ -3,9 +3,10 @@ KITS = sky130 sg13g2
 PYTHON ?= python3
 JOBS ?= auto
 
-# cells whose schematics each kit commits
-CELLS_sky130 = ota integrator
+# cells whose schematics each kit commits, and the ideal phases of its integrator benches
+CELLS_sky130 = ota integrator clkgen
 CELLS_sg13g2 = ota
+VIEWS_sky130 = phases
 
 # this tree's sources come first, ahead of an editable install made from another clone
 export PYTHONPATH := $(CURDIR)/src
@@ -29,7 +30,7 @@ build: $(INSTALLED)
 	$(PYTHON) -m nundrift.cli build --kit $(KIT)
 
 design: build
-	cp $(foreach cell,$(CELLS_$(KIT)),build/$(KIT)/spice/$(cell).spice) design/$(KIT)/
+	cp $(foreach cell,$(CELLS_$(KIT)) $(VIEWS_$(KIT)),build/$(KIT)/spice/$(cell).spice) design/$(KIT)/
 
 signoff: build
 	signoff run signoff/nundrift_$(KIT).toml; status=$$?; \

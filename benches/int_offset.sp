@@ -18,20 +18,9 @@ vvref vref 0 {vref}
 vvin vin 0 {vref}
 vvcm vcm 0 {vref+vos}
 
-* phases with the ideal benches' timing: 5 ns gaps, 1a and 2a 5 ns early, e and o two
-* edges inside 1 and 2, so that e rises 17 ns after 1a or 2a starts to fall
-vp1 p1 0 pulse(0 {vdd} 5n 1n 1n 3895.25n 7812.5n)
-vp1_b p1_b 0 pulse({vdd} 0 5n 1n 1n 3895.25n 7812.5n)
-vp1a p1a 0 pulse(0 {vdd} 5n 1n 1n 3890.25n 7812.5n)
-vp1a_b p1a_b 0 pulse({vdd} 0 5n 1n 1n 3890.25n 7812.5n)
-vp2 p2 0 pulse(0 {vdd} 3911.25n 1n 1n 3895.25n 7812.5n)
-vp2_b p2_b 0 pulse({vdd} 0 3911.25n 1n 1n 3895.25n 7812.5n)
-vp2a p2a 0 pulse(0 {vdd} 3911.25n 1n 1n 3890.25n 7812.5n)
-vp2a_b p2a_b 0 pulse({vdd} 0 3911.25n 1n 1n 3890.25n 7812.5n)
-vpe pe 0 pulse(0 {vdd} 7n 1n 1n 1938.125n 3906.25n)
-vpe_b pe_b 0 pulse({vdd} 0 7n 1n 1n 1938.125n 3906.25n)
-vpo po 0 pulse(0 {vdd} 1960.125n 1n 1n 1938.125n 3906.25n)
-vpo_b po_b 0 pulse({vdd} 0 1960.125n 1n 1n 1938.125n 3906.25n)
+* ideal phases: 5 ns gaps, 1a and 2a 5 ns early, e and o two edges inside 1 and 2, so
+* that e rises 17 ns after 1a or 2a starts to fall
+.include $ROOT/design/sky130/phases.spice
 
 * reset through the first period, trim at code 8
 vrst rst 0 pwl(0 {vdd} 7.8125u {vdd} 7.8135u 0)

@@ -48,11 +48,51 @@ CI budget (35 minutes for both kits in parallel).
      - 43 to 53
      - about 1000
 
+   * - ``clk_supply`` (SKY130, second deck of the ``int_step`` command)
+     - one transient of one period of the clock generator alone, at the
+       default tolerances
+     - with every ``int_step`` run: 26
+     - 9 to 10
+     - about 250
+
+   * - ``clk_gap`` (SKY130, schematic until the layout exists)
+     - one transient of 3 periods (23.5 µs), the clock generator driving
+       the idle integrator, default tolerances, steps of at most 0.2 ns
+     - 3 corners, and 6 more for the faults ``eo_overlap`` and ``e_early``
+     - 184 to 186 (20 to 35 with steps of up to 2 ns)
+     - about 1700
+
+   * - ``clk_drives_integrator`` (SKY130, schematic until the layouts exist)
+     - two transients of 6 periods each, two integrators and the clock
+       generator, at the tolerances of ``int_step``
+     - 3 corners
+     - about 630, or about 52 per simulated period
+     - about 1900
+
    * - ideal step and offset benches (unit tests, not ``signoff``)
      - one transient of 21 periods, two copies of the circuit
      - about 40 in the unit tests, and 2 sessions of 20 seeds
      - 0.3 to 1.0, and about 15 per 20-seed session
      - about 60
+
+The clock generator's logic is what costs: with its devices (176 in the form then measured) in a
+circuit of the step bench every time point takes four to five times as
+long, even with the generator unclocked and unpowered (135 s against 30 s
+for a whole ``int_step`` run with the same 120,000 iterations, tt,
+2026-12-25), and clocked at the step bench's tolerances it takes about 50 s
+a period. The generator therefore runs in the step bench only in the short
+deck ``clk_supply``, and ``clk_drives_integrator`` keeps to five periods
+after the reset. The ``clk_gap``, ``clk_supply`` and
+``clk_drives_integrator`` figures are wall times of single runs by
+``nundrift.transistor`` on 2026-12-25 with up to seven runs at once on
+8 cores; the steps of 0.2 ns in ``clk_gap`` place its edges to about
+0.1 ns and cost a factor of about 6. In ``signoff run
+signoff/nundrift_sky130.toml`` of 2026-12-25 with the final generator, and
+other runs on the machine, the ``spec`` check took 1294 s and the seven
+faults 647 s. The three ``clk_drives_integrator`` runs set the length of
+``spec``, and the faults ``eo_overlap`` and ``e_early``, three ``clk_gap``
+runs each on one core, that of ``faults``. The fault
+``e_early_offset`` adds 3 ``int_offset`` runs to the 26 above.
 
 The core seconds of ``ota_ac`` were measured by running the deck that
 ``signoff run`` left for each corner (extracted OTA, one thread) under

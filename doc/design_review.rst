@@ -105,7 +105,10 @@ Findings of the plan review
        step bench ``int_step`` (26 runs a sign-off run, 52 to 66 core
        seconds each, measured 2026-12-25) and the wall times of the unit
        tests and of the whole ``.ci/run`` before and after the unit tests
-       were spread over the cores.
+       were spread over the cores. The clock generator has its own benches
+       there; with its logic in a step-bench circuit each step run took
+       four to five times as long, so the step bench counts its current
+       from a separate one-period deck.
    * - R5
      - A row with samples runs at the typical corner only, so
        ``step_error`` alone leaves slow and fast unchecked.
@@ -133,8 +136,19 @@ Findings of the plan review
        γ/(k/A) from 0.98 to 94.6 (test_early_e_leaves_the_offset_window,
        with a clock that the test writes from its own cases; the
        product's clock has the design's timing only).
-       Clock generator step: rows ``clk_gap`` and ``clk_sequence`` and the
-       fault ``e_early`` (pending).
+       In the clock generator the rise of e waits for the delayed fall of o
+       and of the outgoing 1a or 2a (Clock generator on SKY130,
+       Operation). The row ``clk_e_order`` holds that order, and
+       ``clk_gap`` holds it with the non-overlap gaps, at tt, slow and fast
+       on the schematic: 10.59 ns and 9.92 ns at least, at fast, in
+       ``signoff run signoff/nundrift_sky130.toml`` of 2026-12-25 with the
+       final design. The fault ``e_early`` makes e rise 0.27 to 0.47 ns
+       before 1a or 2a has fallen and fails ``clk_e_order`` at every corner
+       in that run. The same patch gives the ideal phases of the integrator
+       benches an e 2 ns before 1a or 2a starts to fall, and the fault
+       ``e_early_offset`` then fails ``offset_factor`` with γ/(k/A) of 12.8
+       to 30.8. The layout half of the rows waits for the generator's
+       layout (pending).
    * - R7
      - The mux has a dead zone at slow and cold. At ss, 1.62 V, -40 °C the
        body-affected thresholds exceed the gate drive, and the NMOS needed
@@ -185,8 +199,15 @@ Cases from the second review
        1a/2a advance at every corner, and a project row runs the extracted
        clock generator driving the integrator for a few periods against
        the ideal-phase run.
-     - Not built yet. Clock generator step: rows ``clk_sequence`` and
-       ``clk_drives_integrator`` (pending).
+     - Rows ``clk_sequence`` (0 quarters out of order at tt, slow and
+       fast) and ``clk_drives_integrator`` with ``clk_drives_step`` (the
+       generator's schematic drives the integrator's schematic for five
+       periods: slopes within 0.35 to 0.71 % and increments within 0.022
+       to 0.071 % of the ideal-phase run) in ``signoff run
+       signoff/nundrift_sky130.toml`` of 2026-12-25. The clock tool's own
+       cases show e and o swapped (11 quarters out of order) and 1a falling
+       after 1 (a negative advance, counted) (test_clock_timing). The
+       extracted generator waits for its layout (pending).
    * - 2
      - No row tested the OTA with its output more than about 30 mV from
        vref, because the step and offset benches move the output little
@@ -399,3 +420,103 @@ crossings with a 0.42 µm switch, the sample times and the sign of γ, the
 numerical floor (1.1 % of the ratio at fast, under 0.1 % at tt), mismatch
 kept across the two runs, and the netlist writer's and sizes reader's
 handling of the dummy.
+
+Review of the clock generator
+-----------------------------
+
+The clock generator departs from the plan in two ways: it has a reset pin,
+which the plan's pin table does not list, and the step bench takes the
+generator's current from a deck of its own instead of a short run inside
+the step deck (see Clock generator on SKY130). The generator and both
+changes were reviewed by a reviewer with no part in them, with own runs of
+``clk_gap``, ``clk_drives_integrator`` and ``int_offset`` on copies, the
+two fault patches and a made-up waveform, on 2026-12-25. Its findings and
+what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The reset held the masters at 1 and the outputs at 0. Released
+       with ``clk`` high, both flops jumped from 00 to 11 at once, 1e was
+       skipped and the first quarter was 1o (10 quarters out of order).
+     - high
+     - The reset holds master and output at 0, and a flop on the fall of
+       ``clk`` ends the reset only at a fall of ``clk``.
+     - test_reset_released_at_any_time: released with ``clk`` high, and
+       0.2 ns before and after a rise, every case starts with 1e.
+   * - G2
+     - ``rst`` is not in the plan's pin table, and nothing says what
+       drives it or when it may be released.
+     - medium
+     - The pin and its rule (released at any time, 1e starts at the first
+       rise of ``clk`` after the next fall) are recorded in the clock
+       generator notes and here.
+     - Clock generator on SKY130, Ports and Operation.
+   * - G3
+     - ``clk_gap`` took steps of up to 2 ns, so the gated edges were
+       placed to about 2 ns and the gaps read up to 2 ns low.
+     - medium
+     - The bench takes steps of at most 0.2 ns. While the step sizes were
+       probed, a run at 0.5 ns showed the counter skipping 2e: at a rise
+       of ``clk`` a slave opened while its own feedback still drove it,
+       and the new state ran back into the master. The latches now keep
+       their state through long-channel keepers, each counter flop takes
+       its data through a hold delay, and the clock buffer is stronger.
+     - The sequence is right at steps of 2, 0.5 and 0.2 ns at fast, and at
+       0.2 ns at tt and slow (runs of 2026-12-25, Clock generator on
+       SKY130, Results).
+   * - G4
+     - The e-order rule looked only from each fall of 1a or 2a to the
+       nearest rise of e, so a stray pulse of e 25 ns before the fall
+       passed.
+     - medium
+     - The rule also looks from every rise of e to the nearest fall of 1a
+       or 2a.
+     - test_stray_e_before_the_fall_of_1a_or_2a (-25.8 ns).
+   * - G5
+     - ``e_early`` also removes the o interlock, so ``clk_gap`` fails
+       through the e/o overlap even if the e-order measurement were
+       broken, and e leads by 0.41 ns at tt, not 2 ns.
+     - medium
+     - A row ``clk_e_order`` holds the e-order part alone, and the fault
+       aims at it. On the generator e cannot be put 2 ns ahead while o and
+       the outgoing advanced phase fall together from the counter; the
+       2 ns lead is on the ideal phases, where the offset row fails.
+     - The fault ``e_early`` on ``clk_e_order`` and ``e_early_offset`` on
+       ``offset_factor`` in every sign-off run.
+   * - G6
+     - The 1 % slope tolerance of ``clk_drives_integrator`` was set from
+       the data and tied to no budget; the bench's numerical floor and the
+       cause of the shift (edge rates or the longer advance) were not
+       taken.
+     - medium
+     - The increment tolerance is tied to the charge-injection share of
+       the step-error budget; the slope tolerance is stated in
+       input-referred terms with the note that it followed the first run.
+     - Floor and cause not taken (pending, unbuilt:check:clk_drives_floor).
+   * - G7
+     - The separate deck of the generator's current is not recorded as a
+       departure, and the layout half of ``supply_current`` would never
+       see an extracted generator.
+     - medium
+     - Recorded here, under R4 and in the notes; the step bench command
+       stops with an error once a generator layout exists.
+     - Pending (unbuilt:check:step_bench_extracted_clkgen).
+
+The reviewer found sound: the decode of the Johnson counter (one literal
+per counter bit in every gate), the interlocks, which all sense the output
+nets, the drivers (10-90 % edges of at most 0.47 ns at slow), the load
+capacitors of ``clk_supply.sp``, which a unit test holds to the integrator
+netlist, the cost argument for the separate deck (135 s against 30 s a
+step run), and the ideal-phase half of ``e_early`` (γ/(k/A) of 13.7 at
+tt). It noted that the gaps rest on the margin of the 5 µm delay lines
+(about 10 ns at fast against 5 ns) with no mismatch run, and that no bench
+holds the wiring between the generator and the switches (pending,
+unbuilt:check:clk_mismatch_wiring).

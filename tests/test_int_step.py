@@ -56,8 +56,9 @@ def test_step_error_sign_at_the_ota_gain(typical, tmp_path):
 
 
 def test_supply_against_the_ota_alone(typical):
-    # the OTA draws 20 uA at tt and the reference 2 uA; the switches' share is their leakage
-    assert typical["supply_ua"] == pytest.approx(22.0, abs=0.2)
+    # the OTA draws 20 uA at tt and the reference 2 uA, the switches' share is their leakage,
+    # and the clock generator adds about 0.2 uA
+    assert typical["supply_ua"] == pytest.approx(22.2, abs=0.2)
 
 
 def test_unknown_corner_fails():

@@ -118,10 +118,14 @@ def pulses_of(deck):
     return found
 
 
-@pytest.mark.parametrize("bench", ["int_step", "int_offset"])
+@pytest.mark.parametrize("bench", ["int_step", "int_offset", "int_trim", "clk_drives_integrator"])
 def test_bench_has_the_ideal_clock(bench):
+    # the benches take their phases from the generator's writer, and carry none of their own
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ".include $ROOT/design/sky130/phases.spice" in text.splitlines()
     clock = netlist.Clock()
-    found = pulses_of((ROOT / "benches" / f"{bench}.sp").read_text())
+    assert not set(pulses_of(text)) & {net for name in clock.pulses() for net in (name, f"{name}_b")}
+    found = pulses_of((ROOT / "design" / "sky130" / "phases.spice").read_text())
     for name, (rise, fall, repeat) in clock.pulses().items():
         for net in (name, f"{name}_b"):
             assert found[net] == pytest.approx((rise, fall, repeat), abs=1e-13), net

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import calibrate as calibration
-from . import capacitors, charge, gmid, kits, netlist, reconstruction, sizes, sizing, spice, switches, transistor
+from . import capacitors, charge, clkgen, gmid, kits, netlist, reconstruction, sizes, sizing, spice, switches, transistor
 
 
 def committed_sizes(root, kit):
@@ -70,6 +70,10 @@ def build(kit, root):
     folder = root / "build" / kit.NAME
     spice = netlist.write_ota(kit, found, folder / "spice" / "ota.spice", command)
     integrator = netlist.write_integrator(kit, table, switch_sizes, folder / "spice" / "integrator.spice", command)
+    if hasattr(kit, "CLOCK_DELAY"):
+        clock = clkgen.write_clkgen(kit, integrator, folder / "spice" / "clkgen.spice", command)
+        phases = clkgen.write_phases(folder / "spice" / "phases.spice", command)
+        print(f"wrote {clock.relative_to(root)} and {phases.relative_to(root)}")
     if not getattr(kit, "LAYOUT", False):
         print(f"wrote {spice.relative_to(root)} and {integrator.relative_to(root)}; "
               f"kit {kit.NAME} has no layout generator yet, so no GDS")
@@ -117,7 +121,7 @@ def main(argv=None):
             {"size": size, "build": build}[args.command](kit, root)
     except (kits.UnknownKit, sizes.SizesError, sizing.SizingError, gmid.TableError, spice.SpiceError,
             capacitors.CapacitorError, switches.SwitchError, charge.ChargeError,
-            reconstruction.ReconstructionError, netlist.NetlistError, transistor.BenchError,
+            reconstruction.ReconstructionError, netlist.NetlistError, clkgen.ClockError, transistor.BenchError,
             calibration.CalibrationError, FileNotFoundError) as error:
         print(f"nundrift: {error}", file=sys.stderr)
         return 2

@@ -46,8 +46,9 @@ def ngspice():
     return found
 
 
-def run(deck, folder, name="deck", timeout=300):
-    """Runs a deck in batch mode in its own folder and returns its output."""
+def run(deck, folder, name="deck", timeout=300, spiceinit=True):
+    """Runs a deck in batch mode in its own folder and returns its output. Without `spiceinit`
+    the folder gets no .spiceinit of its own, so that ngspice reads the caller's (sign-off's)."""
     text = deck if isinstance(deck, str) else "\n".join(deck)
     if ".control" in text and "set num_threads=1" not in text:
         text = text.replace(".control", ".control\nset num_threads=1", 1)
@@ -56,7 +57,8 @@ def run(deck, folder, name="deck", timeout=300):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    if spiceinit:
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     (folder / f"{name}.sp").write_text(text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import spice
+from . import spice, step_bench
 
 STEP_FIGURES = ("ota_gain", "increment", "step_error_signed_pct", "supply_ua")
 REFERENCE_OPTIONS = ".options method=gear reltol=1e-6 chgtol=1e-18 vntol=1e-9 abstol=1e-13"
@@ -62,6 +62,8 @@ def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=No
     if not path.is_file():
         raise BenchError(f"no bench at {path}")
     title, _, body = path.read_text().partition("\n")
+    # the project's root, as sign-off gives it to the decks' includes
+    body = body.replace("$ROOT", str(Path(root).resolve()))
     if options is not None:
         found = [line for line in body.splitlines() if line.startswith(".options ")]
         if len(found) != 1:
@@ -87,7 +89,9 @@ def step_run(kit, root, folder, corner="tt", options=None, extra=(), timeout=900
     """Figures of the step bench on the committed schematic, with the op-amp gain of the same run."""
     deck = bench_deck(kit, root, "int_step", corner, options=options, extra=(*GAIN_LINES, *extra),
                       control=GAIN_CONTROL)
-    return spice.run(deck, Path(folder), name="int_step", timeout=timeout).figures(STEP_FIGURES)
+    clock = bench_deck(kit, root, "clk_supply", corner, cells=("clkgen",))
+    lines, _ = step_bench.run(deck, clock, Path(folder), timeout=timeout)
+    return spice.parse_figures("\n".join(lines), STEP_FIGURES, folder)
 
 
 TRIM_PARAMS = ("trim0", "trim1", "trim2", "trim3")

@@ -162,3 +162,20 @@ def mim_model_lines(process, mismatch=False):
 def mim_instance(name, plus, minus, width, length):
     # sizes are plain um because the combined library sets scale=1.0u
     return f"x{name} {plus} {minus} {MIM} w={width} l={length}"
+
+
+# clock generator
+# gate capacitance of nfet_01v8 with its channel on, from an AC run at tt (1.30 fF/um at
+# L = 0.15 um and 7.12 fF/um at 1 um)
+GATE_CAP_AREA = 6.85e-15
+GATE_CAP_EDGE = 0.28e-15
+# ohm um, from 10-90 % edges of an inverter into 50 fF at ss, 1.62 V, 125 C
+DRIVE_RESISTANCE = {"n": 2.67e3, "p": 6.83e3}
+CLOCK_LOGIC = {"n": 0.42, "p": 0.84}
+# width, length and inverters of each delay line
+CLOCK_DELAY = (0.42, 5.0, 2)
+# length of the two inverters in front of each counter flop, and of the flops' keepers
+CLOCK_HOLD_LENGTH = 1.0
+CLOCK_KEEPER_LENGTH = 1.0
+# 10-90 % edge of every output at the slow corner
+CLOCK_EDGE = 0.5e-9

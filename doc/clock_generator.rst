@@ -1,0 +1,364 @@
+Clock generator on SKY130
+=========================
+
+The cell ``clkgen`` turns the master clock ``clk`` at 4·fs (512 kHz) into
+the four-phase clock of the integrator. It is drawn at transistor level from
+own static gates (inverters, NAND, NOR and transmission gates of
+``nfet_01v8`` and ``pfet_01v8``, 208 devices) and is written by
+``nundrift build --kit sky130`` to ``design/sky130/clkgen.spice``. The same
+build writes ``design/sky130/phases.spice``, the ideal phase sources that
+the integrator benches use, so that both views of the clock come from one
+writer.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``clk``
+     - master clock, 512 kHz; every rising edge starts a quarter
+   * - ``rst``
+     - reset, active high; holds the counter in 2o, and may be released at
+       any time (the plan's pin table has no reset; see Operation)
+   * - ``p1``, ``p1a``, ``p2``, ``p2a``, ``pe``, ``po``
+     - phases 1, 1a, 2, 2a, e and o, active high (NMOS gates)
+   * - ``p1_b`` … ``po_b``
+     - their complements, active low (PMOS gates)
+   * - ``vdd``, ``vss``
+     - supply and ground
+
+Operation
+---------
+
+Two master-slave flops form a Johnson counter clocked on the rise of
+``clk``. Its state runs 00, 10, 11, 01 for the quarters 2o, 1e, 1o, 2e, so
+that one bit changes at each edge and the decoded quarters have no glitches.
+The reset clears both flops, master and slave, which puts the counter in 2o.
+It takes hold at once, but a third flop clocked on the fall of ``clk`` ends
+it only at a fall of ``clk``, half a clock period before the next rise.
+Whenever ``rst`` is released, the first rise of ``clk`` after that fall
+starts 1e, and the quarters then follow as 1e, 1o, 2e, 2o.
+
+Each latch of the flops holds its state through a keeper inverter of
+0.42/1 µm, which the gate that drives the latch overrides, and each counter
+flop takes its data through two inverters of 1 µm length. While ``ck_b``
+has fallen and ``ck`` has not yet risen, a master and the slave of the
+other flop are both open, and the delay keeps the new output of one flop
+out of the other's master. The clock buffer is twice the logic width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quarter
+     - Counter
+     - Active phases
+   * - 1e
+     - 10
+     - 1, 1a, e
+   * - 1o
+     - 11
+     - 1, 1a, o
+   * - 2e
+     - 01
+     - 2, 2a, e
+   * - 2o
+     - 00
+     - 2, 2a, o
+
+Every output has a delay line, two inverters of 0.42/5 µm, fed from the
+output net itself. A phase may rise only once the delayed copies of the
+phases it must not overlap are low, so each gap is one delay line's time
+plus a few gate delays at every corner:
+
+* 1a and 1 rise a delay after 2 has fallen, and 2a and 2 a delay after 1.
+* 1 and 2 fall a delay after 1a and 2a, which gives the advance of the
+  bottom-plate phases.
+* e rises a delay after o has fallen and, in 1e, after 2a has fallen, and
+  in 2e after 1a has fallen. This is the edge order of the architecture
+  plan (Clocking), taken from the fall of 1a and 2a themselves.
+* o rises a delay after e has fallen.
+
+At the quarter edges where phase 1 hands over to phase 2, o and the
+outgoing advanced phase fall together from the counter, e rises a delay
+later, the outgoing main phase falls at the same time, and the incoming
+main and advanced phases rise one more delay later.
+
+Output drivers
+--------------
+
+Each phase has two output inverters: the first drives the complement and
+the second drives the phase from the complement, so the complement switches
+first at both edges and the delay line, fed from the phase, sees the last
+edge. The drivers are sized for the gate load of the integrator's switches,
+which the writer sums from the integrator netlist for each phase net as
+W·(L·6.85 fF/µm² + 0.28 fF/µm), and for the delay line that the phase
+feeds. Each device gets the width that gives a 10-90 % edge of 0.5 ns into
+that load at the slow corner (2.2·R·C, with 2.67 kΩ·µm for the NMOS and
+6.83 kΩ·µm for the PMOS, from inverter edges into 50 fF at ss, 1.62 V,
+125 °C), and at least the logic widths of 0.42 and 0.84 µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Switch gates (integrator)
+     - Load taken
+   * - ``p1``
+     - input switch NMOS, 11.79 µm
+     - 15.4 fF
+   * - ``p1_b``
+     - input switch PMOS, 17.7 µm
+     - 23.1 fF
+   * - ``p1a``, ``p2a``, ``p2``, ``po``
+     - one NMOS of 2.39 µm each
+     - 3.1 fF
+   * - ``pe``
+     - 2.39 µm and the 0.63 µm x switch
+     - 3.9 fF
+
+An AC run of the committed integrator in phase 1e (test_clkgen,
+test_gate_loads_against_a_simulation, 2026-12-25) gives 15.71 fF on ``p1``
+and 18.30 fF on ``p1_b``, so the rule is within 2 % for the NMOS and 26 %
+high for the PMOS, on the safe side. Because the delay line that each phase
+feeds is the larger load (29 fF), the phase drivers come out at 0.42 µm
+NMOS and 0.97 to 1.0 µm PMOS, and 0.525/1.335 µm for ``p1``. The complement
+drivers stay at the logic widths.
+
+Ideal phases of the integrator benches
+--------------------------------------
+
+``phases.spice`` holds PULSE sources for the twelve phase nets with 1 ns
+edges: phases 1 and 2 leave 5 ns at each end of their half, 1a and 2a fall
+5 ns before them, and e and o switch two edges inside phases 1 and 2, so
+that e rises 17 ns after 1a or 2a starts to fall. ``int_step``,
+``int_offset``, ``int_trim`` and ``clk_drives_integrator`` include it
+through ``$ROOT``. It equals the sources that those benches carried before
+the generator existed, and the figures of the integrator benches did not
+move (step error -0.0306 % at tt in ``signoff sim`` of 2026-12-25, as
+before).
+
+Benches and rows
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``clk_gap``
+     - least gap between phases that must not overlap, and least time from
+       the fall of 1a or 2a to the rise of e
+     - at least 5 ns
+   * - ``clk_e_order``
+     - the e-order part of ``clk_gap`` alone
+     - at least 5 ns
+   * - ``clk_sequence``
+     - quarters out of order, and falls of 1 or 2 that do not come after
+       those of 1a or 2a
+     - 0
+   * - ``clk_supply``
+     - mean supply current of the generator into the integrator's gates
+     - at most 5 µA
+   * - ``clk_drives_integrator``
+     - larger change of the two step slopes with the generator in place of
+       the ideal phases
+     - at most 1 %
+   * - ``clk_drives_step``
+     - change of the step increment, likewise
+     - at most 0.1 %
+
+``benches/clk_gap.sp`` runs the generator on a supply of its own, driving
+the integrator's phase pins with the integrator idle at ``vref``, for 2.5
+periods after the reset. It writes the twelve phase nets and ``clk`` with
+``wrdata``, and ``nundrift.clock_timing`` measures them after the run. A
+phase counts as active while its net is above 10 % of VDD or its complement
+is below 90 % of VDD, which is when an NMOS or a PMOS of its switches may
+start to conduct. Edges are interpolated linearly between samples, and the
+run takes steps of at most 0.2 ns. The pairs that must not overlap are 1
+with 2, 1 with 2a, 1a with 2, 1a with 2a, and e with o. An overlap counts
+as a negative gap. The e order is the signed time from each fall of 1a or
+2a to the nearest rise of e, and from each rise of e back to the nearest
+fall of 1a or 2a, so an early e, or a stray pulse of e shortly before the
+fall, gives a negative value. ``clk_e_order`` holds this part alone. The sequence is read in the middle of every quarter, and the first
+quarter after the reset must be 1e. The tool fails, rather than passing,
+when a column, a fall of 1a or 2a, or eight whole quarters are missing.
+
+``benches/clk_drives_integrator.sp`` runs two integrators in one
+transient: one on the ideal phases and one on the generator, both from the
+same reset, at the tolerances of the step bench. After five periods at
+``vref`` ± 0.7 V it compares the slopes over the last three. The ideal
+phases start with every switch open, and the integrator on them needs about
+two periods to settle from that. A first form with three periods, whose
+slopes ran over the last two, gave changes of 60 to 620 % for this reason. Both slopes of
+the ideal-phase run hold a common drift of about 0.1 mV a period at every
+corner (+0.103 mV at tt, about 67 mV referred to the input), most of it
+charge injection. The slope tolerance of 1 %, about 11 µV a period or 7 mV
+at the input, is a tenth of that drift. It was set after the first run,
+which is reported below, and the numerical floor of the bench has not been
+taken. The increment, which sets the step error, is held to 0.1 %, half of
+the 0.2 % share that the switch sizing gives charge injection in the
+step-error budget, since the generator changes only the switches' edges.
+
+The supply figure of the step bench (``supply_current``) adds the
+generator's mean current over one period, as the architecture plan asks.
+With the generator in the step runs' circuit, even unclocked and
+unpowered, every step run took 135 s instead of 30 s for the same 120,000
+iterations (tt, 2026-12-25), because its devices (176 in the form then measured) are evaluated at
+every time point. The short run is therefore a deck of its own,
+``benches/clk_supply.sp``: the generator clocked for one period out of
+reset into capacitors equal to the gate loads above, at the default
+tolerances, in about 10 s. The sign-off bench ``int_step`` is the command
+``python3 -m nundrift.step_bench --kit sky130``, which runs
+``int_step.sp`` with the netlist that sign-off gives and ``clk_supply.sp``
+with the committed generator schematic. It prints every figure of the step
+deck, ``clkgen_ua`` and their sum ``supply_ua``. ngspice takes sign-off's
+own settings there (``ngbehavior=hsa``), as in sign-off's deck runs. Until
+the generator has a layout, its current comes from the schematic in both
+halves of the row, and the command stops with an error once a generator
+layout exists, until it takes the extracted netlist. A second circuit in the
+step deck itself was tried: a ``.if`` on a parameter fails on the kit's
+model files, and a circuit loaded with ``source`` would need the model
+paths, which sign-off writes into the deck.
+
+Results
+-------
+
+Schematic, ``signoff run signoff/nundrift_sky130.toml`` of 2026-12-25 with
+the final design (the current into capacitors is the ``clkgen_ua`` of the
+``int_step`` command in the same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - least non-overlap gap
+     - 17.55 ns (1 and 2)
+     - 27.11 ns (e and o)
+     - 9.92 ns (1a and 2)
+   * - fall of 1a or 2a to rise of e
+     - 18.32 ns
+     - 28.32 ns
+     - 10.59 ns
+   * - advance of 1a and 2a
+     - 18.76 ns
+     - 28.85 ns
+     - 11.06 ns
+   * - quarters out of order
+     - 0 of 10
+     - 0 of 10
+     - 0 of 10
+   * - generator current, integrator as load
+     - 0.214 µA
+     - 0.317 µA
+     - 0.236 µA
+   * - generator current, capacitors as load
+     - 0.230 µA
+     - 0.321 µA
+     - 0.248 µA
+   * - change of the rising slope
+     - 0.71 %
+     - 0.47 %
+     - 0.35 %
+   * - change of the falling slope
+     - 0.55 %
+     - 0.45 %
+     - 0.15 %
+   * - change of the increment
+     - 0.023 %
+     - 0.022 %
+     - 0.071 %
+   * - ``supply_current`` with the generator
+     - 22.23 µA
+     - 23.00 µA
+     - 21.60 µA
+
+The same run gave the step error at -0.030 %, -0.124 % and +0.065 % at tt,
+slow and fast, as before the generator existed. The first form of the
+generator (176 devices, steps of up to 2 ns in ``clk_gap``) gave 9.04 ns
+at fast; the gaps above come from steps of at most 0.2 ns.
+
+The generator moves both slopes the same way, by -6.9 and -6.4 µV a period
+at tt. It therefore changes the integrator's drift and barely its
+increment. The source of the shift, whether edge rates (0.2 to 0.5 ns
+against the ideal 1 ns) or the longer advance (18 ns against 5 ns), is not
+separated.
+
+Crossings
+---------
+
+``clk_gap`` ran once outside CI at the crossings on 2026-12-25, from the
+sign-off decks of the slow and fast corners of the final design with the
+temperature, supply or res/cap files changed, under sign-off's ngspice
+settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least gap
+     - e order
+     - Sequence errors
+     - Generator current
+   * - ss, 1.62 V, -40 °C (high R and C)
+     - 25.38 ns (e and o)
+     - 26.62 ns
+     - 0
+     - 0.155 µA
+   * - ff, 1.62 V, 125 °C (low R and C)
+     - 21.06 ns (1 and 2)
+     - 21.93 ns
+     - 0
+     - 2.73 µA
+   * - ss, 1.62 V, 125 °C, low R and C
+     - 27.11 ns (e and o)
+     - 28.32 ns
+     - 0
+     - 0.317 µA
+   * - ff, 1.98 V, -40 °C, high R and C
+     - 9.92 ns (1a and 2)
+     - 10.59 ns
+     - 0
+     - 0.236 µA
+
+Every crossing meets the rows. At ff and 125 °C the current is mostly
+leakage of the generator's devices.
+
+Faults
+------
+
+Both faults are patches on a copy of the generator's writer
+(``tests/faults``), rebuilt with ``make design``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Effect (test_clkgen at tt, and the sign-off run of 2026-12-25)
+     - Must fail
+   * - ``eo_overlap``
+     - e and o no longer wait for each other's delayed fall
+     - e and o overlap: ``clk_gap`` -0.66 ns at tt, -0.29 ns at least;
+       the e order stays over 5 ns (test_clkgen)
+     - ``clk_gap``
+   * - ``e_early``
+     - e rises from the counter without waiting for o, 1a or 2a, and the
+       ideal phases of the integrator benches get e 2 ns before 1a or 2a
+       starts to fall, with o ending 8 ns before e
+     - e rises before 1a or 2a has fallen: ``clk_e_order`` -0.27 to
+       -0.47 ns; γ/(k/A) 12.8 to 30.8 on the ideal phases
+     - ``clk_e_order``, and ``offset_factor`` on the ideal-phase offset
+       bench (the fault ``e_early_offset``)
+
+On the generator, ``e_early`` cannot put e exactly 2 ns ahead, because o
+and the outgoing advanced phase fall together from the counter. With its
+gating gone, e rises about as fast as they fall, and the gate delays put it
+0.27 to 0.47 ns ahead. It also overlaps o, which is why the fault aims at
+``clk_e_order`` and not at ``clk_gap``.

@@ -10,7 +10,7 @@ SPICE netlist and drawn as GDS, then judged by the sign-off command.
 
 On a fresh machine with the tools below, two commands do all set-up:
 
-    make            # size the SKY130 OTA and integrator, write their netlists and sizes to design/sky130/, the OTA's GDS to build/
+    make            # size the SKY130 OTA and integrator, write their netlists, the clock generator's and the sizes to design/sky130/, the OTA's GDS to build/
     make test       # unit tests, then a fresh sizing, build and signoff run for each kit
 
 `make` is the main job on its embedded default (`KIT=sky130`). It first
@@ -21,7 +21,9 @@ sizes the OTA, then sizes the integrator for the paper's case (k, the
 smallest op-amp gain, the unit capacitor, the trim and the switches, from
 the equation engine and the reconstructed charge model) and prints a short
 table, and `nundrift build --kit sky130`, which writes the OTA and
-integrator netlists and the OTA layout. `make KIT=sg13g2` does the same
+integrator netlists, the clock generator `clkgen` with its drivers sized
+for the integrator's switches, the ideal phase sources of the integrator
+benches, and the OTA layout. `make KIT=sg13g2` does the same
 for SG13G2, where only the OTA is built so far and has no layout yet.
 `make test` does the same install when it has not been done, runs the
 unit tests across the cores (pytest-xdist, one worker a core;
@@ -71,8 +73,8 @@ from the project's lock.
 |---|---|
 | `src/nundrift/` | the sizing tool, kit data, netlist writers, layout generators, own checks |
 | `design/<kit>/` | committed sizes and netlists, written by `make` |
-| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step`, `int_offset`, `int_trim`) |
+| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step` with `clk_supply`, `int_offset`, `int_trim`, `clk_gap`, `clk_drives_integrator`) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for the fault patches |
-| `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, bench times |
+| `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, the clock generator, bench times |
 | `study/` | probe cells and scripts behind the topology choices of the OTA study, not part of any signed-off block |
