@@ -161,6 +161,13 @@ Whole sign-off run
        ``faults`` 46 s; SG13G2 ``spec`` 2 s and ``faults`` 3 s)
      - 11 min 32 s
 
+   * - ``.ci/run`` on a fresh clone at commit 3e7cd5a, with the clock
+       generator's benches and faults (570 unit tests over 8 workers)
+     - 10 min 19 s
+     - about 29 min for both runs (SKY130 ``spec`` 1139 s and ``faults``
+       578 s; SG13G2 ``spec`` 2 s and ``faults`` 4 s)
+     - 41 min 31 s
+
 All runs are fresh clones with an empty HOME on a machine where ``nproc``
 reports 8 cores, on 2026-12-25. The figures of the first run were reported
 with the request to spread the unit tests and were not taken again. In the

@@ -250,9 +250,10 @@ bench came with a 1.56 µm x switch and its dummy, and differed by under
 
 The sample sigma of 0.060 % is larger than the 0.050 % that the capacitor
 mismatch alone gives, since the OTA's gain and offset move with mismatch
-too. The supply current is the OTA's 20 µA and the reference's 2 µA; the
-switches draw only leakage, and the clock generator's current is not yet
-counted. At the fast corner the step error is positive, which the finite
+too. The supply current is the OTA's 20 µA and the reference's 2 µA, and
+the switches draw only leakage. The figures in the table do not count the
+clock generator; ``supply_current`` now adds its mean current, 0.23 to
+0.32 µA (Clock generator on SKY130, Results). At the fast corner the step error is positive, which the finite
 gain alone does not give (-0.04 % at A = 214). With the first x switch it
 was +0.036 % at the bench's tolerances and +0.037 % at reltol = 10⁻⁶, so
 it belongs to the circuit and not to the solver, and it came with the
