@@ -793,34 +793,57 @@ The rows ``ota_gain_low`` and ``ota_gain_high`` hold the SKY130 range,
 leaves 0.24 V across the NMOS cascode and mirror, and at vref + 0.3 V the
 same across the PMOS folding source and cascode. Each device needs about
 4·kT/q to stay saturated in weak inversion, 0.14 V at 125 °C, so two of
-them need 0.27 V. Three sizings were tried at that range, with the
-cascode bias leaving 0.2, 0.15 and 0.1 V across the sources and mirror
-(and higher gm/ID on the devices of the output stack):
+them need 0.27 V.
 
-.. list-table::
+Three attempts were made at that range. Each sizes the cell on the plan
+of the committed design (its pair current and its cascode and mirror
+lengths) with the cascode bias leaving 0.2, 0.15 and 0.1 V across the
+folding sources and the mirror, and runs the ``ota_ac`` bench at tt, slow
+and fast. ``PYTHONPATH=src python3 study/ota_sg13g2/run.py --attempts``,
+run on 2026-12-25, makes them and writes one record per attempt with the
+sizes that moved and the figures at every corner
+(study/ota_sg13g2/attempt_headroom_0v20.txt, attempt_headroom_0v15.txt and
+attempt_headroom_0v10.txt). The two rows name these records as their
+attempts. Only the bias diodes move. At 0.15 V ``mb5`` shortens from 0.5
+to 0.25 µm, while ``mb7`` stays at 4 µm, the longest 0.15 µm diode in the
+tables, which leaves 0.16 V at tt already in the design. At 0.1 V ``mb5``
+is 0.13 µm and ``mb7`` 2 µm long. The 0.2 V attempt gives the figures of
+the committed design.
+
+.. list-table:: Attempts at 0.3 V either side of vref (run.py --attempts, 2026-12-25)
    :header-rows: 1
 
    * - Headroom
      - slow, 0.3 V under / over vref
      - slow, DC gain
      - tt, DC gain
+     - fast, DC gain
    * - 0.2 V (the design)
      - 29.5 / 23.2 dB
      - 47.5 dB
      - 49.8 dB
+     - 47.7 dB
    * - 0.15 V
-     - 19.9 / 28.6 dB
-     - 38.9 dB
-     - 42.6 dB
+     - 29.4 / 24.3 dB
+     - 46.7 dB
+     - 49.1 dB
+     - 48.0 dB
    * - 0.1 V
-     - 29.3 / 34.8 dB
-     - 37.8 dB
-     - 40.2 dB
+     - 29.0 / 26.1 dB
+     - 38.5 dB
+     - 33.6 dB
+     - 29.5 dB
 
-Less headroom gains a little at the ends and loses the gain at vref, so
-the wider range is out of reach for a single-stage cascoded output at
-1.08 V and both rows stay listed with these figures. The integrator
-benches swing the output by about 12 mV, well inside the 0.15 V range.
+Less headroom gains at most 2.9 dB at the upper end at slow and nothing
+at the lower end, and at 0.1 V the gain at vref falls under 40 dB at every
+corner. The wider range is therefore out of reach for a single-stage
+cascoded output at 1.08 V, and both rows stay listed with these figures.
+An earlier table of these attempts came from sizings that also raised
+gm/ID on the devices of the output stack and were not kept in the
+project. It gave 28.6 and 34.8 dB at the upper end at slow, with 38.9 and
+37.8 dB left at vref, and is replaced by the records above, which the
+runner makes again. The integrator benches swing the output by about
+12 mV, well inside the 0.15 V range.
 
 Second calculation
 ------------------
