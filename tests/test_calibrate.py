@@ -134,7 +134,7 @@ def deck_choice(error, folder):
     assert block, "the trim bench has no calibration block"
     deck = ["calibration block", "vone one 0 1", "rone one 0 1", ".control", "op", f"let error = {error!r}",
             block.group(0), f"print {' '.join(SHOWN)}", ".endc", ".end"]
-    return spice.run(deck, folder, name="block").figures(SHOWN)
+    return spice.run(deck, folder, name="block", kit=KIT).figures(SHOWN)
 
 
 @pytest.mark.parametrize("fractional", [9.45, 9.55, 3.45, 3.55, 8.0, -0.55, -0.45, 15.45, 15.55, -3, 19])
@@ -205,3 +205,72 @@ def test_bench_parameters_are_checked():
         transistor.bench_deck(KIT, ROOT, "int_step", "tt", params={"nokit_param": 1})
     deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt", params=transistor.code_params(5))
     assert ".param trim3=0 trim2=1 trim1=0 trim0=1" in deck
+
+
+# the one-session sweep
+
+def bench_copy(folder, change=None):
+    for name in ("benches", "design"):
+        shutil.copytree(ROOT / name, folder / name)
+    if change:
+        path = folder / "benches" / "int_step.sp"
+        path.write_text(change(path.read_text()))
+    return folder
+
+
+def test_sweep_deck_repeats_the_benchs_control_section():
+    deck = calibrate.sweep_deck(KIT, ROOT, PLAN)
+    bench = transistor.bench_deck(KIT, ROOT, "int_step", "tt")
+    control = bench.split("\n.control\n")[1].split("\n.endc\n")[0]
+    assert deck.count(".control") == 1 and deck.count(control) == len(PLAN.codes)
+    assert deck.split("\n.control\n")[0] == bench.split("\n.control\n")[0]
+    codes = re.findall(r"^echo trim_sweep_code = (\d+)$", deck, re.MULTILINE)
+    assert codes == [str(code) for code in PLAN.codes]
+    # code 5 sets its bits, the step back to +0.7 V, then resets
+    at = deck.index("echo trim_sweep_code = 5\n")
+    assert deck[at:].split("\nreset\n")[0].splitlines()[1:] == [
+        "alterparam trim0=1", "alterparam trim1=0", "alterparam trim2=1", "alterparam trim3=0", "alterparam vs=0.7"]
+
+
+def test_sweep_deck_follows_the_bench(tmp_path):
+    root = bench_copy(tmp_path, lambda text: text.replace("93.75u", "62.5u").replace("at=93.741u", "at=62.491u"))
+    deck = calibrate.sweep_deck(KIT, root, PLAN)
+    assert deck.count("tran 2n 62.5u 0 10n") == 2 * len(PLAN.codes) and "93.75u" not in deck
+
+
+def test_sweep_deck_needs_the_altered_parameters(tmp_path):
+    root = bench_copy(tmp_path, lambda text: text.replace(".param vs=0.7\n", "vvs vs 0 0.7\n"))
+    with pytest.raises(calibrate.CalibrationError, match="alters 'vs', and has 0 .param values"):
+        calibrate.sweep_deck(KIT, root, PLAN)
+
+
+def test_sweep_deck_needs_one_control_section(tmp_path):
+    root = bench_copy(tmp_path, lambda text: text.replace(".control\n", "").replace(".endc\n", ""))
+    with pytest.raises(calibrate.CalibrationError, match="no single .control section"):
+        calibrate.sweep_deck(KIT, root, PLAN)
+
+
+def sweep_output(codes, error="-1.0e-02"):
+    return "".join(f"trim_sweep_code = {code}\nstep_error_signed_pct = {error}\n" for code in codes)
+
+
+def test_sweep_splits_the_output_by_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibrate.spice, "run",
+                        lambda deck, folder, **options: spice.Result(folder, sweep_output(PLAN.codes), ""))
+    plan, errors = calibrate.sweep(KIT, ROOT, tmp_path)
+    assert plan == PLAN and errors == {code: pytest.approx(-1e-4) for code in PLAN.codes}
+
+
+@pytest.mark.parametrize("codes", [range(15), [*range(8), 9, 8, *range(10, 16)], [*range(16), 15]])
+def test_sweep_with_a_code_missing_or_out_of_order_fails(tmp_path, monkeypatch, codes):
+    monkeypatch.setattr(calibrate.spice, "run",
+                        lambda deck, folder, **options: spice.Result(folder, sweep_output(codes), ""))
+    with pytest.raises(calibrate.CalibrationError, match="gave codes"):
+        calibrate.sweep(KIT, ROOT, tmp_path)
+
+
+def test_sweep_with_a_garbled_error_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibrate.spice, "run", lambda deck, folder, **options: spice.Result(
+        folder, sweep_output(PLAN.codes).replace("= -1.0e-02", "= nan", 1), ""))
+    with pytest.raises(spice.SpiceError, match="code 0: 'step_error_signed_pct = nan'"):
+        calibrate.sweep(KIT, ROOT, tmp_path)

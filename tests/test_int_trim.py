@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import sys
@@ -13,7 +12,6 @@ import trim_cases  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = kits.load("sky130")
-JOBS = max(2, (os.cpu_count() or 2) // 2)
 
 # at its own tolerances the step bench is off by up to 0.036 % at some codes (7, 11, 13, 15),
 # the same in every sweep, against 0.005 % at reltol = 1e-6
@@ -23,9 +21,10 @@ SOLVER_ERROR = 0.0004
 @pytest.mark.parametrize("case", ["c2_large", "c2_small", "c2_between"])
 def test_calibration_picks_the_sweeps_best_code(case, tmp_path):
     root, _, _ = trim_cases.planted_root(ROOT, tmp_path / "project", KIT, trim_cases.PLANTED[case])
-    plan, errors = calibrate.sweep(KIT, root, tmp_path / "sweep", jobs=JOBS)
+    plan, outputs = calibrate.sweep_outputs(KIT, root, tmp_path / "sweep")
+    errors = calibrate.code_errors(outputs, tmp_path / "sweep")
 
-    text = (tmp_path / "sweep" / f"code{plan.centre}" / "int_step.out").read_text()
+    text = outputs[plan.centre]
     choice = calibrate.choose(calibrate.gain_error(*calibrate.read_response(text), plan), plan)
     best = calibrate.best_code(errors)
     shown = ", ".join(f"{code}: {100 * error:+.4f} %" for code, error in errors.items())
@@ -58,7 +57,7 @@ def test_code_8_gives_the_untrimmed_step_error(tmp_path):
     def error(root, name):
         deck = transistor.bench_deck(KIT, root, "int_step", "tt", options=transistor.REFERENCE_OPTIONS,
                                      params=transistor.code_params(8))
-        return spice.run(deck, tmp_path / name, name="int_step", timeout=1800).figures(
+        return spice.run(deck, tmp_path / name, name="int_step", timeout=1800, kit=KIT).figures(
             ("step_error_signed_pct",))["step_error_signed_pct"]
 
     trimmed = error(ROOT, "code8")
@@ -75,7 +74,7 @@ def test_trim_bench_follows_the_routine(tmp_path):
     # the bench's own code and trimmed error against the routine and a plain step run at that code
     root, _, _ = trim_cases.planted_root(ROOT, tmp_path / "project", KIT, trim_cases.PLANTED["c2_small"])
     deck = transistor.bench_deck(KIT, root, "int_trim", "tt")
-    found = spice.run(deck, tmp_path / "trim", name="int_trim", timeout=1800).figures(TRIM_FIGURES)
+    found = spice.run(deck, tmp_path / "trim", name="int_trim", timeout=1800, kit=KIT).figures(TRIM_FIGURES)
 
     plan = calibrate.read_plan(root / "design" / KIT.NAME / "sizes.toml")
     error = calibrate.gain_error(found["code8_rise_slope"], found["code8_fall_slope"], plan)

@@ -86,9 +86,22 @@ def test_sg13g2_model_lines_name_real_sections(process, mismatch):
     assert lines[1].endswith("_mismatch") == mismatch
 
 
-def test_sg13g2_osdi_line():
-    (line,) = kits.load("sg13g2").osdi_lines()
-    assert line.startswith("pre_osdi ") and line.endswith("psp103.osdi")
+def test_sg13g2_init_loads_every_compiled_model():
+    lines = kits.load("sg13g2").init_lines()
+    folder = kits.load("sg13g2").model_folder() / "osdi"
+    assert lines == [f"osdi {path}" for path in sorted(folder.glob("*.osdi"))]
+    assert f"osdi {folder / 'psp103.osdi'}" in lines
+
+
+def test_sky130_init_is_the_hspice_mode():
+    assert kits.load("sky130").init_lines() == ["set ngbehavior=hsa"]
+
+
+def test_sg13g2_missing_osdi_folder_is_an_error(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="no OSDI modules in .*ngspice/osdi"):
+        kits.load("sg13g2").init_lines()
 
 
 def test_sg13g2_unknown_process_is_an_error():
@@ -99,7 +112,7 @@ def test_sg13g2_unknown_process_is_an_error():
 def test_sg13g2_missing_pdk_root_is_an_error(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
     kit = kits.load("sg13g2")
-    for call in (lambda: kit.model_lines("tt"), kit.osdi_lines, lambda: kit.model_file("cornerCAP.lib")):
+    for call in (lambda: kit.model_lines("tt"), kit.init_lines, lambda: kit.model_file("cornerCAP.lib")):
         with pytest.raises(FileNotFoundError):
             call()
 

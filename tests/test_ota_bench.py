@@ -26,7 +26,7 @@ def bench_operating_point(kit, devices, parameters, folder):
         for parameter in parameters:
             extra += [f"let {name}_{parameter} = {path}[{parameter}]", f"print {name}_{parameter}"]
     deck = "\n".join(lines[:where] + extra + lines[where:])
-    run = spice.run(deck, folder)
+    run = spice.run(deck, folder, kit=kit)
     names = [f"{name}_{parameter}" for name in devices for parameter in parameters]
     return run.figures(names + list(sizing.BENCH_FIGURES))
 

@@ -144,5 +144,5 @@ def test_shrunk_pair_fault_drops_the_gain(kit_name, patch, tmp_path):
     _, committed = sizes.read_ota(ROOT / "design" / kit_name / "sizes.toml")
     assert found["minn"].total_width < committed["minn"].total_width
     kit = kits.load(kit_name)
-    run = sizing.spice.run(sizing.bench_deck(kit, found, "slow"), tmp_path / "slow")
+    run = sizing.spice.run(sizing.bench_deck(kit, found, "slow"), tmp_path / "slow", kit=kit)
     assert run.figures(["dc_gain_db"])["dc_gain_db"] < 40

@@ -1,8 +1,9 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from nundrift import spice
+from nundrift import kits, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -70,3 +71,46 @@ def test_wrdata_garbled(tmp_path, body):
 def test_wrdata_missing(tmp_path):
     with pytest.raises(spice.SpiceError, match="no wrdata output"):
         spice.read_wrdata(tmp_path / "none.txt")
+
+
+# start-up lines
+
+def test_init_lines_per_kit():
+    sky130, sg13g2 = kits.load("sky130"), kits.load("sg13g2")
+    assert spice.init_lines(sky130) == ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                                        "set ngbehavior=hsa", "set rndseed=1"]
+    lines = spice.init_lines(sg13g2)
+    assert lines[:4] == list(spice.COMMON_INIT) and lines[-1] == spice.SEED_INIT
+    assert lines[4:-1] == sg13g2.init_lines() and all(line.startswith("osdi ") for line in lines[4:-1])
+
+
+def test_init_lines_without_a_kit():
+    assert spice.init_lines() == [*spice.COMMON_INIT, "set rndseed=1"]
+
+
+def test_kit_without_init_lines_fails():
+    with pytest.raises(spice.SpiceError, match="kit 'nokit' gives no ngspice start-up lines"):
+        spice.init_lines(SimpleNamespace(NAME="nokit"))
+
+
+def test_run_writes_the_kits_init(tmp_path):
+    kit = kits.load("sky130")
+    result = spice.run((CASES / "divider.sp").read_text(), tmp_path, kit=kit)
+    assert result.figures(["half"])["half"] == pytest.approx(1.2, rel=1e-6)
+    assert (tmp_path / ".spiceinit").read_text() == "\n".join(spice.init_lines(kit)) + "\n"
+
+
+def test_kit_passed_on_as_spiceinit(tmp_path):
+    kit = kits.load("sky130")
+    spice.run((CASES / "divider.sp").read_text(), tmp_path, spiceinit=kit)
+    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text().splitlines()
+    with pytest.raises(spice.SpiceError, match="without a .spiceinit"):
+        spice.run((CASES / "divider.sp").read_text(), tmp_path, spiceinit=False, kit=kit)
+
+
+def test_missing_osdi_folder_fails_the_run(tmp_path, monkeypatch):
+    (tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    with pytest.raises(spice.SpiceError, match="kit 'sg13g2': no OSDI modules in .*osdi"):
+        spice.run((CASES / "divider.sp").read_text(), tmp_path / "run", kit=kits.load("sg13g2"))
+    assert not (tmp_path / "run" / "deck.out").exists()

@@ -21,7 +21,7 @@ def operating_point_deck(kit, width, length, voltage, charge_step=None):
     path = switches.device_path(kit, "probe", "n")
     lines = [*switches.header(kit, "tt", "NMOS operating point"), f"va a 0 {voltage}", f"vb b 0 {voltage}",
              switches.instance_line(kit, "probe", "n", "a", "high", "b", "0", width, length),
-             *switches.control_start(kit), "op", f"let gds = {path}[gds]", "print gds"]
+             *switches.CONTROL_START, "op", f"let gds = {path}[gds]", "print gds"]
     if charge_step:
         for name, level in (("below", voltage - charge_step), ("above", voltage + charge_step)):
             lines += [f"alter va dc={level}", f"alter vb dc={level}", "op", f"let {name} = {path}[qg]",
@@ -41,7 +41,7 @@ def test_nmos_ron_is_one_over_gds(tmp_path, name):
     step = 0.01 if name == "sky130" else None
     deck = operating_point_deck(kit, 1.0, LENGTHS[name], vref, step)
     names = ["gds", "below", "above"] if step else ["gds"]
-    found = spice.run(deck, tmp_path / "op", name="op").figures(names)
+    found = spice.run(deck, tmp_path / "op", name="op", kit=kit).figures(names)
 
     # the step across the switch is 2 mV, so Ron and 1/gds agree far inside 2 %
     assert measured.ron[("n", "tt", 0.0)] == pytest.approx(1 / found["gds"], rel=0.02)
@@ -143,8 +143,9 @@ def test_failed_run_raises(tmp_path):
 def test_deck_carries_the_kit_options():
     shape = switches.Shape("tg", 1.0, 0.13, 1, 1.0)
     deck = switches.switch_deck(kits.load("sg13g2"), "tt", [(shape, {0})], [0.6], [shape])
-    control = deck.split(".control")[1]
-    assert "pre_osdi" in control and "w=1u l=0.13u ng=1" in deck
+    # PSP loads from the run's .spiceinit, as under sign-off, and only there
+    assert "osdi" not in deck and "w=1u l=0.13u ng=1" in deck
+    assert any(line.endswith("/psp103.osdi") for line in spice.init_lines(kits.load("sg13g2")))
     deck = switches.switch_deck(kits.load("sky130"), "slow_cold", [(shape, {0})], [0.81])
     assert ".option wnflag=1" in deck and ".temp -40" in deck and "w=1 l=0.13 nf=1" in deck
 

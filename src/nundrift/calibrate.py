@@ -2,13 +2,11 @@
 that cancels it, and one more run at that code confirms it."""
 
 import math
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import capacitors, sizes, sizing, transistor
+from . import capacitors, sizes, sizing, spice, transistor
 
 SWING = 0.7
 RESPONSE_NAMES = ("rise_slope", "fall_slope")
@@ -145,17 +143,72 @@ def calibrate(kit, root, folder, corner="tt", response=None):
     return plan, (rise, fall), choice, confirmed
 
 
-def sweep(kit, root, folder, corner="tt", jobs=None):
-    """The step error at every code, each in its own run folder; the second simulation of the
-    calibration."""
+SWEEP_MARK = "trim_sweep_code"
+# ngspice time limit of the one-session sweep, per code
+SWEEP_SECONDS = 600
+
+
+def sweep_deck(kit, root, plan, corner="tt"):
+    """Every code in one ngspice session: the step bench's own control section once a code, after
+    its trim bits and every parameter that the section alters are set by alterparam and the circuit
+    is reset, as the trim bench does."""
+    deck = transistor.bench_deck(kit, root, "int_step", corner)
+    head, found, rest = deck.partition("\n.control\n")
+    body, found_end, tail = rest.partition("\n.endc\n")
+    if not found or not found_end or ".control" in tail:
+        raise CalibrationError("the step bench has no single .control section to repeat once a code")
+
+    starts = {}
+    for name in re.findall(r"^alterparam\s+(\w+)\s*=", body, re.MULTILINE):
+        values = re.findall(rf"^\.param\b.*?(?<![\w.]){name}=(\S+)", head, re.MULTILINE)
+        if len(values) != 1:
+            raise CalibrationError(f"the step bench alters '{name}', and has {len(values)} .param values for it")
+        starts[name] = values[0]
+    for name in transistor.TRIM_PARAMS:
+        if not re.search(rf"^\.param\b.*(?<![\w.]){name}=", head, re.MULTILINE):
+            raise CalibrationError(f"the step bench has no .param line for the trim bit '{name}'")
+
+    loop = []
+    for code in plan.codes:
+        loop += [f"echo {SWEEP_MARK} = {code}",
+                 *(f"alterparam {name}={value}" for name, value in transistor.code_params(code).items()),
+                 *(f"alterparam {name}={value}" for name, value in starts.items()),
+                 "reset", body,
+                 # the code's figures are printed, and its plots would only hold memory
+                 "destroy all"]
+    return "\n".join([head, ".control", *loop, ".endc", tail])
+
+
+def sweep_outputs(kit, root, folder, corner="tt"):
+    """The plan and each code's part of the one-session sweep's output."""
     root, folder = Path(root), Path(folder)
     plan = read_plan(root / "design" / kit.NAME / "sizes.toml")
+    deck = sweep_deck(kit, root, plan, corner)
+    result = spice.run(deck, folder, name="int_step_sweep", timeout=SWEEP_SECONDS * len(plan.codes), kit=kit)
 
-    def one(code):
-        return code, confirm(kit, root, folder / f"code{code}", code, corner)
+    parts = []
+    for line in result.stdout.splitlines():
+        match = re.match(rf"^\s*{SWEEP_MARK}\s*=\s*(\d+)\s*$", line)
+        if match:
+            parts.append((int(match.group(1)), []))
+        elif parts:
+            parts[-1][1].append(line)
+    codes = [code for code, _ in parts]
+    if codes != list(plan.codes):
+        raise CalibrationError(f"the sweep in {folder} gave codes {codes}, not 0 to {len(plan.codes) - 1}")
+    return plan, {code: "\n".join(lines) + "\n" for code, lines in parts}
 
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
-        return plan, dict(pool.map(one, plan.codes))
+
+def code_errors(outputs, folder):
+    """The step error at each code from its part of the sweep's output."""
+    return {code: spice.parse_figures(text, ["step_error_signed_pct"], f"{folder}, code {code}")
+            ["step_error_signed_pct"] / 100 for code, text in outputs.items()}
+
+
+def sweep(kit, root, folder, corner="tt"):
+    """The step error at every code, the second simulation of the calibration."""
+    plan, outputs = sweep_outputs(kit, root, folder, corner)
+    return plan, code_errors(outputs, folder)
 
 
 def best_code(errors):

@@ -85,7 +85,7 @@ def sweep_deck(kit, corner):
                 name = device_name(kind, finger, l)
                 lines.append(switches.instance_line(kit, name, kind, drain, gate, "0", "0", finger, l))
                 probes += [probe(kit, kind, finger, l, column) for column in COLUMNS]
-    lines += [*switches.control_start(kit), f"save {' '.join(probes)}",
+    lines += [*switches.CONTROL_START, f"save {' '.join(probes)}",
               f"dc vgs 0 {supply:g} {VGS_STEP:g}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata sweep.txt {' '.join(probes)}", ".endc", ".end"]
@@ -106,9 +106,11 @@ def build(kit, folder, corners=None):
 
 def corner_tables(kit, corner, folder):
     deck = sweep_deck(kit, corner)
+    init = "\n".join(spice.init_lines(kit)) + "\n"
     sweep = folder / "sweep.txt"
-    if not (sweep.is_file() and (folder / "deck.sp").is_file() and (folder / "deck.sp").read_text() == deck):
-        spice.run(deck, folder)
+    earlier = [(folder / "deck.sp", deck), (folder / ".spiceinit", init)]
+    if not (sweep.is_file() and all(path.is_file() and path.read_text() == text for path, text in earlier)):
+        spice.run(deck, folder, kit=kit)
     data = parse_sweep(kit, corner, spice.read_wrdata(sweep))
     return {(corner, item["kind"], item["finger"], item["l"]): Curve(**{**item, **{key: tuple(item[key]) for key in
             ("vgs", "id_w", "gm_id", "gds_id", "cgg_w")}}) for item in data}

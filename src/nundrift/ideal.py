@@ -199,7 +199,7 @@ def mismatch_step(kit, side, folder, seeds=20, gain=100.0, swing=0.5, clock=netl
         loop.append("destroy all")
     models = "\n".join(kit.mim_model_lines("tt", mismatch=True))
     deck_text = head.replace(".options", models + "\n.options", 1) + ".control\n" + "\n".join(loop) + "\n.endc\n.end\n"
-    run = spice.run(deck_text, Path(folder), timeout=600)
+    run = spice.run(deck_text, Path(folder), timeout=600, kit=kit)
     errors = []
     for seed in range(1, seeds + 1):
         names = [f"out_p_{number}_{sign}_{seed}" for sign in ("plus", "minus") for number in (FIRST, LAST)]

@@ -318,21 +318,13 @@ def bench_deck(kit, sizes, corner, subcircuit=None):
     process, supply, temperature = kit.CORNERS[corner]
     head = [bench[0], *kit.model_lines(process), *getattr(kit, "SIZING_OPTIONS", ()), f".param vdd={supply:g}",
             f".temp {temperature:g}", *(subcircuit or netlist.ota_subckt(kit, sizes))]
-    body = bench[1:]
-    # the kit's compiled models load at the start of the control section
-    osdi = getattr(kit, "osdi_lines", list)()
-    if osdi:
-        if body.count(".control") != 1:
-            raise SizingError(f"{BENCH} has no single .control line to load the kit's models after")
-        at = body.index(".control") + 1
-        body = body[:at] + osdi + body[at:]
-    return "\n".join(head + body) + "\n"
+    return "\n".join(head + bench[1:]) + "\n"
 
 
 def check(kit, sizes, folder):
     results = {}
     for corner in kit_corners(kit):
-        run = spice.run(bench_deck(kit, sizes, corner), Path(folder) / corner)
+        run = spice.run(bench_deck(kit, sizes, corner), Path(folder) / corner, kit=kit)
         results[corner] = run.figures(BENCH_FIGURES)
     return results
 

@@ -7,7 +7,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
-SPICEINIT = ("set num_threads=1", "set rndseed=1")
+from . import run_cache
+
+# sign-off's start-up lines for every kit, and the project's fixed seed
+COMMON_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+SEED_INIT = "set rndseed=1"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 FAILURES = (
     re.compile(r"^\s*error", re.IGNORECASE),
@@ -46,9 +50,34 @@ def ngspice():
     return found
 
 
-def run(deck, folder, name="deck", timeout=300, spiceinit=True):
-    """Runs a deck in batch mode in its own folder and returns its output. Without `spiceinit`
-    the folder gets no .spiceinit of its own, so that ngspice reads the caller's (sign-off's)."""
+def init_lines(kit=None):
+    """The lines of an own run's .spiceinit: sign-off's for the kit (the common ones without a kit)
+    and the fixed seed."""
+    lines = list(COMMON_INIT)
+    if kit is not None:
+        name = getattr(kit, "NAME", repr(kit))
+        if not hasattr(kit, "init_lines"):
+            raise SpiceError(f"kit '{name}' gives no ngspice start-up lines")
+        try:
+            lines += kit.init_lines()
+        except FileNotFoundError as error:
+            raise SpiceError(f"no ngspice start-up lines for kit '{name}': {error}") from None
+    return [*lines, SEED_INIT]
+
+
+def run(deck, folder, name="deck", timeout=300, spiceinit=True, kit=None):
+    """Runs a deck in batch mode in its own folder and returns its output. The folder's .spiceinit
+    holds sign-off's lines for `kit`; without `spiceinit` the folder gets none, so that ngspice
+    reads the caller's (sign-off's). A kit module given as `spiceinit` stands for spiceinit=True
+    with that kit, for callers that pass the setting on."""
+    if not isinstance(spiceinit, bool):
+        if kit is not None:
+            raise SpiceError("a kit is given both as spiceinit and as kit")
+        spiceinit, kit = True, spiceinit
+    if kit is not None and not spiceinit:
+        raise SpiceError(f"kit '{getattr(kit, 'NAME', kit)}' is given for a run without a .spiceinit")
+    lines = init_lines(kit) if spiceinit else None
+
     text = deck if isinstance(deck, str) else "\n".join(deck)
     if ".control" in text and "set num_threads=1" not in text:
         text = text.replace(".control", ".control\nset num_threads=1", 1)
@@ -58,9 +87,18 @@ def run(deck, folder, name="deck", timeout=300, spiceinit=True):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if spiceinit:
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     (folder / f"{name}.sp").write_text(text)
 
+    # sign-off's own runs (no .spiceinit of ours) never go through the cache
+    cache = run_cache.from_environment() if spiceinit else None
+    if cache is None:
+        return simulate(folder, name, timeout)
+    return cache.run(text, folder, name, lines, timeout, lambda: simulate(folder, name, timeout))
+
+
+def simulate(folder, name, timeout):
+    """One ngspice run of the deck already written to the folder."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run([ngspice(), "-b", f"{name}.sp"], cwd=folder, env=environment,

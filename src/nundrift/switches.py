@@ -260,8 +260,7 @@ def header(kit, corner, title):
             f".temp {temperature:g}", f"vhigh high 0 {supply:.6g}", "vlow low 0 0"]
 
 
-def control_start(kit):
-    return [".control", *getattr(kit, "osdi_lines", list)(), "set num_threads=1"]
+CONTROL_START = (".control", "set num_threads=1")
 
 
 def switch_deck(kit, corner, probes, voltages, charges=()):
@@ -308,7 +307,7 @@ def switch_deck(kit, corner, probes, voltages, charges=()):
         sums.append(f"let q{index} = abs({'+'.join(terms)})/(2*pi*{FREQUENCY:g})")
         sums.append(f"print q{index}")
 
-    lines += control_start(kit)
+    lines += CONTROL_START
     lines += steps
     if charges:
         lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", *sums]
@@ -326,7 +325,7 @@ def run_corner(kit, corner, folder, probes, voltages, charges=(), timeout=300):
             raise SwitchError(f"probe {index} asks for node voltage {point}, and there are {len(voltages)}")
     deck = switch_deck(kit, corner, probes, voltages, charges)
     names = [f"r{index}_{point}" for index, point in wanted] + [f"q{index}" for index in range(len(charges))]
-    figures = spice.run(deck, Path(folder), name="switches", timeout=timeout).figures(names)
+    figures = spice.run(deck, Path(folder), name="switches", timeout=timeout, kit=kit).figures(names)
 
     ron = {}
     for index, point in wanted:

@@ -90,7 +90,7 @@ def step_run(kit, root, folder, corner="tt", options=None, extra=(), timeout=900
     deck = bench_deck(kit, root, "int_step", corner, options=options, extra=(*GAIN_LINES, *extra),
                       control=GAIN_CONTROL)
     clock = bench_deck(kit, root, "clk_supply", corner, cells=("clkgen",))
-    lines, _ = step_bench.run(deck, clock, Path(folder), timeout=timeout)
+    lines, _ = step_bench.run(deck, clock, Path(folder), timeout=timeout, spiceinit=kit)
     return spice.parse_figures("\n".join(lines), STEP_FIGURES, folder)
 
 
@@ -107,7 +107,7 @@ def code_params(code):
 def step_slopes(kit, root, folder, code, corner="tt", timeout=900):
     """The step bench's slopes and step error at a trim code, on the committed schematic."""
     deck = bench_deck(kit, root, "int_step", corner, params=code_params(code))
-    result = spice.run(deck, Path(folder), name="int_step", timeout=timeout)
+    result = spice.run(deck, Path(folder), name="int_step", timeout=timeout, kit=kit)
     return result.figures(SLOPE_FIGURES), result
 
 
@@ -117,4 +117,4 @@ OFFSET_FIGURES = ("ota_gain", "gamma", "offset_ratio")
 def offset_run(kit, root, folder, corner="tt", options=None, timeout=900):
     """Figures of the offset bench on the committed schematic; it measures its own op-amp gain."""
     deck = bench_deck(kit, root, "int_offset", corner, options=options)
-    return spice.run(deck, Path(folder), name="int_offset", timeout=timeout).figures(OFFSET_FIGURES)
+    return spice.run(deck, Path(folder), name="int_offset", timeout=timeout, kit=kit).figures(OFFSET_FIGURES)

@@ -40,7 +40,7 @@ def subcircuit(path):
 def measure(kit, variant, corner):
     try:
         text = sizing.bench_deck(kit, None, corner, subcircuit=subcircuit(VARIANTS[variant]))
-        return spice.run(text, BUILD / variant / corner).figures(FIGURES)
+        return spice.run(text, BUILD / variant / corner, kit=kit).figures(FIGURES)
     except (spice.SpiceError, sizing.SizingError) as error:
         raise StudyError(f"{variant} at {corner}: {error}") from None
 

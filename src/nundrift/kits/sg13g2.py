@@ -61,9 +61,14 @@ def osdi_file(name="psp103.osdi"):
     return path
 
 
-def osdi_lines():
-    # the MOS models are PSP 103 in OSDI form, which must be loaded before the netlist is parsed
-    return [f"pre_osdi {osdi_file()}"]
+def init_lines():
+    """Sign-off's start-up lines for this kit: every compiled model of the kit, in name order. The
+    MOS models are PSP 103 in OSDI form, which must be loaded before the netlist is parsed."""
+    folder = model_folder() / "osdi"
+    found = sorted(folder.glob("*.osdi")) if folder.is_dir() else []
+    if not found:
+        raise FileNotFoundError(f"no OSDI modules in {folder}")
+    return [f"osdi {path}" for path in found]
 
 
 def suffix(process, mismatch):

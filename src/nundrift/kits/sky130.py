@@ -36,6 +36,11 @@ def model_lines(process):
     return [f".lib {model_library()} {process}"]
 
 
+def init_lines():
+    """Sign-off's start-up lines for this kit."""
+    return ["set ngbehavior=hsa"]
+
+
 # GDS layers (number, datatype)
 LAYERS = {
     "nwell": (64, 20),
