@@ -36,20 +36,23 @@ signoff: build
 	signoff run signoff/nundrift_$(KIT).toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-# a fresh sizing for the rebuilt check, the build, and the kit's sign-off run
+# a fresh sizing for the rebuilt check, the build, and the kit's sign-off run, which never
+# takes the store of runs that `make test` hands to the sizing
 $(addprefix signoff-,$(KITS)): signoff-%: $(INSTALLED)
 	$(PYTHON) -m nundrift.cli size --kit $*
 	$(PYTHON) -m nundrift.cli build --kit $*
-	signoff run signoff/nundrift_$*.toml
+	env -u NUNDRIFT_RUN_CACHE signoff run signoff/nundrift_$*.toml
 
 # both kits at once, sharing the cores; each run's output is printed whole when it ends
 signoffs: $(INSTALLED)
 	$(MAKE) --no-print-directory -j2 -O $(addprefix signoff-,$(KITS)); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
+# The unit tests empty build/run_cache at their start and store each ngspice run there, and
+# the sizing of each kit that follows takes the runs it repeats from it.
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist worksteal tests
-	$(MAKE) --no-print-directory signoffs
+	NUNDRIFT_RUN_CACHE=$(CURDIR)/build/run_cache $(MAKE) --no-print-directory signoffs
 
 clean:
 	rm -rf build

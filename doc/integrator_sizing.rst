@@ -495,8 +495,16 @@ at that code. When an end code still leaves more than half a step on the
 side that the trim cannot reach, the error is beyond the trim range, the
 end code is kept and the routine says so. Slopes that are missing, not
 numbers, given twice with different values, or of the same sign are
-rejected. ``--sweep`` also runs the step bench at all 16 codes, each in its
-own run folder, which is the second simulation of the routine.
+rejected. ``--sweep`` also runs the step bench at all 16 codes, which is
+the second simulation of the routine. The codes share one ngspice session.
+The control section of ``benches/int_step.sp`` is repeated once a code,
+each time after ``alterparam`` has set the code's bits and the step back to
++0.7 V and the circuit has been reset, as in the trim bench, so the sweep
+follows the step bench's windows. On the planted copy c2_between at tt
+(``calibrate.sweep_outputs`` against ``transistor.step_slopes`` at each
+code, 2026-12-25) the session gave the step error of sixteen separate runs
+at every code to all ten printed digits, in 262 core seconds against 311.
+test_int_trim repeats that comparison at the chosen code of c2_between.
 
 ``benches/int_trim.sp`` does the same in one ngspice session: the step
 response at code 8, the routine's arithmetic in the control script, the

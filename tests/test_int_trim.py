@@ -34,6 +34,12 @@ def test_calibration_picks_the_sweeps_best_code(case, tmp_path):
     assert errors[choice.code] == pytest.approx(choice.predicted, abs=SOLVER_ERROR)
     assert abs(errors[choice.code]) < 0.5 * 0.00246 + SOLVER_ERROR
 
+    # one case against a separate run at the chosen code, which the session reaches after nine resets
+    if case == "c2_between":
+        alone = calibrate.confirm(KIT, root, tmp_path / "alone", choice.code)
+        print(f"code {choice.code}: sweep {100 * errors[choice.code]:+.9f} %, alone {100 * alone:+.9f} %")
+        assert errors[choice.code] == pytest.approx(alone, abs=1e-11)
+
 
 def untrimmed_root(folder):
     """A copy whose C2 is 25 plain units, without the trim capacitors, switches and inverters."""

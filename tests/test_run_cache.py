@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from nundrift import kits, run_cache, spice
+from nundrift import kits, run_cache, spice, transistor
 
 CASES = Path(__file__).parent / "cases"
 DIVIDER = (CASES / "divider.sp").read_text()
@@ -137,3 +137,25 @@ def test_two_processes_at_once_make_one_run(tmp_path, counted, monkeypatch):
     assert counted() == 1
     assert outputs[0] == outputs[1] and "half" in outputs[0]
     assert (tmp_path / "a" / "deck.out").read_text() == (tmp_path / "b" / "deck.out").read_text()
+
+
+def test_fixture_decks_are_the_same_in_every_worker(tmp_path, monkeypatch):
+    # the integrator tests' module fixtures run once a session only if no worker's run folder
+    # shows in the deck text
+    root = Path(__file__).resolve().parents[1]
+    kit = kits.load("sky130")
+    output = "".join(f"{name} = 1\n" for name in ("ota_gain", "increment", "step_error_signed_pct", "integrator_ua",
+                                                   "clkgen_ua", "gamma", "offset_ratio"))
+    decks = []
+
+    def run(deck, folder, **options):
+        decks.append((deck, options))
+        return spice.Result(folder, output, "")
+
+    monkeypatch.setattr(spice, "run", run)
+    for worker in ("gw0", "gw1"):
+        transistor.step_run(kit, root, tmp_path / worker / "int_step")
+        transistor.step_run(kit, root, tmp_path / worker / "int_step_loaded", extra=("rload vout vref 1meg",))
+        transistor.offset_run(kit, root, tmp_path / worker / "int_offset")
+    assert len(decks) == 10 and decks[:5] == decks[5:]
+    assert not any(str(tmp_path) in deck for deck, _ in decks)

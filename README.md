@@ -29,7 +29,13 @@ for SG13G2, where only the OTA is built so far and has no layout yet.
 unit tests across the cores (pytest-xdist, one worker a core;
 `make test JOBS=2` sets the number of workers), and ends with the sign-off
 runs of both kits at once (`make signoffs`), each after a fresh sizing and
-build of its kit; it fails when either run fails. Every make target puts this
+build of its kit; it fails when either run fails. The unit tests run each
+ngspice deck once a session, whichever worker asks first: `tests/conftest.py`
+points `NUNDRIFT_RUN_CACHE` at `build/run_cache` and empties it at the start,
+and a run whose deck, included files, start-up lines, name and ngspice version
+match a stored run takes the stored output and files. The fresh sizings of
+`make test` take runs from the same store; sign-off's own runs never do, and
+`nundrift` run by hand does not see it. Every make target puts this
 tree's `src/` first on the Python path, so a clone never runs the sources
 of another clone's editable install. `.ci/run` installs the system tools
 with apt and then calls `make test`.
