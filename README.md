@@ -29,7 +29,10 @@ for SG13G2, where only the OTA is built so far and has no layout yet.
 unit tests across the cores (pytest-xdist, one worker a core;
 `make test JOBS=2` sets the number of workers), and ends with the sign-off
 runs of both kits at once (`make signoffs`), each after a fresh sizing and
-build of its kit; it fails when either run fails. The unit tests run each
+build of its kit; it fails when either run fails. The project's own ngspice
+runs write sign-off's start-up lines for their kit into the run folder's
+`.spiceinit` (`ngbehavior=hsa` on SKY130, the compiled models on SG13G2),
+so that their figures compare with sign-off's. The unit tests run each
 ngspice deck once a session, whichever worker asks first: `tests/conftest.py`
 points `NUNDRIFT_RUN_CACHE` at `build/run_cache` and empties it at the start,
 and a run whose deck, included files, start-up lines, name and ngspice version
@@ -44,7 +47,8 @@ with apt and then calls `make test`.
 step bench at trim code 8 on the committed schematic (or reads the slopes
 from a step-bench log given with `--response`), picks the code that
 cancels the gain error, and confirms it with one more run at that code.
-`--corner` chooses the corner and `--sweep` also simulates all 16 codes.
+`--corner` chooses the corner and `--sweep` also simulates all 16 codes in
+one ngspice session.
 Its runs are kept in `build/sky130/calibrate/`.
 
 ## Tools the project needs
