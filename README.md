@@ -29,7 +29,16 @@ for SG13G2, where only the OTA is built so far and has no layout yet.
 unit tests across the cores (pytest-xdist, one worker a core;
 `make test JOBS=2` sets the number of workers), and ends with the sign-off
 runs of both kits at once (`make signoffs`), each after a fresh sizing and
-build of its kit; it fails when either run fails. Every make target puts this
+build of its kit; it fails when either run fails. The project's own ngspice
+runs write sign-off's start-up lines for their kit into the run folder's
+`.spiceinit` (`ngbehavior=hsa` on SKY130, the compiled models on SG13G2),
+so that their figures compare with sign-off's. The unit tests run each
+ngspice deck once a session, whichever worker asks first: `tests/conftest.py`
+points `NUNDRIFT_RUN_CACHE` at `build/run_cache` and empties it at the start,
+and a run whose deck, included files, start-up lines, name and ngspice version
+match a stored run takes the stored output and files. The fresh sizings of
+`make test` take runs from the same store; sign-off's own runs never do, and
+`nundrift` run by hand does not see it. Every make target puts this
 tree's `src/` first on the Python path, so a clone never runs the sources
 of another clone's editable install. `.ci/run` installs the system tools
 with apt and then calls `make test`.
@@ -38,7 +47,8 @@ with apt and then calls `make test`.
 step bench at trim code 8 on the committed schematic (or reads the slopes
 from a step-bench log given with `--response`), picks the code that
 cancels the gain error, and confirms it with one more run at that code.
-`--corner` chooses the corner and `--sweep` also simulates all 16 codes.
+`--corner` chooses the corner and `--sweep` also simulates all 16 codes in
+one ngspice session.
 Its runs are kept in `build/sky130/calibrate/`.
 
 ## Tools the project needs
