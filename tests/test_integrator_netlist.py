@@ -118,7 +118,7 @@ def pulses_of(deck):
     return found
 
 
-@pytest.mark.parametrize("bench", ["int_step", "int_offset", "int_trim", "clk_drives_integrator"])
+@pytest.mark.parametrize("bench", ["int_step", "int_offset", "int_trim"])
 def test_bench_has_the_ideal_clock(bench):
     # the benches take their phases from the generator's writer, and carry none of their own
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -130,6 +130,19 @@ def test_bench_has_the_ideal_clock(bench):
         for net in (name, f"{name}_b"):
             assert found[net] == pytest.approx((rise, fall, repeat), abs=1e-13), net
     assert len(found) == 12
+
+
+def test_generator_bench_drives_the_integrator_alone():
+    # the replay's record: the generator's phases into one integrator, no ideal phase source
+    text = (ROOT / "benches" / "clk_drives_integrator.sp").read_text()
+    assert "phases.spice" not in text
+    clock = netlist.Clock()
+    phases = {net for name in clock.pulses() for net in (name, f"{name}_b")}
+    assert not set(pulses_of(text)) & phases
+    lines = text.splitlines()
+    assert sum(line.startswith("x") and line.endswith(" clkgen") for line in lines) == 1
+    assert sum(line.startswith("x") and line.endswith(" integrator") for line in lines) == 1
+    assert all(f"v({net})" in text for net in phases)
 
 
 @pytest.mark.parametrize("bench", ["int_step", "int_offset"])

@@ -1,24 +1,28 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from nundrift import kits, spice, step_bench, transistor
+from nundrift import kits, run_folder, spice, step_bench, transistor
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = kits.load("sky130")
+CELLS = ("ota", "integrator", "clkgen")
 
 
-def signoff_folder(tmp_path, corner="tt"):
-    """A header and a netlist as sign-off gives them to a command bench."""
+def signoff_folder(tmp_path, corner="tt", cells=CELLS, seed=""):
+    """A run folder as sign-off leaves it after benches/int_step_cells.sp."""
     process, supply, temperature = KIT.CORNERS[corner]
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([*KIT.model_lines(process), f".temp {temperature:g}", f".param vdd={supply:g}", ""]))
+    header = [*KIT.model_lines(process), f".temp {temperature:g}", f".param vdd={supply:g}"]
+    body = (ROOT / "benches" / "int_step_cells.sp").read_text().partition("\n")[2]
+    (tmp_path / "run.sp").write_text("\n".join([f"* run at {corner}", *header, ".include cells.spice", body]))
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((ROOT / "design" / "sky130" / f"{cell}.spice").read_text() for cell in ("ota", "integrator")))
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}
+    netlist.write_text("".join((ROOT / "design" / "sky130" / f"{cell}.spice").read_text() for cell in cells))
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_SEED": seed,
+            "SPICE_USERINIT_DIR": str(tmp_path)}
 
 
 def test_supply_adds_the_generator(tmp_path):
@@ -34,30 +38,54 @@ def test_supply_adds_the_generator(tmp_path):
     assert alone == pytest.approx(figures["clkgen_ua"], rel=1e-4)
 
 
+def test_decks_take_the_run_folders_cells(tmp_path):
+    environment = signoff_folder(tmp_path)
+    step_deck, clock_deck, _ = step_bench.signoff_decks(KIT, ROOT, environment)
+    cells = f".include {(tmp_path / 'cells.spice').resolve()}"
+    for deck in (step_deck, clock_deck):
+        assert cells in deck.splitlines()
+        assert not re.search(r"design/sky130/(ota|integrator|clkgen)\.spice", deck)
+    # a mismatch sample runs the step deck alone
+    _, clock_deck, _ = step_bench.signoff_decks(KIT, ROOT, {**environment, "SIGNOFF_SEED": "3"})
+    assert clock_deck is None
+
+
 def test_missing_signoff_files(tmp_path):
     environment = signoff_folder(tmp_path)
-    with pytest.raises(step_bench.StepBenchError, match="SIGNOFF_HEADER is not set"):
-        step_bench.signoff_decks(KIT, ROOT, {**environment, "SIGNOFF_HEADER": ""})
-    with pytest.raises(step_bench.StepBenchError, match="SIGNOFF_NETLIST names no file"):
+    with pytest.raises(step_bench.StepBenchError, match="SIGNOFF_DIR is not set"):
+        step_bench.signoff_decks(KIT, ROOT, {**environment, "SIGNOFF_DIR": ""})
+    with pytest.raises(step_bench.StepBenchError, match="SIGNOFF_NETLIST .* is not the run folder's cells.spice"):
         step_bench.signoff_decks(KIT, ROOT, {**environment, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
-    with pytest.raises(step_bench.StepBenchError, match="no schematic of clkgen"):
+    with pytest.raises(step_bench.StepBenchError, match="no bench at"):
         step_bench.signoff_decks(KIT, tmp_path, environment)
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(step_bench.StepBenchError, match="no run.sp in the run folder"):
+        step_bench.signoff_decks(KIT, ROOT, environment)
+
+
+def test_generator_from_outside_the_run_folder_is_refused(tmp_path):
+    # a run folder without the generator: its run at a corner would take it from elsewhere
+    environment = signoff_folder(tmp_path, cells=("ota", "integrator"))
+    with pytest.raises(step_bench.StepBenchError, match="instantiates 'clkgen'"):
+        step_bench.signoff_decks(KIT, ROOT, environment)
+    step_deck, clock_deck, _ = step_bench.signoff_decks(KIT, ROOT, {**environment, "SIGNOFF_SEED": "3"})
+    assert clock_deck is None and run_folder.CELLS in step_deck
 
 
 def test_failed_run_is_an_error(tmp_path):
     environment = signoff_folder(tmp_path)
     step_deck, clock_deck, folder = step_bench.signoff_decks(KIT, ROOT, environment)
     garbled = clock_deck.replace("print clkgen_ua", "print iclk")
+    short = re.sub(r"at=\S+", "at=7.8u", re.sub(r"to=\S+", "to=7.9u", re.sub(r"tran 2n \S+", "tran 2n 8u", step_deck)))
     with pytest.raises(spice.SpiceError, match="clkgen_ua"):
-        step_bench.run(step_deck.replace("tran 2n 93.75u", "tran 2n 8u").replace("at=93.741u", "at=7.8u")
-                       .replace("at=31.241u", "at=5u").replace("to=93.75u", "to=7.9u"), garbled, folder)
+        step_bench.run(short, garbled, folder)
 
 
 def test_command_line_errors(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["PYTHONPATH"] = str(ROOT / "src")
     for arguments, message in ((["--kit", "nokit"], "unknown kit 'nokit'"),
-                               (["--kit", "sky130"], "SIGNOFF_HEADER is not set")):
+                               (["--kit", "sky130"], "SIGNOFF_DIR is not set")):
         done = subprocess.run([sys.executable, "-m", "nundrift.step_bench", *arguments], cwd=ROOT, env=environment,
                               capture_output=True, text=True)
         assert done.returncode == 2 and message in done.stderr and not done.stdout

@@ -1,13 +1,15 @@
-"""The step bench as sign-off runs it: the integrator's step runs, and a short run of the clock
-generator whose mean current joins the integrator's in the supply figure. The generator has a
-deck of its own because its logic in the step runs' circuit made them four to five times slower."""
+"""The step bench as sign-off runs it: after the deck benches/int_step_cells.sp, which makes
+sign-off supply the integrator and the clock generator, the step runs on the integrator of that
+run's folder, and at the corners a short run of the generator of the same folder whose mean
+current joins the integrator's in the supply figure. The generator has a deck of its own because
+its logic in the step runs' circuit made them four to five times slower."""
 
 import argparse
 import os
 import sys
 from pathlib import Path
 
-from . import kits, spice
+from . import kits, run_folder, spice
 
 STEP = "int_step"
 CLOCK = "clk_supply"
@@ -18,20 +20,20 @@ class StepBenchError(ValueError):
 
 
 def compose(root, bench, header, includes):
-    """A bench deck behind a header of models and settings and the cells' netlists."""
-    path = Path(root) / "benches" / f"{bench}.sp"
-    if not path.is_file():
-        raise StepBenchError(f"no bench at {path}")
-    title, _, body = path.read_text().partition("\n")
-    body = body.replace("$ROOT", str(Path(root).resolve()))
-    return "\n".join([title, *header, *(f".include {one}" for one in includes)]) + "\n" + body
+    try:
+        return run_folder.compose(root, bench, header, includes)
+    except run_folder.RunFolderError as error:
+        raise StepBenchError(str(error)) from None
 
 
 def run(step_deck, clock_deck, folder, timeout=1800, spiceinit=True):
-    """Both runs; their figures, with the supply current as the sum of the two."""
+    """The step run and, given its deck, the generator's run; their figures, with the supply
+    current as the sum of the two."""
     step = spice.run(step_deck, Path(folder) / STEP, name=STEP, timeout=timeout, spiceinit=spiceinit)
-    clock = spice.run(clock_deck, Path(folder) / CLOCK, name=CLOCK, timeout=timeout, spiceinit=spiceinit)
     lines = [line.strip() for line in step.stdout.splitlines() if spice.FIGURE.match(line)]
+    if clock_deck is None:
+        return lines, step.figures(["step_error_pct"])
+    clock = spice.run(clock_deck, Path(folder) / CLOCK, name=CLOCK, timeout=timeout, spiceinit=spiceinit)
     parts = {**step.figures(["integrator_ua"]), **clock.figures(["clkgen_ua"])}
     parts["supply_ua"] = parts["integrator_ua"] + parts["clkgen_ua"]
     lines += [f"clkgen_ua = {parts['clkgen_ua']:.6g}", f"supply_ua = {parts['supply_ua']:.6g}"]
@@ -39,27 +41,21 @@ def run(step_deck, clock_deck, folder, timeout=1800, spiceinit=True):
 
 
 def signoff_decks(kit, root, environment):
-    """The two decks from the header and netlist that sign-off gives a command bench."""
-    found = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        value = environment.get(name)
-        if not value:
-            raise StepBenchError(f"{name} is not set; the step bench runs under signoff")
-        found[name] = Path(value)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not found[name].is_file():
-            raise StepBenchError(f"{name} names no file: {found[name]}")
-    header = found["SIGNOFF_HEADER"].read_text().splitlines()
-    clock = Path(root) / "design" / kit.NAME / "clkgen.spice"
-    if not clock.is_file():
-        raise StepBenchError(f"no schematic of clkgen at {clock}")
-    layout = Path(root) / "build" / kit.NAME / "gds" / "clkgen.gds"
-    if layout.exists():
-        raise StepBenchError(f"clkgen has a layout ({layout}); the step bench must take its extracted "
-                             "netlist, which it does not do yet")
-    step_deck = compose(root, STEP, header, [found["SIGNOFF_NETLIST"].resolve()])
-    clock_deck = compose(root, CLOCK, header, [clock.resolve()])
-    return step_deck, clock_deck, found["SIGNOFF_DIR"]
+    """Both decks from the run folder's header and cells; no generator run in a mismatch sample
+    (SIGNOFF_SEED set), since the supply row holds the corners only."""
+    try:
+        folder = run_folder.folder_from(environment)
+        header = run_folder.read_header(folder, kit.model_library().parent)
+        cells = (folder / run_folder.CELLS).resolve()
+        step_deck = run_folder.compose(root, STEP, header, [cells])
+        run_folder.check_cells(step_deck, header, folder)
+        clock_deck = None
+        if not environment.get("SIGNOFF_SEED"):
+            clock_deck = run_folder.compose(root, CLOCK, header, [cells])
+            run_folder.check_cells(clock_deck, header, folder)
+    except (run_folder.RunFolderError, FileNotFoundError) as error:
+        raise StepBenchError(str(error)) from None
+    return step_deck, clock_deck, folder
 
 
 def main(argv=None):

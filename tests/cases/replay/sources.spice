@@ -1,0 +1,2 @@
+* sources only, as the ideal phases are
+vextra extra 0 1
