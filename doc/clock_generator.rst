@@ -134,8 +134,8 @@ Ideal phases of the integrator benches
 edges: phases 1 and 2 leave 5 ns at each end of their half, 1a and 2a fall
 5 ns before them, and e and o switch two edges inside phases 1 and 2, so
 that e rises 17 ns after 1a or 2a starts to fall. ``int_step``,
-``int_offset``, ``int_trim`` and ``clk_drives_integrator`` include it
-through ``$ROOT``. It equals the sources that those benches carried before
+``int_offset`` and ``int_trim`` include it through ``$ROOT``, and the
+replay of ``clk_drives_integrator`` takes it from ``int_step``. It equals the sources that those benches carried before
 the generator existed, and the figures of the integrator benches did not
 move (step error -0.0306 % at tt in ``signoff sim`` of 2026-12-25, as
 before).
@@ -187,21 +187,59 @@ fall, gives a negative value. ``clk_e_order`` holds this part alone. The sequenc
 quarter after the reset must be 1e. The tool fails, rather than passing,
 when a column, a fall of 1a or 2a, or eight whole quarters are missing.
 
-``benches/clk_drives_integrator.sp`` runs two integrators in one
-transient: one on the ideal phases and one on the generator, both from the
-same reset, at the tolerances of the step bench. After five periods at
-``vref`` ± 0.7 V it compares the slopes over the last three. The ideal
-phases start with every switch open, and the integrator on them needs about
-two periods to settle from that. A first form with three periods, whose
-slopes ran over the last two, gave changes of 60 to 620 % for this reason. Both slopes of
-the ideal-phase run hold a common drift of about 0.1 mV a period at every
-corner (+0.103 mV at tt, about 67 mV referred to the input), most of it
-charge injection. The slope tolerance of 1 %, about 11 µV a period or 7 mV
-at the input, is a tenth of that drift. It was set after the first run,
-which is reported below, and the numerical floor of the bench has not been
-taken. The increment, which sets the step error, is held to 0.1 %, half of
-the 0.2 % share that the switch sizing gives charge injection in the
-step-error budget, since the generator changes only the switches' edges.
+``benches/clk_drives_integrator.sp`` runs the generator from its reset into
+one integrator, its real load, at the tolerances of the step bench. The
+integrator leaves its reset at the end of the first period with ``vin`` at
+``vref`` + 0.7 V. The deck keeps the twelve phase nets from 8.3 µs to
+16.2 µs and writes them with ``wrdata``. Because the deck instantiates both
+cells, sign-off supplies both netlists in the run folder's ``cells.spice``,
+extracted once their layouts exist. After the run, ``python3 -m
+nundrift.replay --kit sky130`` builds two step decks in that folder from
+``benches/int_step.sp``, the model lines and settings of the folder's
+``run.sp`` (the lines before ``.include cells.spice``) and the folder's
+``cells.spice``. The first deck is the step bench as it stands, on the ideal
+phases. In the second the include of the ideal phases is replaced by PWL
+sources that repeat one recorded period of the generator (ngspice ``r=0``).
+Both run under sign-off's ngspice settings, and the post script prints the
+slopes of both (``rise_slope``, ``fall_slope``, ``rise_slope_g``,
+``fall_slope_g``), the change of each slope, the larger of the two as
+``slope_change_pct``, and ``increment_change_pct``.
+
+The replayed period is the last whole period of the record, whose ends lie
+about 0.5 µs after a rise of ``clk``, where no phase moves. Every phase must
+agree within 10 mV at its two ends, or the script stops. The period is
+shifted so that the generator's fall of o at the end of 2o lands where that
+of the ideal phases does, 2.5 ns after the step bench reads its output
+(9 ns before the end of each period), so that both runs read at the end of
+2o. At the read every replayed phase must lie within 10 % of a rail, with o
+on. The period, the read time and the ideal fall of o are taken from
+``int_step.sp`` and the phase file it includes, so the replay follows any
+change of the bench's length. Points that a straight line through the kept
+ones reproduces within 1 mV are dropped, which leaves about 1,400 points of
+the 12 phases. The generator lags the ideal phases by 10.9 ns at tt and
+10.6 ns at fast (``clock_lag_ns``), since ``clk`` rises 3 ns into each
+period and the gates add their delay.
+
+The post script stops with an error, and exit status 2, when a cell that it
+would simulate does not come from the run folder: when a composed deck
+instantiates a subcircuit that the folder's ``cells.spice`` does not define,
+defines one itself, includes any other file that defines or instantiates a
+subcircuit, or leaves out ``cells.spice``, and when the header loads a file
+outside the kit's model folder. A missing or garbled ``run.sp`` or record,
+and a record without all twelve phases, stop it too (``test_replay``).
+
+The ideal phases start with every switch open, and the integrator on them
+needs about two periods to settle from that, which the step bench's window
+(slopes from the end of period 3 after the reset) leaves behind. Both
+slopes of the ideal-phase run hold a common drift of about 0.1 mV a period
+at every corner (+0.103 mV at tt, about 67 mV referred to the input), most
+of it charge injection. The slope tolerance of 1 %, about 11 µV a period or
+7 mV at the input, is a tenth of that drift. It was set after the first run
+of the co-simulation described below, and the numerical floor of the bench
+has not been taken. The increment, which sets the step error, is held to
+0.1 %, half of the 0.2 % share that the switch sizing gives charge
+injection in the step-error budget, since the generator changes only the
+switches' edges.
 
 The supply figure of the step bench (``supply_current``) adds the
 generator's mean current over one period, as the architecture plan asks.
@@ -211,15 +249,22 @@ iterations (tt, 2026-12-25), because its devices (176 in the form then measured)
 every time point. The short run is therefore a deck of its own,
 ``benches/clk_supply.sp``: the generator clocked for one period out of
 reset into capacitors equal to the gate loads above, at the default
-tolerances, in about 10 s. The sign-off bench ``int_step`` is the command
-``python3 -m nundrift.step_bench --kit sky130``, which runs
-``int_step.sp`` with the netlist that sign-off gives and ``clk_supply.sp``
-with the committed generator schematic. It prints every figure of the step
-deck, ``clkgen_ua`` and their sum ``supply_ua``. ngspice takes sign-off's
-own settings there (``ngbehavior=hsa``), as in sign-off's deck runs. Until
-the generator has a layout, its current comes from the schematic in both
-halves of the row, and the command stops with an error once a generator
-layout exists, until it takes the extracted netlist. A second circuit in the
+tolerances, in about 10 s. The sign-off bench ``int_step`` is the deck
+``benches/int_step_cells.sp``, an operating point of the integrator and the
+generator held in reset, which makes sign-off supply both cells, with the
+post script ``python3 -m nundrift.step_bench --kit sky130``. The script runs
+``int_step.sp`` on the run folder's header and integrator, as the replay
+does, and prints every figure of the step deck. At the corners (no
+``SIGNOFF_SEED``) it also runs ``clk_supply.sp`` on the run folder's
+generator and prints ``clkgen_ua`` and the sum ``supply_ua``. The mismatch
+samples print no supply figure, because ``supply_current`` holds the
+corners only, and skip the generator's run. The script refuses a cell from
+outside the run folder as the replay does, so the generator in the supply
+figure is the extracted one once its layout exists. The step figures did not
+move with this route (``signoff sim signoff/nundrift_sky130.toml int_step
+--schematic --corner tt --samples 2`` on 2026-12-25, before and after: step
+error 0.029977 % at tt, 0.067143 % and 0.037321 % in the two samples,
+supply 22.2295 µA). A second circuit in the
 step deck itself was tried: a ``.if`` on a parameter fails on the kit's
 model files, and a circuit loaded with ``source`` would need the model
 paths, which sign-off writes into the deck.

@@ -506,9 +506,13 @@ what became of them:
        departure, and the layout half of ``supply_current`` would never
        see an extracted generator.
      - medium
-     - Recorded here, under R4 and in the notes; the step bench command
-       stops with an error once a generator layout exists.
-     - Pending (unbuilt:check:step_bench_extracted_clkgen).
+     - Recorded here, under R4 and in the notes. The step bench is a deck
+       bench that instantiates the integrator and the generator, and its
+       post script runs the generator's deck on the run folder's netlist,
+       extracted once the layout exists.
+     - The post script refuses a cell from outside the run folder
+       (test_step_bench); the extracted run waits for the generator's
+       layout.
 
 The reviewer found sound: the decode of the Johnson counter (one literal
 per counter bit in every gate), the interlocks, which all sense the output

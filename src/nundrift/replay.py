@@ -15,7 +15,7 @@ BENCH = "int_step"
 PHASES = ("p1", "p1_b", "p1a", "p1a_b", "p2", "p2_b", "p2a", "p2a_b", "pe", "pe_b", "po", "po_b")
 # largest error of the compressed waveforms, and largest difference between the two ends of the
 # recorded period
-TOLERANCE = 1e-3
+TOLERANCE = 1e-4
 STEADY = 0.01
 SLOPES = ("rise_slope", "fall_slope")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -73,7 +73,7 @@ from the project's lock.
 |---|---|
 | `src/nundrift/` | the sizing tool, kit data, netlist writers, layout generators, own checks |
 | `design/<kit>/` | committed sizes and netlists, written by `make` |
-| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step` with `clk_supply`, `int_offset`, `int_trim`, `clk_gap`, `clk_drives_integrator`) |
+| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step_cells` with `int_step` and `clk_supply`, `int_offset`, `int_trim`, `clk_gap`, `clk_drives_integrator` with its replay into `int_step`) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for the fault patches |
 | `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, the clock generator, bench times |
