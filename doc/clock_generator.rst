@@ -215,10 +215,11 @@ of the ideal phases does, 2.5 ns after the step bench reads its output
 on. The period, the read time and the ideal fall of o are taken from
 ``int_step.sp`` and the phase file it includes, so the replay follows any
 change of the bench's length. Points that a straight line through the kept
-ones reproduces within 1 mV are dropped, which leaves about 1,400 points of
-the 12 phases. The generator lags the ideal phases by 10.9 ns at tt and
-10.6 ns at fast (``clock_lag_ns``), since ``clk`` rises 3 ns into each
-period and the gates add their delay.
+ones reproduces within 0.1 mV are dropped, which leaves about 4,900 points
+of the 12 phases from about 20,000 time points of the record. The
+generator's phases lag the ideal ones by 10.6 to 11.3 ns
+(``clock_lag_ns``), since ``clk`` rises 3 ns into each period and the gates
+add their delay.
 
 The post script stops with an error, and exit status 2, when a cell that it
 would simulate does not come from the run folder: when a composed deck
@@ -264,10 +265,10 @@ figure is the extracted one once its layout exists. The step figures did not
 move with this route (``signoff sim signoff/nundrift_sky130.toml int_step
 --schematic --corner tt --samples 2`` on 2026-12-25, before and after: step
 error 0.029977 % at tt, 0.067143 % and 0.037321 % in the two samples,
-supply 22.2295 µA). A second circuit in the
-step deck itself was tried: a ``.if`` on a parameter fails on the kit's
-model files, and a circuit loaded with ``source`` would need the model
-paths, which sign-off writes into the deck.
+supply 22.2295 µA). A second circuit in the step deck itself was tried: a
+``.if`` on a parameter fails on the kit's model files, and a circuit loaded
+with ``source`` would need the model paths, which sign-off writes into the
+deck.
 
 Results
 -------
@@ -307,15 +308,15 @@ the final design (the current into capacitors is the ``clkgen_ua`` of the
      - 0.230 µA
      - 0.321 µA
      - 0.248 µA
-   * - change of the rising slope
+   * - change of the rising slope (co-simulation)
      - 0.71 %
      - 0.47 %
      - 0.35 %
-   * - change of the falling slope
+   * - change of the falling slope (co-simulation)
      - 0.55 %
      - 0.45 %
      - 0.15 %
-   * - change of the increment
+   * - change of the increment (co-simulation)
      - 0.023 %
      - 0.022 %
      - 0.071 %
@@ -334,6 +335,119 @@ at tt. It therefore changes the integrator's drift and barely its
 increment. The source of the shift, whether edge rates (0.2 to 0.5 ns
 against the ideal 1 ns) or the longer advance (18 ns against 5 ns), is not
 separated.
+
+Replay against the co-simulation
+--------------------------------
+
+Until 2026-12-25 ``clk_drives_integrator`` was a co-simulation: two
+integrators in one transient, one on the ideal phases and one on the
+generator, both from the same reset, for five periods at ``vref`` ± 0.7 V,
+with the slopes over the last three (23.4285 to 46.866 µs). It took 510 to
+580 core seconds a corner. The replay was compared with it once at tt and
+fast on 2026-12-25, on the run folders of ``signoff sim
+signoff/nundrift_sky130.toml clk_drives_integrator --schematic --corner tt``
+and ``--corner fast``. The co-simulation is the deck of that name at commit
+30434ef, behind the header of the folder's ``run.sp`` and its
+``cells.spice``, run by ngspice under sign-off's settings. Its figures agree
+with those of the sign-off run in the Results table to the table's digits. The replay ran there on
+the same window: both decks of ``nundrift.replay`` with transients of
+46.875 µs and slopes from 23.4285 to 46.866 µs over three periods. The
+tolerance was a tenth of each row's limit (0.1 percentage point for the
+slope figure, 0.01 for the increment), and 0.1 µV a period for each slope.
+
+.. list-table:: Slopes in µV a period, changes in per cent
+   :header-rows: 1
+
+   * - Figure
+     - tt, co-simulation
+     - tt, replay
+     - fast, co-simulation
+     - fast, replay
+   * - rising slope, ideal phases
+     - -973.200
+     - -973.133
+     - -954.800
+     - -954.800
+   * - rising slope, generator
+     - -980.133
+     - -980.133
+     - -958.133
+     - -958.133
+   * - falling slope, ideal phases
+     - 1180.333
+     - 1180.333
+     - 1200.433
+     - 1200.467
+   * - falling slope, generator
+     - 1173.900
+     - 1173.900
+     - 1198.633
+     - 1198.633
+   * - change of the rising slope
+     - 0.712
+     - 0.719
+     - 0.349
+     - 0.349
+   * - change of the falling slope
+     - 0.545
+     - 0.545
+     - 0.150
+     - 0.153
+   * - change of the increment
+     - 0.0232
+     - 0.0263
+     - 0.0711
+     - 0.0696
+
+The replayed generator gives the co-simulation's slopes to the printed
+digits. The ideal-phase slopes differ by up to 0.067 µV a period, because
+in the co-simulation the ideal integrator shared its time steps with the
+generator. The change figures stay within 0.007 and 0.0031 percentage
+points, inside the tolerance. A first replay with 1 mV of compression
+(about 1,400 points) made the generator's rising slope 0.43 µV a period less
+steep at both corners and gave an increment change of 0.0619 % at fast
+against 0.0711 %, which is why the compression is 0.1 mV.
+
+On the step bench's own window (slopes over 8 periods from the end of
+period 3) the rows read as follows, from ``signoff sim
+signoff/nundrift_sky130.toml clk_drives_integrator --schematic`` of
+2026-12-25.
+
+.. list-table:: Replay on the step bench's window, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - change of the rising slope
+     - 0.690 %
+     - 0.682 %
+     - 0.351 %
+   * - change of the falling slope
+     - 0.498 %
+     - 0.467 %
+     - 0.148 %
+   * - ``slope_change_pct`` (at most 1 %)
+     - 0.690 %
+     - 0.682 %
+     - 0.351 %
+   * - ``increment_change_pct`` (at most 0.1 %)
+     - 0.0389 %
+     - 0.0628 %
+     - 0.0731 %
+   * - PWL points of the 12 phases
+     - 4922
+     - 4679
+     - 5170
+   * - generator's lag behind the ideal phases
+     - 10.89 ns
+     - 11.32 ns
+     - 10.62 ns
+
+A run costs about 180 core seconds: about 73 for the deck, 15 for the
+ideal-phase step run and about 90 for the replayed one, whose PWL corners
+are breakpoints of the transient.
 
 Crossings
 ---------
