@@ -38,6 +38,9 @@ def test_reads_at_two_points_of_the_period_fail():
     text = "meas tran a find v(vout) at=31.241u\nmeas tran b find v(vout) at=93.742u\n"
     with pytest.raises(replay.ReplayError, match="2 different points"):
         replay.read_instant(text, PERIOD)
+    # 0.4 ps either side of a period's end is one point of the period
+    text = f"meas tran a find v(vout) at={2 * PERIOD - 0.4e-12!r}\nmeas tran b find v(vout) at={3 * PERIOD + 0.4e-12!r}\n"
+    assert replay.read_instant(text, PERIOD) == pytest.approx(PERIOD, abs=1e-12)
     with pytest.raises(replay.ReplayError, match="at no time"):
         replay.read_instant("meas tran a avg i(vdd) from=0 to=1u", PERIOD)
 

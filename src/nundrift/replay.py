@@ -76,10 +76,19 @@ def ideal_end_of_2o(pulses, period):
     _, _, delay, rise, fall, width, repeat = pulses["p2"]
     active = [(delay + rise / 2 + k * repeat, delay + rise + width + fall / 2 + k * repeat)
               for k in range(int(round(3 * period / repeat)) + 1)]
-    inside = sorted({round(time % period, 15) for time in falls if any(start < time < end for start, end in active)})
+    inside = distinct([time % period for time in falls if any(start < time < end for start, end in active)], period)
     if len(inside) != 1:
         raise ReplayError(f"the ideal phases end 2o {len(inside)} times a period, not once")
     return inside[0]
+
+
+def distinct(times, period, resolution=1e-12):
+    """Points of the period that differ by more than `resolution`, around its end too."""
+    found = []
+    for time in times:
+        if all(abs((time - other + period / 2) % period - period / 2) > resolution for other in found):
+            found.append(time)
+    return found
 
 
 def read_instant(text, period):
@@ -87,10 +96,10 @@ def read_instant(text, period):
     reads = [number(found) for found in READ.findall(text)]
     if not reads:
         raise ReplayError("the step bench reads v(vout) at no time")
-    phases = {round(read % period, 13) for read in reads}
+    phases = distinct([read % period for read in reads], period)
     if len(phases) != 1:
         raise ReplayError(f"the step bench reads v(vout) at {len(phases)} different points of the period")
-    return phases.pop()
+    return phases[0]
 
 
 # recorded phases
