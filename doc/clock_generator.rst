@@ -447,7 +447,12 @@ signoff/nundrift_sky130.toml clk_drives_integrator --schematic`` of
 
 A run costs about 180 core seconds: about 73 for the deck, 15 for the
 ideal-phase step run and about 90 for the replayed one, whose PWL corners
-are breakpoints of the transient.
+are breakpoints of the transient. ``signoff run
+signoff/nundrift_sky130.toml --only spec`` of 2026-12-25 gave the same
+figures for both rows, and the step error (-0.030 %, -0.124 % and
++0.065 %) and supply current (22.23, 23.00 and 21.60 µA) of the Results
+table at tt, slow and fast through the step bench's new route. Its spec
+check came out open, with every failed row on the pending list.
 
 Crossings
 ---------
