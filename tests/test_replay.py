@@ -39,7 +39,8 @@ def test_reads_at_two_points_of_the_period_fail():
     with pytest.raises(replay.ReplayError, match="2 different points"):
         replay.read_instant(text, PERIOD)
     # 0.4 ps either side of a period's end is one point of the period
-    text = f"meas tran a find v(vout) at={2 * PERIOD - 0.4e-12!r}\nmeas tran b find v(vout) at={3 * PERIOD + 0.4e-12!r}\n"
+    text = "\n".join(f"meas tran a{index} find v(vout) at={time!r}"
+                     for index, time in enumerate((2 * PERIOD - 0.4e-12, 3 * PERIOD + 0.4e-12)))
     assert replay.read_instant(text, PERIOD) == pytest.approx(PERIOD, abs=1e-12)
     with pytest.raises(replay.ReplayError, match="at no time"):
         replay.read_instant("meas tran a avg i(vdd) from=0 to=1u", PERIOD)

@@ -19,13 +19,6 @@ class StepBenchError(ValueError):
     pass
 
 
-def compose(root, bench, header, includes):
-    try:
-        return run_folder.compose(root, bench, header, includes)
-    except run_folder.RunFolderError as error:
-        raise StepBenchError(str(error)) from None
-
-
 def run(step_deck, clock_deck, folder, timeout=1800, spiceinit=True):
     """The step run and, given its deck, the generator's run; their figures, with the supply
     current as the sum of the two."""
