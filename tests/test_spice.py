@@ -100,10 +100,8 @@ def test_run_writes_the_kits_init(tmp_path):
     assert (tmp_path / ".spiceinit").read_text() == "\n".join(spice.init_lines(kit)) + "\n"
 
 
-def test_kit_passed_on_as_spiceinit(tmp_path):
+def test_kit_without_spiceinit_fails(tmp_path):
     kit = kits.load("sky130")
-    spice.run((CASES / "divider.sp").read_text(), tmp_path, spiceinit=kit)
-    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text().splitlines()
     with pytest.raises(spice.SpiceError, match="without a .spiceinit"):
         spice.run((CASES / "divider.sp").read_text(), tmp_path, spiceinit=False, kit=kit)
 

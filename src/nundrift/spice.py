@@ -68,12 +68,7 @@ def init_lines(kit=None):
 def run(deck, folder, name="deck", timeout=300, spiceinit=True, kit=None):
     """Runs a deck in batch mode in its own folder and returns its output. The folder's .spiceinit
     holds sign-off's lines for `kit`; without `spiceinit` the folder gets none, so that ngspice
-    reads the caller's (sign-off's). A kit module given as `spiceinit` stands for spiceinit=True
-    with that kit, for callers that pass the setting on."""
-    if not isinstance(spiceinit, bool):
-        if kit is not None:
-            raise SpiceError("a kit is given both as spiceinit and as kit")
-        spiceinit, kit = True, spiceinit
+    reads the caller's (sign-off's)."""
     if kit is not None and not spiceinit:
         raise SpiceError(f"kit '{getattr(kit, 'NAME', kit)}' is given for a run without a .spiceinit")
     lines = init_lines(kit) if spiceinit else None

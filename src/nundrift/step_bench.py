@@ -19,14 +19,16 @@ class StepBenchError(ValueError):
     pass
 
 
-def run(step_deck, clock_deck, folder, timeout=1800, spiceinit=True):
+def run(step_deck, clock_deck, folder, timeout=1800, spiceinit=True, kit=None):
     """The step run and, given its deck, the generator's run; their figures, with the supply
     current as the sum of the two."""
-    step = spice.run(step_deck, Path(folder) / STEP, name=STEP, timeout=timeout, spiceinit=spiceinit)
+    step = spice.run(step_deck, Path(folder) / STEP, name=STEP, timeout=timeout, spiceinit=spiceinit,
+                     kit=kit)
     lines = [line.strip() for line in step.stdout.splitlines() if spice.FIGURE.match(line)]
     if clock_deck is None:
         return lines, step.figures(["step_error_pct"])
-    clock = spice.run(clock_deck, Path(folder) / CLOCK, name=CLOCK, timeout=timeout, spiceinit=spiceinit)
+    clock = spice.run(clock_deck, Path(folder) / CLOCK, name=CLOCK, timeout=timeout, spiceinit=spiceinit,
+                     kit=kit)
     parts = {**step.figures(["integrator_ua"]), **clock.figures(["clkgen_ua"])}
     parts["supply_ua"] = parts["integrator_ua"] + parts["clkgen_ua"]
     lines += [f"clkgen_ua = {parts['clkgen_ua']:.6g}", f"supply_ua = {parts['supply_ua']:.6g}"]

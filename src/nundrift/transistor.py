@@ -90,7 +90,7 @@ def step_run(kit, root, folder, corner="tt", options=None, extra=(), timeout=900
     deck = bench_deck(kit, root, "int_step", corner, options=options, extra=(*GAIN_LINES, *extra),
                       control=GAIN_CONTROL)
     clock = bench_deck(kit, root, "clk_supply", corner, cells=("clkgen",))
-    lines, _ = step_bench.run(deck, clock, Path(folder), timeout=timeout, spiceinit=kit)
+    lines, _ = step_bench.run(deck, clock, Path(folder), timeout=timeout, kit=kit)
     return spice.parse_figures("\n".join(lines), STEP_FIGURES, folder)
 
 
