@@ -132,16 +132,32 @@ def test_bench_has_the_ideal_clock(bench):
     assert len(found) == 12
 
 
-@pytest.mark.parametrize("bench", ["int_step", "int_offset"])
+# the ends of the first and last periods of the slopes, counted from 1 after the reset, and
+# the number of reads of each
+WINDOWS = {"int_step": (3, 8, 2), "int_offset": (2, 7, 2), "int_trim": (3, 8, 4)}
+
+
+@pytest.mark.parametrize("bench", sorted(WINDOWS))
 def test_bench_samples_at_the_end_of_2o(bench):
+    start, end, reads = WINDOWS[bench]
     clock = netlist.Clock()
-    times = clock.sample_times(clock.period, 11)
+    times = clock.sample_times(clock.period, end)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     first = [float(one) * 1e-6 for one in re.findall(r"_first find v\(vout\) at=(\S+)u", deck)]
     last = [float(one) * 1e-6 for one in re.findall(r"_last find v\(vout\) at=(\S+)u", deck)]
-    # the ends of periods 3 and 11 after the reset
-    assert first == pytest.approx([times[2]] * 2, abs=1e-13)
-    assert last == pytest.approx([times[10]] * 2, abs=1e-13)
+    assert first == pytest.approx([times[start - 1]] * reads, abs=1e-13)
+    assert last == pytest.approx([times[end - 1]] * reads, abs=1e-13)
+    # no read inside the reset period, and the run stops with the last period
+    assert times[start - 1] > clock.period
+    stops = [float(one) * 1e-6 for one in re.findall(r"^\s*tran 2n (\S+)u 0 10n$", deck, re.MULTILINE)]
+    assert stops == pytest.approx([(end + 1) * clock.period] * reads, abs=1e-13)
+    divisors = [int(one) for one in re.findall(r"_last - \w+_first\)/(\d+)$", deck, re.MULTILINE)]
+    assert divisors == [end - start] * reads
+    # the op-amp gain's reads, at the end of 2e in the reset period and in the last period
+    reset = [float(one) * 1e-6 for one in re.findall(r"_reset_\w+ find v\(\S+\) at=(\S+)u", deck)]
+    late = [float(one) * 1e-6 for one in re.findall(r"_late_\w+ find v\(\S+\) at=(\S+)u", deck)]
+    assert len(late) == len(reset)
+    assert [one - two for one, two in zip(late, reset)] == pytest.approx([end * clock.period] * len(late), abs=1e-13)
 
 
 def test_x_dummy_is_written_when_the_sizes_give_one(tmp_path):
