@@ -290,6 +290,13 @@ and makes the finite-gain term dominant.
      - -0.2378 %
      - -0.2379 %
 
+The figures in the table come from the bench's earlier length of 11
+periods. With 8 periods and the ideal benches over the same periods, the
+test gave -0.0263 % against -0.0406 % (engine) and -0.0407 % (ideal bench)
+at A = 223.5, and -0.2269 % against -0.2355 % and -0.2356 % at A = 52.45
+(test_int_step, 2026-12-25, with the 0.63 µm x switch). The difference
+at the OTA's own gain is then 0.014 %, against the test's bound of 0.02 %.
+
 The loaded case agrees within 12 % (3 % with the 0.63 µm x switch), so a
 factor of 2 or a swapped sign in
 the engine's finite-gain term would show; the test holds it to 25 %. At
