@@ -35,7 +35,7 @@ xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po p
 set num_threads=1
 * The slopes run over the 5 periods before the end of 2o of period 7 after the reset.
 * The op-amp's gain comes from its output and inverting input at the end of 2e in the reset
-* period and in period 7: the output moves by 0.8 to 4 mV between them while its
+* period and in period 7: the output moves by 0.15 to 7 mV between them while its
 * non-inverting input stays at vcm, so common-mode effects stay out of the figure.
 tran 2n 62.5u 0 10n
 meas tran rise_first find v(vout) at=23.4285u

@@ -354,7 +354,7 @@ difference of the two output slopes over the last 5 periods, divided by
 100 mV, and ``offset_ratio`` is γ/(k/A). The gain A is that of the
 integrator's own op-amp: in each run its output and inverting input are
 read at the end of 2e in the reset period and in period 7, where the
-output has moved by 0.8 to 4 mV at a fixed non-inverting input, and
+output has moved by 0.15 to 7 mV at a fixed non-inverting input, and
 A is the mean of the two runs. At tt it gives 224.3 (223.5 with the
 earlier 11 periods), against 224 from the OTA bench.
 
@@ -836,9 +836,9 @@ of the 11-period form at all six points.
      - 0.0051 % (tt sample 2), the same codes
      - 0.013 %, slopes from period 3
 
-No slope reads the reset period. The first reads are at 23.43 µs and
-31.24 µs and the reset ends at 7.81 µs; only the gain's reference stays at
-the end of 2e in the reset period, as before. After the reset the step
+No slope reads the reset period, which ends at 7.81 µs, since the first
+reads are at 23.43 µs (offset) and 31.24 µs (step and trim). Only the
+gain's reference stays at the end of 2e in the reset period, as before. After the reset the step
 increment at code 8 is settled from period 1 on, and γ from period 2 on (in
 period 1 it is about twice as large). The trimmed run at code 7 at slow
 settles later: its increments in periods 2 and 3 are 0.46 % and 0.25 %
@@ -965,6 +965,25 @@ The magnitudes (``step_error_pct``, ``trimmed_error_pct``) differ by the
 same amounts, since no figure changes sign. ``supply_ua`` is the same to
 six digits at every point (22.2295 µA at tt), and the op-amp gain of the
 offset bench moves by at most 1.4 (199.0 to 200.4 in sample 1).
+
+Over all 20 samples of the sign-off rows the short forms meet the
+criterion less well. In ``signoff sim signoff/nundrift_sky130.toml int_trim
+--schematic --samples 20`` with the short bench, against the 20 samples
+under Trimmed step error, the code-8 error differs by more than 0.01 % in
+samples 4, 7 and 8 (+0.0102 %, -0.0134 % and -0.0158 %), every sample keeps
+its code, and the trimmed error of sample 8 (code 7) moves from +0.0826 %
+to +0.0517 %. The per-period runs of samples 4 to 20 give the same
+differences by arithmetic. Of the shorter step forms only 10 periods with
+slopes from the end of period 5 holds 0.01 % at the corners and all 20
+samples (0.00998 % at slow). No shorter offset form holds 0.01 there. The
+7-period form differs by up to 0.042 (sample 14), and the best 10-period
+form by up to 0.0225 (fast).
+
+In samples 12 and 14 one polarity's output moves by only 0.1 to 0.5 mV
+between the gain reads, against 0.5 to 2.3 µV at the inverting input. A
+``meas`` result keeps seven significant digits (0.1 µV at 0.85 V), so the
+gain of that polarity, and the offset factor with it, is uncertain by
+several percent in either length.
 
 One run of each deck that ``signoff sim`` left, under ``/usr/bin/time``
 with ngspice on one core, on 2026-12-25 (user and system seconds):
