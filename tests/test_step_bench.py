@@ -48,9 +48,12 @@ def test_failed_run_is_an_error(tmp_path):
     environment = signoff_folder(tmp_path)
     step_deck, clock_deck, folder = step_bench.signoff_decks(KIT, ROOT, environment)
     garbled = clock_deck.replace("print clkgen_ua", "print iclk")
+    # a run of one period after the reset, so that the test stays short
+    short = (step_deck.replace("tran 2n 70.3125u", "tran 2n 8u").replace("at=70.3035u", "at=7.8u")
+             .replace("at=31.241u", "at=5u").replace("to=70.3125u", "to=7.9u"))
+    assert short.count("tran 2n 8u") == 2 and short.count("at=7.8u") == 2
     with pytest.raises(spice.SpiceError, match="clkgen_ua"):
-        step_bench.run(step_deck.replace("tran 2n 93.75u", "tran 2n 8u").replace("at=93.741u", "at=7.8u")
-                       .replace("at=31.241u", "at=5u").replace("to=93.75u", "to=7.9u"), garbled, folder)
+        step_bench.run(short, garbled, folder)
 
 
 def test_command_line_errors(tmp_path):
