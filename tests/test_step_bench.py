@@ -48,7 +48,7 @@ def test_failed_run_is_an_error(tmp_path):
     environment = signoff_folder(tmp_path)
     step_deck, clock_deck, folder = step_bench.signoff_decks(KIT, ROOT, environment)
     garbled = clock_deck.replace("print clkgen_ua", "print iclk")
-    # a run of one period after the reset, so that the test stays short
+    # a run through the reset period alone, so that the test stays short
     short = (step_deck.replace("tran 2n 70.3125u", "tran 2n 8u").replace("at=70.3035u", "at=7.8u")
              .replace("at=31.241u", "at=5u").replace("to=70.3125u", "to=7.9u"))
     assert short.count("tran 2n 8u") == 2 and short.count("at=7.8u") == 2
