@@ -838,12 +838,12 @@ of the 11-period form at all six points.
 
 No slope reads the reset period, which ends at 7.81 µs, since the first
 reads are at 23.43 µs (offset) and 31.24 µs (step and trim). Only the
-gain's reference stays at the end of 2e in the reset period, as before. After the reset the step
-increment at code 8 is settled from period 1 on, and γ from period 2 on (in
-period 1 it is about twice as large). The trimmed run at code 7 at slow
-settles later: its increments in periods 2 and 3 are 0.46 % and 0.25 %
-above the later ones, so the step and trim windows keep their start at the
-end of period 3.
+gain's reference stays at the end of 2e in the reset period, as before.
+After the reset the step increment at code 8 is settled from period 1 on,
+and γ from period 2 on (in period 1 it is about twice as large). The
+trimmed run at code 7 at slow settles later: its increments in periods 2
+and 3 are 0.46 % and 0.25 % above the later ones, so the step and trim
+windows keep their start at the end of period 3.
 
 The criterion is close to the solver's own scatter. At the bench's
 tolerances the increment of a single period scatters by 0.014 % (one
@@ -859,8 +859,9 @@ with ``--corner tt``, ``--corner slow`` and ``--corner fast`` and
 ``--samples 0`` and once with ``--samples 3`` (which runs the samples
 only), on 2026-12-25, first with the 11-period benches and then with the
 short ones. Every short run gave the same figure as the arithmetic cut of
-its long run to the last printed digit (at tt the step error is
--0.025357 % in both).
+the per-period run to the last printed digit (at tt the step error is
+-0.025357 % in both), and the per-period runs give the 11-period figures
+within 0.00003 % and 0.00003.
 
 .. list-table:: Step error (signed) and offset factor, 11 periods against the short forms
    :header-rows: 1
