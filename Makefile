@@ -3,10 +3,11 @@ KITS = sky130 sg13g2
 PYTHON ?= python3
 JOBS ?= auto
 
-# cells whose schematics each kit commits, and the ideal phases of its integrator benches
+# cells whose schematics each kit commits, the ideal phases of its integrator benches and the
+# gate loads of its clock bench
 CELLS_sky130 = ota integrator clkgen
 CELLS_sg13g2 = ota
-VIEWS_sky130 = phases
+VIEWS_sky130 = phases clkload
 
 # this tree's sources come first, ahead of an editable install made from another clone
 export PYTHONPATH := $(CURDIR)/src

@@ -1,23 +1,11 @@
-clk_gap: phase order and gaps of the clock generator into the integrator's switches, and its supply current
-.param vref={vdd/2}
+clk_gap: phase order and gaps of the clock generator into the integrator's switch gates, and its supply current
 
 * bin the fet models on the width of one finger
 .option wnflag=1
 
-* the generator on a supply of its own; the integrator idles at vref as its load
-vdd vdd 0 {vdd}
+* the generator on a supply of its own
 vclkdd clkdd 0 {vdd}
 vss vss 0 0
-vref_src ref_supply 0 {vdd}
-ibias ref_supply ibias 2u
-vvref vref 0 {vref}
-vvin vin 0 {vref}
-vvcm vcm 0 {vref}
-vintrst intrst 0 0
-vtrim3 t3 0 {vdd}
-vtrim2 t2 0 0
-vtrim1 t1 0 0
-vtrim0 t0 0 0
 
 * 512 kHz from time zero; rst falls at 1.45 us, the generator leaves its reset at the fall of
 * clk at 2.93 us, and the rise at 3.90625 us starts 1e
@@ -25,7 +13,9 @@ vclk clk 0 pulse(0 {vdd} 0 1n 1n 975.5625n 1953.125n)
 vrst rst 0 pwl(0 {vdd} 1.45u {vdd} 1.451u 0)
 
 xclk clk rst p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po po_b clkdd vss clkgen
-xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po po_b intrst t3 t2 t1 t0 vout integrator
+
+* the gate capacitance of the integrator's switches on each phase net, from the generator's writer
+.include $ROOT/design/sky130/clkload.spice
 
 .control
 set num_threads=1

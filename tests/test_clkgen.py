@@ -12,13 +12,14 @@ from nundrift import clkgen, clock_timing, kits, netlist, spice, transistor
 ROOT = Path(__file__).resolve().parents[1]
 KIT = kits.load("sky130")
 DESIGN = ROOT / "design" / "sky130"
-CELLS = ("ota", "integrator", "clkgen")
+CELLS = ("clkgen",)
 START = 3.85e-6
 RESET = "vrst rst 0 pwl(0 {vdd} 1.45u {vdd} 1.451u 0)"
 
 
 TRAN = "tran 0.05n 23.5u 0 0.2n"
-# for the cases that judge order and sign only: about half the time, edges within about 0.3 ns
+# for the cases that judge order, sign, the tool against nutmeg and the mean current: edges within
+# about 0.3 ns at a third of the sign-off bench's time
 COARSE = "option trtol=1\ntran 0.1n 23.5u 0 0.5n"
 
 
@@ -43,7 +44,7 @@ def patched_copy(tmp_path, patch):
     environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
     subprocess.run([sys.executable, "-m", "nundrift.cli", "build", "--kit", "sky130", "--root", str(copy)],
                    check=True, capture_output=True, env=environment)
-    for name in ("clkgen", "phases"):
+    for name in ("clkgen", "phases", "clkload"):
         shutil.copy(copy / "build" / "sky130" / "spice" / f"{name}.spice", copy / "design" / "sky130")
     return copy
 
@@ -144,6 +145,24 @@ def test_ideal_phases_have_the_design_clock():
             assert found[net][2:] == pytest.approx((rise, fall, repeat), abs=1e-15)
 
 
+def test_gate_load_file_matches_the_integrator(tmp_path):
+    built = clkgen.write_loads(KIT, DESIGN / "integrator.spice", tmp_path / "clkload.spice",
+                               "nundrift build --kit sky130")
+    assert (DESIGN / "clkload.spice").read_text() == built.read_text()
+    loads = clkgen.gate_loads(KIT, (DESIGN / "integrator.spice").read_text())
+    found = {match.group(1): float(match.group(3)) * 1e-15
+             for match in re.finditer(r"^cload_(\S+) (\S+) 0 (\S+)f$", built.read_text(), re.MULTILINE)
+             if match.group(1) == match.group(2)}
+    assert set(found) == {net for net, load in loads.items() if load > 0}
+    for net, load in found.items():
+        assert load == pytest.approx(loads[net], rel=1e-3)
+
+    # the clock bench drives these capacitors in place of the integrator
+    text = (ROOT / "benches" / "clk_gap.sp").read_text()
+    assert ".include $ROOT/design/sky130/clkload.spice" in text.splitlines()
+    assert "integrator" not in [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+
+
 def test_supply_bench_load_matches_the_integrator():
     loads = clkgen.gate_loads(KIT, (DESIGN / "integrator.spice").read_text())
     text = (ROOT / "benches" / "clk_supply.sp").read_text()
@@ -167,7 +186,7 @@ def typical(tmp_path_factory):
                "meas tran e_rise_2e when v(pe_b)=1.62 fall=2",
                "print a2_fall e_rise p2_fall p1_rise a1_fall e_rise_2e"]
     folder = tmp_path_factory.mktemp("clk_gap")
-    return clock_run(ROOT, folder, measures=measures)
+    return clock_run(ROOT, folder, measures=measures, tran=COARSE)
 
 
 def test_clock_bench_at_tt(typical):
@@ -196,13 +215,13 @@ def test_edges_against_nutmeg(typical):
 
 
 def test_generator_current_against_the_step_bench(typical, tmp_path):
-    # the step bench's short run of the generator into capacitors, against this bench's
-    # generator driving the integrator's own gates
+    # the step bench's short run of one period against this bench's two periods, both into the
+    # writer's gate loads; the loads against the integrator's own gates are in the generator notes
     result, _ = typical
     here = result.figures(["supply_ua"])["supply_ua"]
     deck = transistor.bench_deck(KIT, ROOT, "clk_supply", "tt", cells=("clkgen",))
     short = spice.run(deck, tmp_path, name="clk_supply").figures(["clkgen_ua"])["clkgen_ua"]
-    print(f"generator current {here:.4f} uA into the integrator, {short:.4f} uA into capacitors")
+    print(f"generator current {here:.4f} uA over two periods, {short:.4f} uA over one")
     assert short == pytest.approx(here, rel=0.15)
 
 

@@ -145,6 +145,50 @@ def test_window_cuts():
     assert found == [Interval(0, pytest.approx(0.9), False, True), Interval(pytest.approx(2.1), 3, True, False)]
 
 
+
+# edges between samples, as steps of up to 2 ns leave them
+
+STEP = 2 * NS
+
+
+def sampled(edges, count):
+    """A true net on samples one step apart, crossing 10 % of 1.8 V at each (sample, fraction)
+    of its (rise, fall) pairs, by that fraction of the step after the sample."""
+    values = [0.0] * count
+    for (rise, rise_fraction), (fall, fall_fraction) in edges:
+        values[rise + 1] = 0.18 / rise_fraction
+        values[rise + 2:fall] = [1.8] * (fall - rise - 2)
+        values[fall] = 0.18 / (1 - fall_fraction)
+    return values
+
+
+@pytest.mark.parametrize("fraction", [0.25, 0.75])
+def test_true_net_edges_between_samples(fraction):
+    true = sampled([((0, fraction), (4, fraction))], 6)
+    times = [number * STEP for number in range(6)]
+    found = clock_timing.active_intervals(times, true, [1.8] * 6, 1.8)
+    assert found == [Interval(pytest.approx(fraction * STEP), pytest.approx((4 + fraction) * STEP))]
+
+
+@pytest.mark.parametrize("fraction", [0.25, 0.75])
+def test_complement_edges_between_samples(fraction):
+    complement = [1.8 - value for value in sampled([((0, fraction), (4, fraction))], 6)]
+    times = [number * STEP for number in range(6)]
+    found = clock_timing.active_intervals(times, [0] * 6, complement, 1.8)
+    assert found == [Interval(pytest.approx(fraction * STEP), pytest.approx((4 + fraction) * STEP))]
+
+
+@pytest.mark.parametrize("first, second", [((0.75, 0.25), (0.25, 0.75)), ((0.25, 0.75), (0.75, 0.25))])
+def test_least_gap_between_samples(first, second):
+    # gaps of 2 - fall + rise steps, 1.5 steps after the one pulse and 2.5 after the other
+    times = [number * STEP for number in range(21)]
+    one = sampled([((0, 0.5), (3, first[0])), ((11, 0.5), (14, second[0]))], 21)
+    other = sampled([((5, first[1]), (8, 0.5)), ((16, second[1]), (19, 0.5))], 21)
+    intervals = [clock_timing.active_intervals(times, values, [1.8] * 21, 1.8) for values in (one, other)]
+    assert clock_timing.least_separation(*intervals) == pytest.approx(1.5 * STEP)
+    assert clock_timing.least_separation(*reversed(intervals)) == pytest.approx(1.5 * STEP)
+
+
 # sequence faults
 
 def test_e_o_swapped(tmp_path):

@@ -73,7 +73,8 @@ def build(kit, root):
     if hasattr(kit, "CLOCK_DELAY"):
         clock = clkgen.write_clkgen(kit, integrator, folder / "spice" / "clkgen.spice", command)
         phases = clkgen.write_phases(folder / "spice" / "phases.spice", command)
-        print(f"wrote {clock.relative_to(root)} and {phases.relative_to(root)}")
+        loads = clkgen.write_loads(kit, integrator, folder / "spice" / "clkload.spice", command)
+        print(f"wrote {clock.relative_to(root)}, {phases.relative_to(root)} and {loads.relative_to(root)}")
     if not getattr(kit, "LAYOUT", False):
         print(f"wrote {spice.relative_to(root)} and {integrator.relative_to(root)}; "
               f"kit {kit.NAME} has no layout generator yet, so no GDS")

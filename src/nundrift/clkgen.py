@@ -224,6 +224,20 @@ def write_clkgen(kit, integrator_path, path, command):
     return Path(path)
 
 
+def load_lines(loads):
+    """A capacitor to ground on every phase net that carries gate load."""
+    return [f"cload_{net} {net} 0 {load * 1e15:.4g}f" for net, load in loads.items() if load > 0]
+
+
+def write_loads(kit, integrator_path, path, command):
+    loads = gate_loads(kit, Path(integrator_path).read_text())
+    text = [f"* written by: {command}", "* gate capacitance of the integrator's switches on each phase net",
+            *load_lines(loads), ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(text))
+    return Path(path)
+
+
 def ideal_phase_lines(clock=IDEAL):
     """PULSE sources of every phase net and its complement, swinging to {vdd}, from time zero.
     A phase whose first rise would come before zero starts one repeat later."""
