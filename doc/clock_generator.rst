@@ -127,6 +127,11 @@ feeds is the larger load (29 fF), the phase drivers come out at 0.42 µm
 NMOS and 0.97 to 1.0 µm PMOS, and 0.525/1.335 µm for ``p1``. The complement
 drivers stay at the logic widths.
 
+The build also writes these loads as capacitors to ground on the phase
+nets, ``design/sky130/clkload.spice``, which ``clk_gap`` drives. They
+follow the integrator netlist at every build, and a fault that changes the
+integrator's switches changes them too.
+
 Ideal phases of the integrator benches
 --------------------------------------
 
@@ -172,8 +177,8 @@ Benches and rows
      - at most 0.1 %
 
 ``benches/clk_gap.sp`` runs the generator on a supply of its own, driving
-the integrator's phase pins with the integrator idle at ``vref``, for 2.5
-periods after the reset. It writes the twelve phase nets and ``clk`` with
+the integrator's gate loads from ``clkload.spice``, for 2.5 periods after
+the reset. It writes the twelve phase nets and ``clk`` with
 ``wrdata``, and ``nundrift.clock_timing`` measures them after the run. A
 phase counts as active while its net is above 10 % of VDD or its complement
 is below 90 % of VDD, which is when an NMOS or a PMOS of its switches may
@@ -282,13 +287,125 @@ the final design (the current into capacitors is the ``clkgen_ua`` of the
 The same run gave the step error at -0.030 %, -0.124 % and +0.065 % at tt,
 slow and fast, as before the generator existed. The first form of the
 generator (176 devices, steps of up to 2 ns in ``clk_gap``) gave 9.04 ns
-at fast; the gaps above come from steps of at most 0.2 ns.
+at fast; the gaps above come from steps of at most 0.2 ns. The ``clk_gap``
+figures of this run come from the bench's first load, the idle integrator.
+The bench now drives the lumped gate loads, which the next section
+compares with it.
 
 The generator moves both slopes the same way, by -6.9 and -6.4 µV a period
 at tt. It therefore changes the integrator's drift and barely its
 increment. The source of the shift, whether edge rates (0.2 to 0.5 ns
 against the ideal 1 ns) or the longer advance (18 ns against 5 ns), is not
 separated.
+
+Load and time step of ``clk_gap``
+----------------------------------
+
+The bench drove the idle integrator until 2026-12-25, and now drives the
+lumped gate loads of ``clkload.spice``, with the same steps of at most
+0.2 ns. Both forms were run with ``signoff sim signoff/nundrift_sky130.toml
+clk_gap --schematic --corner X`` on 2026-12-25, the first at commit
+30434ef, whose ``benches/clk_gap.sp`` is the form with the integrator. The
+core seconds are the user time of the ``signoff sim`` command under
+``/usr/bin/time``, on a core that another run shared part of the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt: integrator, lumped
+     - slow: integrator, lumped
+     - fast: integrator, lumped
+   * - least non-overlap gap
+     - 17.552, 17.619 ns (1 and 2 in both)
+     - 27.115, 27.103 ns (e and o)
+     - 9.923, 9.924 ns (1a and 2)
+   * - fall of 1a or 2a to rise of e
+     - 18.318, 18.317 ns
+     - 28.315, 28.310 ns
+     - 10.586, 10.585 ns
+   * - advance of 1a and 2a
+     - 18.755, 18.766 ns
+     - 28.848, 28.858 ns
+     - 11.055, 11.063 ns
+   * - quarters out of order
+     - 0, 0 of 10
+     - 0, 0 of 10
+     - 0, 0 of 10
+   * - generator current
+     - 0.2137, 0.2191 µA
+     - 0.3168, 0.3220 µA
+     - 0.2364, 0.2419 µA
+   * - core seconds
+     - 126, 92
+     - 183, 87
+     - 172, 81
+
+Every timing figure moves by 0.07 ns at most (the gap at tt), the least
+pair and the quarter sequence stay the same, and the current rises by 1.6
+to 2.5 %, as fits a gate-load rule that takes the PMOS gates 26 % high. A
+run costs about half as much.
+
+Longer steps miss. Each form below ran once on 2026-12-25 with the lumped
+loads, from the sign-off deck of each corner with its ``tran`` line
+changed, under sign-off's ngspice settings, and is compared with the
+0.2 ns run of the integrator form above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps and options
+     - Core seconds
+     - Corners run
+     - Largest difference
+   * - at most 2 ns
+     - 11
+     - tt, slow, fast
+     - -2.20 ns (gap at slow)
+   * - at most 2 ns, trtol = 1
+     - 15
+     - tt
+     - -0.46 ns (gap)
+   * - at most 2 ns, gear, trtol = 1
+     - 12 to 13
+     - tt, slow, fast
+     - +0.31 ns (gap at fast)
+   * - at most 2 ns, breakpoints every 0.2 ns for 100 ns after each rise of ``clk``
+     - 28
+     - tt
+     - +0.23 ns (e order)
+   * - at most 1 ns, gear
+     - 18
+     - tt
+     - -0.39 ns (gap)
+   * - at most 0.5 ns, gear
+     - 30 to 37
+     - tt, slow, fast
+     - -0.30 ns (e order at slow, advance at fast)
+   * - at most 0.4 ns, gear
+     - 40 to 44
+     - tt, slow, fast
+     - -0.25 ns (advance at fast)
+   * - at most 0.3 ns
+     - 56 to 63
+     - tt, slow, fast
+     - -0.45 ns (gap at fast)
+   * - at most 0.2 ns
+     - 81 to 92
+     - tt, slow, fast
+     - +0.07 ns (gap at tt)
+
+``clock_timing`` interpolates each 10 % and 90 % crossing linearly between
+the two samples around it. The phase drivers are sized for 0.5 ns edges at
+slow, so steps longer than an edge leave one sample or none on it, and the
+crossing found between such samples can be off by most of a step. The
+lumped 0.2 ns run at tt, read at every fifth sample (1 ns apart), gives a
+gap 0.95 ns lower. Tighter
+step control (gear with trtol = 1) keeps the gap and the e order within
+0.2 ns at tt and slow but not at fast. Breakpoints force short steps where
+the edges are, but ngspice takes the step after each breakpoint with
+first-order integration, and that run reads the e order 0.23 ns high; the
+cause of the difference was not separated.
 
 Crossings
 ---------
@@ -347,18 +464,62 @@ Both faults are patches on a copy of the generator's writer
      - e and o no longer wait for each other's delayed fall
      - e and o overlap: ``clk_gap`` -0.66 ns at tt, -0.29 ns at least;
        the e order stays over 5 ns (test_clkgen)
-     - ``clk_gap``
+     - ``clk_gap_tt``
    * - ``e_early``
      - e rises from the counter without waiting for o, 1a or 2a, and the
        ideal phases of the integrator benches get e 2 ns before 1a or 2a
        starts to fall, with o ending 8 ns before e
      - e rises before 1a or 2a has fallen: ``clk_e_order`` -0.27 to
        -0.47 ns; γ/(k/A) 12.8 to 30.8 on the ideal phases
-     - ``clk_e_order``, and ``offset_factor`` on the ideal-phase offset
-       bench (the fault ``e_early_offset``)
+     - ``clk_e_order_tt``, and ``offset_factor_tt`` on the ideal-phase
+       offset bench (the fault ``e_early_offset``)
 
 On the generator, ``e_early`` cannot put e exactly 2 ns ahead, because o
 and the outgoing advanced phase fall together from the counter. With its
 gating gone, e rises about as fast as they fall, and the gate delays put it
 0.27 to 0.47 ns ahead. It also overlaps o, which is why the fault aims at
 ``clk_e_order`` and not at ``clk_gap``.
+
+Each simulated fault runs only the row it must fail. The rows
+``clk_gap_tt``, ``clk_e_order_tt``, ``offset_factor_tt`` and
+``step_error_corners_tt`` are ``clk_gap``, ``clk_e_order``,
+``offset_factor`` and ``step_error_corners`` at tt alone, with the same
+figure and limit, and take the tt run that the full row takes in sign-off.
+Every simulated fault fails its full row at all three corners, so a fault
+costs one run in place of three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - At tt, 2026-12-25
+     - At the three corners, earlier sign-off runs
+   * - ``eo_overlap``
+     - ``clk_gap_tt``
+     - -0.674 ns
+     - -0.29 to -0.66 ns
+   * - ``e_early``
+     - ``clk_e_order_tt``
+     - -0.274 ns
+     - -0.27 to -0.47 ns
+   * - ``e_early_offset``
+     - ``offset_factor_tt``
+     - 13.70
+     - 12.8 to 30.8
+   * - ``ch_shorted``
+     - ``offset_factor_tt``
+     - 229.8
+     - 228.7 to 233.2
+   * - ``c2_extra_unit``
+     - ``step_error_corners_tt``
+     - 7.43 %
+     - 7.34 to 7.47 %
+
+The first two figures at tt are from ``signoff run
+signoff/nundrift_sky130.toml --only faults``, which was stopped after
+these two faults: it runs the whole specification on the clean design
+first, about an hour on one core. The other three are the ``signoff sim
+... --schematic --corner tt`` runs of ``int_offset`` and ``int_step`` on a
+copy of the project with the fault's patch applied and ``make design``
+run.

@@ -18,8 +18,8 @@ RESET = "vrst rst 0 pwl(0 {vdd} 1.45u {vdd} 1.451u 0)"
 
 
 TRAN = "tran 0.05n 23.5u 0 0.2n"
-# for the cases that judge order, sign, the tool against nutmeg and the mean current: edges within
-# about 0.3 ns at a third of the sign-off bench's time
+# for the cases that judge order, sign, the tool against nutmeg and the mean current, at about
+# half the time of the sign-off bench's steps
 COARSE = "option trtol=1\ntran 0.1n 23.5u 0 0.5n"
 
 
