@@ -343,8 +343,12 @@ core seconds are the user time of the ``signoff sim`` command under
 
 Every timing figure moves by 0.07 ns at most (the gap at tt), the least
 pair and the quarter sequence stay the same, and the current rises by 1.6
-to 2.5 %, as fits a gate-load rule that takes the PMOS gates 26 % high. A
-run costs about half as much.
+to 2.5 %, as fits a gate-load rule that takes the PMOS gates 26 % high.
+Run back to back at tt from the sign-off deck under sign-off's ngspice
+settings, the integrator form took 114 core seconds and the lumped form
+79, so the lumped load saves about a third of a run. The larger
+differences at slow and fast in the table come partly from the shared
+core.
 
 Longer steps miss. Each form below ran once on 2026-12-25 with the lumped
 loads, from the sign-off deck of each corner with its ``tran`` line
@@ -406,6 +410,41 @@ step control (gear with trtol = 1) keeps the gap and the e order within
 the edges are, but ngspice takes the step after each breakpoint with
 first-order integration, and that run reads the e order 0.23 ns high; the
 cause of the difference was not separated.
+
+The 0.2 ns run is itself not the limit of shorter steps. Runs of the
+lumped form with steps of at most 0.05 ns, made in the same way, give the
+figures below. Six repeated time points, which the wrdata file prints when
+two steps fall within 10⁻¹⁵ s, were dropped before ``clock_timing`` read
+each of them. The 0.2 ns run reads the gap up to 0.33 ns and the e order
+up to 0.26 ns below them. The form with gear, trtol = 1 and steps of up
+to 2 ns stays within 0.12 ns of them, and finds their least pair at slow
+and fast, where the 0.2 ns run finds another. The rule of this bench,
+within 0.2 ns of the 0.2 ns run, keeps the 0.2 ns steps all the same. The
+0.05 ns runs have not been shown to be the limit either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (lumped loads)
+     - tt
+     - slow
+     - fast
+   * - at most 0.05 ns: gap, e order, advance
+     - 17.75, 18.58, 18.83 ns
+     - 27.28, 28.51, 28.91 ns
+     - 10.25, 10.81, 10.99 ns
+   * - at most 0.2 ns (sign-off form)
+     - 17.62, 18.32, 18.77 ns
+     - 27.10, 28.31, 28.86 ns
+     - 9.92, 10.59, 11.06 ns
+   * - at most 2 ns, gear, trtol = 1
+     - 17.64, 18.51, 18.76 ns
+     - 27.16, 28.41, 28.81 ns
+     - 10.23, 10.76, 10.93 ns
+   * - core seconds of the three forms
+     - not taken, 79 to 92, 12
+     - 330, 87, 12
+     - 289, 81, 13
 
 Crossings
 ---------
