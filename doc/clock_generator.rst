@@ -1,5 +1,5 @@
 Clock generator on SKY130
-==================
+=========================
 
 The cell ``clkgen`` turns the master clock ``clk`` at 4·fs (512 kHz) into
 the four-phase clock of the integrator. It is drawn at transistor level from
@@ -461,7 +461,7 @@ figures for both rows, and the step error (-0.030 %, -0.124 % and
 +0.065 %) and supply current (22.23, 23.00 and 21.60 µA) of the Results
 table at tt, slow and fast through the step bench's new route. Its spec
 check came out open, with every failed row on the pending list.
-=======
+
 Load and time step of ``clk_gap``
 ----------------------------------
 
