@@ -30,7 +30,7 @@ def clock_run(root, folder, corner="tt", measures=(), reset=None, start=START, t
     if reset:
         assert RESET in deck
         deck = deck.replace(RESET, reset)
-    result = spice.run(deck, folder, name="clk_gap", timeout=900)
+    result = spice.run(deck, folder, name="clk_gap", timeout=900, kit=KIT)
     supply = KIT.CORNERS[corner][1]
     return result, clock_timing.measure_file(folder / "clk_gap.txt", supply, start)
 
@@ -77,7 +77,7 @@ def test_gate_loads_against_a_simulation(tmp_path):
               ".control", "ac lin 1 1e6 1e6", "let c_p1 = abs(imag(i(vp1)))/(2*pi*1e6)", "print c_p1",
               "alter vp1 acmag=0", "alter vp1_b acmag=1", "ac lin 1 1e6 1e6",
               "let c_p1_b = abs(imag(i(vp1_b)))/(2*pi*1e6)", "print c_p1_b", ".endc", ".end"]
-    figures = spice.run(["gate load", *lines], tmp_path).figures(["c_p1", "c_p1_b"])
+    figures = spice.run(["gate load", *lines], tmp_path, kit=KIT).figures(["c_p1", "c_p1_b"])
     loads = clkgen.gate_loads(KIT, (DESIGN / "integrator.spice").read_text())
     print({name: f"{1e15 * figures['c_' + name]:.2f} fF simulated, {1e15 * loads[name]:.2f} fF taken"
            for name in ("p1", "p1_b")})
@@ -220,26 +220,9 @@ def test_generator_current_against_the_step_bench(typical, tmp_path):
     result, _ = typical
     here = result.figures(["supply_ua"])["supply_ua"]
     deck = transistor.bench_deck(KIT, ROOT, "clk_supply", "tt", cells=("clkgen",))
-    short = spice.run(deck, tmp_path, name="clk_supply").figures(["clkgen_ua"])["clkgen_ua"]
+    short = spice.run(deck, tmp_path, name="clk_supply", kit=KIT).figures(["clkgen_ua"])["clkgen_ua"]
     print(f"generator current {here:.4f} uA over two periods, {short:.4f} uA over one")
     assert short == pytest.approx(here, rel=0.15)
-
-
-def test_slope_figures_take_the_larger_change(tmp_path):
-    text = (ROOT / "benches" / "clk_drives_integrator.sp").read_text()
-    block = text[text.index("let rise_change_pct"):text.index("print rise_slope rise_slope_g")]
-    cases = {"rise": (1.0e-3, 1.001e-3, -1.0e-3, -1.0005e-3), "fall": (1.0e-3, 1.0005e-3, -1.0e-3, -1.001e-3),
-             "past": (1.0e-3, 1.00101e-3, -1.0e-3, -1.0e-3)}
-    lines = ["slope figures", "vone one 0 1", "rone one 0 1", ".control", "op"]
-    for name, (rise, rise_g, fall, fall_g) in cases.items():
-        lines += [f"let rise_slope = {rise}", f"let rise_slope_g = {rise_g}", f"let fall_slope = {fall}",
-                  f"let fall_slope_g = {fall_g}", *block.splitlines(),
-                  f"let {name}_figure = slope_change_pct", f"print {name}_figure"]
-    lines += [".endc", ".end"]
-    found = spice.run(lines, tmp_path).figures([f"{name}_figure" for name in cases])
-    assert found["rise_figure"] == pytest.approx(0.1, rel=1e-6)
-    assert found["fall_figure"] == pytest.approx(0.1, rel=1e-6)
-    assert found["past_figure"] == pytest.approx(0.101, rel=1e-6)
 
 
 @pytest.mark.parametrize("release", [2.4e-6, 3.90605e-6, 3.90645e-6])

@@ -28,13 +28,13 @@ def signoff_folder(tmp_path, corner="tt", cells=CELLS, seed=""):
 def test_supply_adds_the_generator(tmp_path):
     environment = signoff_folder(tmp_path)
     step_deck, clock_deck, folder = step_bench.signoff_decks(KIT, ROOT, environment)
-    lines, parts = step_bench.run(step_deck, clock_deck, folder)
+    lines, parts = step_bench.run(step_deck, clock_deck, folder, kit=KIT)
     figures = spice.parse_figures("\n".join(lines), ["integrator_ua", "clkgen_ua", "supply_ua", "step_error_pct"])
     assert figures["supply_ua"] == pytest.approx(figures["integrator_ua"] + figures["clkgen_ua"], rel=1e-5)
     assert 0.05 < figures["clkgen_ua"] < 1 and 15 < figures["integrator_ua"] < 30
     # the same runs from the project's own decks
     own = transistor.bench_deck(KIT, ROOT, "clk_supply", "tt", cells=("clkgen",))
-    alone = spice.run(own, tmp_path / "own").figures(["clkgen_ua"])["clkgen_ua"]
+    alone = spice.run(own, tmp_path / "own", name="clk_supply", kit=KIT).figures(["clkgen_ua"])["clkgen_ua"]
     assert alone == pytest.approx(figures["clkgen_ua"], rel=1e-4)
 
 

@@ -212,7 +212,7 @@ def monte_carlo_increment(kit, unit, folder, seeds=200, second=25, lines=None, t
     names = capacitor_names(second)
 
     started = time.monotonic()
-    result = spice.run(deck, Path(folder), name="mim_monte_carlo", timeout=timeout)
+    result = spice.run(deck, Path(folder), name="mim_monte_carlo", timeout=timeout, kit=kit)
     seconds = time.monotonic() - started
     values = result.figures([f"{name}_{seed}" for seed in range(1, seeds + 1) for name in names])
 

@@ -103,7 +103,7 @@ def size_attempt(kit, tables, plan, volts):
 def measure_sizes(kit, found, name, corner):
     try:
         text = sizing.bench_deck(kit, found, corner)
-        return spice.run(text, BUILD / "attempts" / name / corner).figures(ATTEMPT_FIGURES)
+        return spice.run(text, BUILD / "attempts" / name / corner, kit=kit).figures(ATTEMPT_FIGURES)
     except (spice.SpiceError, sizing.SizingError) as error:
         raise StudyError(f"{name} at {corner}: {error}") from None
 
