@@ -33,18 +33,18 @@ xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po p
 
 .control
 set num_threads=1
-* The slopes run over the 5 periods before the end of 2o of period 7 after the reset.
+* The slopes run over the 8 periods before the end of 2o of period 11 after the reset.
 * The op-amp's gain comes from its output and inverting input at the end of 2e in the reset
-* period and in period 7: the output moves by 0.15 to 7 mV between them while its
+* period and in period 11: the output moves by 0.4 to 4 mV between them while its
 * non-inverting input stays at vcm, so common-mode effects stay out of the figure.
-tran 2n 62.5u 0 10n
-meas tran rise_first find v(vout) at=23.4285u
-meas tran rise_last find v(vout) at=62.491u
+tran 2n 93.75u 0 10n
+meas tran rise_first find v(vout) at=31.241u
+meas tran rise_last find v(vout) at=93.741u
 meas tran out_reset_plus find v(vout) at=5.850375u
 meas tran in_reset_plus find v(xint.inn) at=5.850375u
-meas tran out_late_plus find v(vout) at=60.537875u
-meas tran in_late_plus find v(xint.inn) at=60.537875u
-let rise = (rise_last - rise_first)/5
+meas tran out_late_plus find v(vout) at=91.787875u
+meas tran in_late_plus find v(xint.inn) at=91.787875u
+let rise = (rise_last - rise_first)/8
 let gain_plus = (out_late_plus - out_reset_plus)/(in_reset_plus - in_late_plus)
 * results pass from one analysis to the next as variables
 set rise = $&rise
@@ -52,14 +52,14 @@ set gain_plus = $&gain_plus
 
 alterparam vos=-0.05
 reset
-tran 2n 62.5u 0 10n
-meas tran fall_first find v(vout) at=23.4285u
-meas tran fall_last find v(vout) at=62.491u
+tran 2n 93.75u 0 10n
+meas tran fall_first find v(vout) at=31.241u
+meas tran fall_last find v(vout) at=93.741u
 meas tran out_reset_minus find v(vout) at=5.850375u
 meas tran in_reset_minus find v(xint.inn) at=5.850375u
-meas tran out_late_minus find v(vout) at=60.537875u
-meas tran in_late_minus find v(xint.inn) at=60.537875u
-let fall = (fall_last - fall_first)/5
+meas tran out_late_minus find v(vout) at=91.787875u
+meas tran in_late_minus find v(xint.inn) at=91.787875u
+let fall = (fall_last - fall_first)/8
 let gain_minus = (out_late_minus - out_reset_minus)/(in_reset_minus - in_late_minus)
 
 let gain_plus = $gain_plus

@@ -35,25 +35,25 @@ xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po p
 
 .control
 set num_threads=1
-* 8 periods after the reset, slopes over the last 5; the output is valid at the end of 2o
+* 11 periods after the reset, slopes over the last 8; the output is valid at the end of 2o
 * (9 ns before each period ends)
-tran 2n 70.3125u 0 10n
+tran 2n 93.75u 0 10n
 meas tran rise_first find v(vout) at=31.241u
-meas tran rise_last find v(vout) at=70.3035u
-meas tran ivdd avg i(vdd) from=7.8125u to=70.3125u
-meas tran iref avg i(vref_src) from=7.8125u to=70.3125u
+meas tran rise_last find v(vout) at=93.741u
+meas tran ivdd avg i(vdd) from=7.8125u to=93.75u
+meas tran iref avg i(vref_src) from=7.8125u to=93.75u
 let integrator_ua = -(ivdd + iref)*1e6
-let rise = (rise_last - rise_first)/5
+let rise = (rise_last - rise_first)/8
 * results pass from one analysis to the next as variables
 set rise = $&rise
 print integrator_ua
 
 alterparam vs=-0.7
 reset
-tran 2n 70.3125u 0 10n
+tran 2n 93.75u 0 10n
 meas tran fall_first find v(vout) at=31.241u
-meas tran fall_last find v(vout) at=70.3035u
-let fall = (fall_last - fall_first)/5
+meas tran fall_last find v(vout) at=93.741u
+let fall = (fall_last - fall_first)/8
 * the step response that the calibration reads: output slopes in volts a period
 let rise_slope = $rise
 let fall_slope = fall

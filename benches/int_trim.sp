@@ -33,19 +33,19 @@ xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po p
 
 .control
 set num_threads=1
-* 1. the step response at code 8: 8 periods after the reset at each polarity, slopes over
-* the last 5, read at the end of 2o (9 ns before each period ends)
-tran 2n 70.3125u 0 10n
+* 1. the step response at code 8: 11 periods after the reset at each polarity, slopes over
+* the last 8, read at the end of 2o (9 ns before each period ends)
+tran 2n 93.75u 0 10n
 meas tran rise_first find v(vout) at=31.241u
-meas tran rise_last find v(vout) at=70.3035u
-let rise = (rise_last - rise_first)/5
+meas tran rise_last find v(vout) at=93.741u
+let rise = (rise_last - rise_first)/8
 set rise = $&rise
 alterparam vs=-0.7
 reset
-tran 2n 70.3125u 0 10n
+tran 2n 93.75u 0 10n
 meas tran fall_first find v(vout) at=31.241u
-meas tran fall_last find v(vout) at=70.3035u
-let fall = (fall_last - fall_first)/5
+meas tran fall_last find v(vout) at=93.741u
+let fall = (fall_last - fall_first)/8
 let code8_rise_slope = $rise
 let code8_fall_slope = fall
 
@@ -109,17 +109,17 @@ if trim_code eq 8
 else
   alterparam vs=0.7
   reset
-  tran 2n 70.3125u 0 10n
+  tran 2n 93.75u 0 10n
   meas tran trim_rise_first find v(vout) at=31.241u
-  meas tran trim_rise_last find v(vout) at=70.3035u
-  let trim_rise = (trim_rise_last - trim_rise_first)/5
+  meas tran trim_rise_last find v(vout) at=93.741u
+  let trim_rise = (trim_rise_last - trim_rise_first)/8
   set trim_rise = $&trim_rise
   alterparam vs=-0.7
   reset
-  tran 2n 70.3125u 0 10n
+  tran 2n 93.75u 0 10n
   meas tran trim_fall_first find v(vout) at=31.241u
-  meas tran trim_fall_last find v(vout) at=70.3035u
-  let trim_fall = (trim_fall_last - trim_fall_first)/5
+  meas tran trim_fall_last find v(vout) at=93.741u
+  let trim_fall = (trim_fall_last - trim_fall_first)/8
   let trimmed_increment = abs($trim_rise - trim_fall)/(2*0.7)
 end
 let trimmed_error_signed_pct = (trimmed_increment/(0.04*0.04/1.04) - 1)*100

@@ -199,21 +199,20 @@ Step bench
 
 ``benches/int_step.sp`` drives the phases from pulse sources with the
 timing of the ideal benches and trim code 8, and starts from a reset
-through the first period. It runs 8 periods after the reset with
+through the first period. It runs 11 periods after the reset with
 vin = vref + 0.7 V and again with vref - 0.7 V, and takes the output at the
-end of 2o of periods 3 and 8. The increment per period is the difference
+end of 2o of periods 3 and 11. The increment per period is the difference
 of the two slopes over 1.4 V, and ``step_error_pct`` is its distance from
-k²/(1+k). The output moves by about 10 mV in a run, well inside the OTA's
+k²/(1+k). The output moves by about 12 mV in a run, well inside the OTA's
 ±0.3 V range, and the input stays 0.11 V inside the rails at 1.62 V.
 ``supply_ua`` is the mean of the integrator's supply and ``ibias`` current
-over the 8 periods after the reset. The section Bench lengths gives the
-runs that chose these lengths. The bench also prints the two slopes
+over the 11 periods after the reset. The bench also prints the two slopes
 (``rise_slope`` and ``fall_slope``) that the calibration reads. The trim
 bits are the parameters ``trim3`` to ``trim0`` (code 8 in the deck), which
 the calibration's runs set.
 
 The charge model gives the same increment in every period after the
-reset, so the five-period slope of the bench and the ten-period slope of
+reset, so the eight-period slope of the bench and the ten-period slope of
 the ideal benches differ by 0.001 % at A = 224. The increment is about
 1 mV per period, and the slopes must hold to a microvolt. ngspice's
 default charge tolerance (10 fC) left the step error anywhere from -0.46 %
@@ -226,9 +225,9 @@ so the bench's solver error is under 0.01 % (runs of 2026-12-25 on the
 schematic with the kit's corner libraries).
 
 Schematic figures of the design with the 0.63 µm x switch, from ``signoff
-run signoff/nundrift_sky130.toml`` on 2026-12-25 with the bench's earlier
-length of 11 periods (the first figures of the bench came with a 1.56 µm x
-switch and its dummy, and differed by under 0.07 %):
+run signoff/nundrift_sky130.toml`` on 2026-12-25 (the first figures of the
+bench came with a 1.56 µm x switch and its dummy, and differed by under
+0.07 %):
 
 .. list-table::
    :header-rows: 1
@@ -290,13 +289,6 @@ and makes the finite-gain term dominant.
      - -0.2378 %
      - -0.2379 %
 
-The figures in the table come from the bench's earlier length of 11
-periods. With 8 periods and the ideal benches over the same periods, the
-test gave -0.0263 % against -0.0406 % (engine) and -0.0407 % (ideal bench)
-at A = 223.5, and -0.2269 % against -0.2355 % and -0.2356 % at A = 52.45
-(test_int_step, 2026-12-25, with the 0.63 µm x switch). The difference
-at the OTA's own gain is then 0.014 %, against the test's bound of 0.02 %.
-
 The loaded case agrees within 12 % (3 % with the 0.63 µm x switch), so a
 factor of 2 or a swapped sign in
 the engine's finite-gain term would show; the test holds it to 25 %. At
@@ -309,9 +301,8 @@ Crossings
 ---------
 
 The step and offset benches ran once outside CI at the crossings on
-2026-12-25, with 11 periods a polarity, from the sign-off decks of the slow
-and fast corners with the temperature, supply or res/cap files changed,
-with the 0.63 µm x switch.
+2026-12-25, from the sign-off decks of the slow and fast corners with the
+temperature, supply or res/cap files changed, with the 0.63 µm x switch.
 
 .. list-table::
    :header-rows: 1
@@ -348,15 +339,15 @@ chip would not; it is listed.
 Offset
 ------
 
-``benches/int_offset.sp`` holds vin at vref and runs 7 periods after the
+``benches/int_offset.sp`` holds vin at vref and runs 11 periods after the
 reset with vcm = vref + 50 mV and again with vref - 50 mV. γ is the
-difference of the two output slopes over the last 5 periods, divided by
+difference of the two output slopes over the last 8 periods, divided by
 100 mV, and ``offset_ratio`` is γ/(k/A). The gain A is that of the
 integrator's own op-amp: in each run its output and inverting input are
-read at the end of 2e in the reset period and in period 7, where the
-output has moved by 0.15 to 7 mV at a fixed non-inverting input, and
-A is the mean of the two runs. At tt it gives 224.3 (223.5 with the
-earlier 11 periods), against 224 from the OTA bench.
+read at the end of 2e in the reset period and in period 11, where the
+output has moved by a few millivolts at a fixed non-inverting input, and
+A is the mean of the two runs. At tt it gives 223.5, against 224 from the
+OTA bench.
 
 Two other ways of taking A were tried first and dropped. A follower step
 of the integrator's own op-amp moves its common mode with its output, so
@@ -698,8 +689,8 @@ Trimmed step error
 
 The stretch row ``step_error_trimmed`` (at most 0.25 % over 20 samples)
 is met on the schematic. In ``signoff run signoff/nundrift_sky130.toml`` on
-2026-12-25, with the bench's earlier length of 11 periods, the 20 samples at
-tt gave these errors at code 8 and after trim:
+2026-12-25 the 20 samples at tt gave these errors at code 8 and after
+trim:
 
 .. list-table::
    :header-rows: 1
@@ -798,201 +789,69 @@ measured on the schematic only until the integrator layout exists.
 Bench lengths
 -------------
 
-The step, offset and trim benches need tight solver tolerances, which make
-each simulated period cost about half a core second, so each runs only as
-many periods as its figure needs. The step and trim benches run 8 periods a
-polarity after the reset and take their slopes from the end of 2o of period
-3 to that of period 8. The offset bench runs 7 periods, takes its slopes
-from the end of period 2 to the end of period 7 and reads the op-amp gain
-in period 7. All three ran 11 periods before, with slopes from the end of
-period 3 and the gain read in period 11. The trim bench takes the code-8
-response as the trimmed one when the routine keeps code 8, so at code 8 it
-runs two transients and not four.
+The step, offset and trim benches run 11 periods a polarity after the
+reset and take their slopes from the end of 2o of period 3 to that of
+period 11. The offset bench reads the op-amp gain at the end of 2e in the
+reset period and in period 11. Their tight solver tolerances make each
+simulated period cost about half a core second, so shorter forms were
+sought. The trim bench alone was shortened in cost: when the routine keeps
+code 8, the code-8 response stands for the trimmed one, so it runs two
+transients and not four. In the 20 samples at tt of the sign-off run this is
+every sample but one (sample 8, code 7), and the figures at code 8 are those
+of the four-transient form, since the same circuit is run twice with the
+same steps.
 
-The lengths were chosen from one run of the 11-period step and offset decks
-at tt, slow, fast and the first three mismatch samples at tt, and one of
-the step deck at code 7 at slow (the code that the trim picks there), with
+The shorter forms were found from one run of the 11-period step and offset
+decks at tt, slow, fast and the first three mismatch samples at tt, and one
+of the step deck at code 7 at slow (the code that the trim picks there), with
 the output read at the end of 2o of every period (and of 2e, for the gain).
-A shorter form of N periods with slopes from the end of period a follows
-from those reads by arithmetic, as ngspice takes the same time steps up to
-the end of the shorter run (the runs below confirm it). For each bench the
-form with the fewest periods was taken whose figure stays within 0.01 %
-(step error, and trimmed error with the same code) or within 0.01 (γ/(k/A))
-of the 11-period form at all six points.
+A form of N periods with slopes from the end of period a follows from those
+reads by arithmetic, since ngspice takes the same time steps up to the end
+of the shorter run. Real runs of the short decks gave the arithmetic's
+figures to the last printed digit at all 18 points. Against the 11-period
+form at those six points:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Periods a polarity
-     - Slopes from the end of period
-     - Largest difference from 11 periods
-     - Best form one period shorter
+     - Shortest form within 0.01 % (0.01 for the offset factor) at the corners and three samples
+     - Largest difference there
+     - Largest difference over the 20 samples of the sign-off row
    * - ``int_step``
-     - 8
-     - 3
+     - 8 periods, slopes from period 3
      - 0.0081 % (slow)
-     - 0.019 %, slopes from period 4
+     - 0.0158 % (sample 8)
    * - ``int_offset``
-     - 7
-     - 2
+     - 7 periods, slopes from period 2
      - 0.0082 (slow)
-     - 0.013, slopes from period 4
+     - 0.042 (sample 14)
    * - ``int_trim``
-     - 8
-     - 3
-     - 0.0051 % (tt sample 2), the same codes
-     - 0.013 %, slopes from period 3
+     - 8 periods, slopes from period 3
+     - 0.0051 %, the same codes
+     - 0.031 % (sample 8, trimmed at code 7)
 
-No slope reads the reset period, which ends at 7.81 µs, since the first
-reads are at 23.43 µs (offset) and 31.24 µs (step and trim). Only the
-gain's reference stays at the end of 2e in the reset period, as before.
-After the reset the step increment at code 8 is settled from period 1 on,
-and γ from period 2 on (in period 1 it is about twice as large). The
-trimmed run at code 7 at slow settles later: its increments in periods 2
-and 3 are 0.46 % and 0.25 % above the later ones, so the step and trim
-windows keep their start at the end of period 3.
+Over all 20 samples the short forms leave the tolerance of the 11-period
+figures, so the benches keep 11 periods. Of the shorter step forms only 10
+periods with slopes from period 5 hold 0.01 % at the corners and all 20
+samples (0.00998 % at slow), a saving of one period in eleven. No shorter
+offset form holds 0.01 over the samples; the best 10-period form differs by
+up to 0.0225 (fast). The figures come from ``PYTHONPATH=$PWD/src signoff
+sim signoff/nundrift_sky130.toml BENCH --schematic`` with ``--samples 3``
+and ``--samples 20`` and from the per-period decks run on the folders that
+it left, on 2026-12-25.
 
-The criterion is close to the solver's own scatter. At the bench's
-tolerances the increment of a single period scatters by 0.014 % (one
-sigma) at tt, 0.002 % at fast, 0.016 % to 0.045 % in the three samples and
-0.144 % at slow. At slow the 11-period step error itself moves from
--0.085 % to -0.158 % with the start of its window, so the agreement within
-0.01 % there depends on the window as much as on the length.
-
-The figures below are from ``PYTHONPATH=$PWD/src signoff sim
-signoff/nundrift_sky130.toml BENCH --schematic --samples 3`` for
-``int_step`` and ``int_offset``, and for ``int_trim`` from the same command
-with ``--corner tt``, ``--corner slow`` and ``--corner fast`` and
-``--samples 0`` and once with ``--samples 3`` (which runs the samples
-only), on 2026-12-25, first with the 11-period benches and then with the
-short ones. Every short run gave the same figure as the arithmetic cut of
-the per-period run to the last printed digit (at tt the step error is
--0.025357 % in both), and the per-period runs give the 11-period figures
-within 0.00003 % and 0.00003.
-
-.. list-table:: Step error (signed) and offset factor, 11 periods against the short forms
-   :header-rows: 1
-
-   * - Bench and figure
-     - Point
-     - 11 periods
-     - Short form
-     - Difference
-   * - ``int_step``, step error
-     - tt
-     - -0.0300 %
-     - -0.0254 %
-     - +0.0046 %
-   * -
-     - slow
-     - -0.1240 %
-     - -0.1321 %
-     - -0.0081 %
-   * -
-     - fast
-     - +0.0652 %
-     - +0.0656 %
-     - +0.0005 %
-   * -
-     - tt sample 1
-     - -0.0671 %
-     - -0.0699 %
-     - -0.0028 %
-   * -
-     - tt sample 2
-     - +0.0373 %
-     - +0.0424 %
-     - +0.0051 %
-   * -
-     - tt sample 3
-     - +0.0002 %
-     - +0.0025 %
-     - +0.0023 %
-   * - ``int_offset``, γ/(k/A)
-     - tt
-     - 1.0268
-     - 1.0250
-     - -0.0018
-   * -
-     - slow
-     - 0.9152
-     - 0.9070
-     - -0.0082
-   * -
-     - fast
-     - 1.3321
-     - 1.3277
-     - -0.0044
-   * -
-     - tt sample 1
-     - 0.9337
-     - 0.9400
-     - +0.0064
-   * -
-     - tt sample 2
-     - 1.3464
-     - 1.3509
-     - +0.0045
-   * -
-     - tt sample 3
-     - 0.9687
-     - 0.9739
-     - +0.0051
-   * - ``int_trim``, trimmed error and code
-     - tt
-     - -0.0300 %, code 8
-     - -0.0254 %, code 8
-     - +0.0046 %
-   * -
-     - slow
-     - +0.1192 %, code 7
-     - +0.1149 %, code 7
-     - -0.0043 %
-   * -
-     - fast
-     - +0.0652 %, code 8
-     - +0.0656 %, code 8
-     - +0.0005 %
-   * -
-     - tt sample 1
-     - -0.0671 %, code 8
-     - -0.0699 %, code 8
-     - -0.0028 %
-   * -
-     - tt sample 2
-     - +0.0373 %, code 8
-     - +0.0424 %, code 8
-     - +0.0051 %
-   * -
-     - tt sample 3
-     - +0.0002 %, code 8
-     - +0.0025 %, code 8
-     - +0.0023 %
-
-The magnitudes (``step_error_pct``, ``trimmed_error_pct``) differ by the
-same amounts, since no figure changes sign. ``supply_ua`` is the same to
-six digits at every point (22.2295 µA at tt), and the op-amp gain of the
-offset bench moves by at most 1.4 (199.0 to 200.4 in sample 1).
-
-Over all 20 samples of the sign-off rows the short forms meet the
-criterion less well. In ``signoff sim signoff/nundrift_sky130.toml int_trim
---schematic --samples 20`` with the short bench, against the 20 samples
-under Trimmed step error, the code-8 error differs by more than 0.01 % in
-samples 4, 7 and 8 (+0.0102 %, -0.0134 % and -0.0158 %), every sample keeps
-its code, and the trimmed error of sample 8 (code 7) moves from +0.0826 %
-to +0.0517 %. The per-period runs of samples 4 to 20 give the same
-differences by arithmetic. Of the shorter step forms only 10 periods with
-slopes from the end of period 5 holds 0.01 % at the corners and all 20
-samples (0.00998 % at slow). No shorter offset form holds 0.01 there. The
-7-period form differs by up to 0.042 (sample 14), and the best 10-period
-form by up to 0.0225 (fast).
-
-In samples 12 and 14 one polarity's output moves by only 0.1 to 0.5 mV
-between the gain reads, against 0.5 to 2.3 µV at the inverting input. A
-``meas`` result keeps seven significant digits (0.1 µV at 0.85 V), so the
-gain of that polarity, and the offset factor with it, is uncertain by
-several percent in either length.
+The criterion lies close to the solver's own scatter. At the bench's
+tolerances the increment of a single period scatters by 0.014 % (one sigma)
+at tt, 0.002 % at fast, 0.016 % to 0.045 % in the three samples and 0.144 %
+at slow, and at slow the 11-period step error itself moves from -0.085 % to
+-0.158 % with the start of its window. In samples 12 and 14 one polarity's
+output moves by only 0.1 to 0.5 mV between the gain reads of the offset
+bench, against 0.5 to 2.3 µV at the inverting input, and a ``meas`` result
+keeps seven significant digits (0.1 µV at 0.85 V), so the gain of that
+polarity, and the offset factor with it, is uncertain by several percent in
+either length. A gain taken from differences of node voltages would remove
+that floor, and a shorter offset bench could then be tried again.
 
 One run of each deck that ``signoff sim`` left, under ``/usr/bin/time``
 with ngspice on one core, on 2026-12-25 (user and system seconds):
@@ -1002,19 +861,16 @@ with ngspice on one core, on 2026-12-25 (user and system seconds):
 
    * - Deck
      - 11 periods
-     - Short form
+     - Short form (not taken)
    * - ``int_step`` at tt, without ``clk_supply`` (4.6 s)
      - 14.2
      - 11.5
    * - ``int_offset`` at tt
      - 13.7
      - 8.1
-   * - ``int_trim`` at tt, code 8
+   * - ``int_trim`` at tt, code 8, four transients
      - 28.9
-     - 10.0
-   * - ``int_trim`` in sample 1, code 8
-     - 30.1
-     - 12.3
+     - 10.0 with two
    * - ``int_trim`` at slow, code 7
      - 29.8
      - 22.0

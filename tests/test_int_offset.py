@@ -42,6 +42,6 @@ def test_gain_against_a_second_op_amp(typical, tmp_path):
 def test_garbled_offset_output_fails(tmp_path, monkeypatch):
     deck = transistor.bench_deck(KIT, ROOT, "int_offset", "tt").replace("print ota_gain gamma offset_ratio",
                                                                         "print gamma")
-    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 62.5u", "tran 2n 20u"))
+    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 93.75u", "tran 2n 20u"))
     with pytest.raises(spice.SpiceError):
         transistor.offset_run(KIT, ROOT, tmp_path, timeout=120)

@@ -24,9 +24,9 @@ def loaded(tmp_path_factory):
     return transistor.step_run(KIT, ROOT, tmp_path_factory.mktemp("int_step_loaded"), extra=LOAD)
 
 
-# the bench's slopes run from the end of period 3 to the end of period 8 after the reset,
-# which are samples 2 and 7 of the ideal bench
-WINDOW = (2, 7)
+# the bench's slopes run from the end of period 3 to the end of period 11 after the reset,
+# which are samples 2 and 10 of the ideal bench
+WINDOW = (2, 10)
 
 
 def predictions(gain, folder):
@@ -94,6 +94,6 @@ def test_extra_lines_go_before_the_control_section():
 
 def test_garbled_bench_output_fails(tmp_path, monkeypatch):
     deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt").replace("print increment", "print supply_ua")
-    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 70.3125u", "tran 2n 20u"))
+    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 93.75u", "tran 2n 20u"))
     with pytest.raises(spice.SpiceError):
         transistor.step_run(KIT, ROOT, tmp_path, options=None, timeout=120)

@@ -147,7 +147,7 @@ def test_generator_bench_drives_the_integrator_alone():
 
 # the ends of the first and last periods of the slopes, counted from 1 after the reset, and
 # the number of reads of each
-WINDOWS = {"int_step": (3, 8, 2), "int_offset": (2, 7, 2), "int_trim": (3, 8, 4)}
+WINDOWS = {"int_step": (3, 11, 2), "int_offset": (3, 11, 2), "int_trim": (3, 11, 4)}
 
 
 @pytest.mark.parametrize("bench", sorted(WINDOWS))
