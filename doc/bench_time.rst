@@ -1,124 +1,221 @@
 Bench run times
 ===============
 
-Each bench that ``signoff`` runs is listed here at its first landing, with
-the number of ngspice runs in one sign-off run and the time of one run on
-one core. The sum, with the fault runs, must fit the sign-off slot of the
-CI budget (35 minutes for both kits in parallel).
+CI may run on a machine of two cores and must end within 60 minutes, so its
+budget is counted in core-minutes: 120 in all, of which 25 go to the
+install and the sizing and build of both kits, 15 to the unit tests and own
+checks, and 80 to the sign-off of both kits with every fault on extracted
+netlists. This page gives the cost of every bench that ``signoff`` runs,
+the unit tests, the factor that extraction adds and the sum for the
+finished design of both kits.
+
+Benches
+-------
+
+Core seconds are user and system time of ngspice on one core. The figures
+before are those of commit 30434ef, the figures after those of the benches
+as they now stand, measured on 2026-12-25 as given under each bench's
+notes (integrator sizing, clock generator). Every run of a mismatch sample
+costs what a corner run costs, less the generator's supply run where it is
+left out.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Analyses
-     - Runs per sign-off run
-     - Core seconds per run
-     - Core seconds in all
-   * - ``ota_ac`` (SKY130)
-     - one operating point, four AC sweeps, one transient of 13 µs
-       (two 0.3 V steps)
-     - 3 corners, and 3 more for the fault ``ota_pair_shrunk``
-     - 2.6 to 3.3
-     - about 18
+   * - Bench (SKY130, schematic)
+     - Runs in one sign-off run, before and after
+     - Core seconds a run, before and after
+     - Core seconds in all, before and after
+   * - ``ota_ac``
+     - 3 corners and 3 for the fault ``ota_pair_shrunk``: 6, 6
+     - 2.6 to 3.3, unchanged
+     - about 18, 18
+   * - ``int_step``
+     - 20 samples, 3 corners, 3 for ``c2_extra_unit``: 26; now 1 for
+       the fault at tt: 24
+     - 19.3 to 19.6 with ``clk_supply`` in every run; now about 15 in a
+       sample (operating point 0.8, step runs 14.2) and 20 at a corner
+       (``clk_supply`` 4.6)
+     - about 505, 380
+   * - ``int_offset``
+     - 20 samples, 3 corners, 3 each for ``ch_shorted`` and
+       ``e_early_offset``: 29; now 1 each at tt: 25
+     - 13.7 to 15.0, unchanged
+     - about 420, 360
+   * - ``int_trim``
+     - 20 samples, 20
+     - 28.9 to 30.1; now about 15 at code 8 (two transients), about 30 at
+       any other code (sample 8 at tt)
+     - about 590, 315
+   * - ``clk_gap``
+     - 3 corners, 3 each for ``eo_overlap`` and ``e_early``: 9; now 1 each
+       at tt: 5
+     - 114 to 186 into the idle integrator; now 79 to 92 into the lumped
+       gate loads
+     - about 1,400, 430
+   * - ``clk_drives_integrator``
+     - 3 corners, 3
+     - 510 to 583 (co-simulation of the generator and two integrators);
+       now about 181 (record 73, ideal step run 15, replayed step run 90)
+     - about 1,650, 545
+   * - sum
+     -
+     -
+     - about 4,580, 2,050
 
-   * - ``ota_ac`` (SG13G2, schematic until the layout exists)
-     - as on SKY130
-     - 3 corners, and 3 more for the fault ``ota_pair_shrunk``
-     - about 1
-     - about 6
+The SG13G2 sign-off run has only ``ota_ac`` (about 1 core second a run,
+6 runs) so far.
 
-   * - ``int_step`` (SKY130, schematic until the layout exists)
-     - two transients of 12 periods (93.75 µs) each, 24 periods in all
-     - 20 mismatch samples at tt (``step_error``), 3 corners
-       (``step_error_corners`` and ``supply_current`` share them), and 3
-       more for the fault ``c2_extra_unit``: 26
-     - 21 to 27, or about 1 per simulated period
-     - about 620
+The integrator benches (``int_step``, ``int_offset``, ``int_trim``) keep
+11 periods a polarity. Shorter forms held the step error within 0.01 % and
+the offset factor within 0.01 of the 11-period figures at the corners and
+three samples, but not over the 20 samples of the sign-off rows (Integrator
+sizing, Bench lengths). ``clk_gap`` keeps its steps of at most 0.2 ns.
+Every longer step tried read a gap or e order more than 0.2 ns away from the
+0.2 ns run at some corner (Clock generator, Load and time step of
+``clk_gap``).
 
-   * - ``int_offset`` (SKY130, schematic until the layout exists)
-     - two transients of 12 periods each, 24 periods in all
-     - 20 mismatch samples at tt (``offset_factor_samples``), 3 corners
-       (``offset_factor``), and 3 more for the fault ``ch_shorted``: 26
-     - about 25, as ``int_step``
-     - about 650
+Unit tests
+----------
 
-   * - ``int_trim`` (SKY130, schematic until the layout exists)
-     - four transients of 12 periods each, 48 periods in all
-     - 20 mismatch samples at tt (``step_error_trimmed``)
-     - 43 to 53
-     - about 1000
+The unit tests share their ngspice runs through a store under
+``build/run_cache`` that the session empties at its start, so a deck that
+several tests or workers run is simulated once, and the sizing of each kit
+that ``make test`` runs after them takes the runs it repeats from the same
+store. The trim calibration's 16-code sweeps run in one ngspice session a
+case.
 
-   * - ``clk_supply`` (SKY130, second deck of the ``int_step`` command)
-     - one transient of one period of the clock generator alone, at the
-       default tolerances
-     - with every ``int_step`` run: 26
-     - 9 to 10
-     - about 250
+.. list-table::
+   :header-rows: 1
 
-   * - ``clk_gap`` (SKY130, schematic until the layout exists)
-     - one transient of 3 periods (23.5 µs), the clock generator driving
-       the idle integrator, default tolerances, steps of at most 0.2 ns
-     - 3 corners, and 6 more for the faults ``eo_overlap`` and ``e_early``
-     - 184 to 186 (20 to 35 with steps of up to 2 ns)
-     - about 1700
+   * - Run (2026-12-25)
+     - Core seconds
+     - Wall time
+   * - commit 30434ef, ``pytest -n 2`` on cores 2 and 3
+     - 2,317
+     - 1,210 s
+   * - with the run store and one-session sweeps, ``pytest -n 2`` on
+       cores 2 and 3
+     - 1,754
+     - 933 s
+   * - with every change of this page, ``pytest -n 5`` on five cores
+     - 1,473
+     - 522 s
 
-   * - ``clk_drives_integrator`` (SKY130, schematic until the layouts exist)
-     - two transients of 6 periods each, two integrators and the clock
-       generator, at the tolerances of ``int_step``
+The three 16-code sweeps of the planted trim cases take about 630 of these
+core seconds and, each on one core, set the end of the run on two workers.
+The machine carried other runs on its other cores during all three runs.
+
+Extraction factor
+-----------------
+
+One ``int_step`` run at tt (11 periods a polarity, under sign-off's ngspice
+settings, commit 30434ef) with the OTA as the committed schematic and as
+extracted by ``signoff extract signoff/nundrift_sky130.toml ota``, with the
+OTA's ``parasitics`` at the default "c" and at "rc":
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA netlist
+     - Devices
+     - Core seconds
+     - Factor
+     - Step error
+   * - schematic
+     - 18
+     - 17.6
+     - 1
+     - -0.02998 %
+   * - extracted, "c"
+     - 76 transistors, 80 capacitors
+     - 44.3
+     - 2.5
+     - -0.02768 %
+   * - extracted, "rc"
+     - 76 transistors, 303 capacitors, 1,656 resistors
+     - 227.2
+     - 12.9
+     - -0.02768 %
+
+The wire resistance leaves the step error unchanged to seven digits and
+multiplies the run time by 5.1 over the "c" netlist. The extracted OTA has
+one device a finger, so fewer and wider fingers cut both factors, and the
+resistor network is the larger part.
+
+Finished design
+---------------
+
+The sum below takes the runs of both kits once every block, row and fault
+of the specification is built, at the present cost of each SKY130 bench on
+the schematic, and scales the integrator and clock benches by the measured
+factor of the extracted OTA. SG13G2 is counted at the SKY130 cost, and the
+factor of the clock generator and of the integrator with its array and
+switches, which have no layout yet, is taken equal to the OTA's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, a kit
+     - Runs
+     - Core seconds, schematic
+   * - ``ota_ac``
+     - 3 corners, 3 fault runs
+     - 18
+   * - ``int_step``
+     - 20 samples, 3 corners, 1 fault run, 1 crossing row
+     - 400
+   * - ``int_offset``
+     - 20 samples at each of 3 corners, 3 corners, 2 fault runs, 1
+       crossing row
+     - 925
+   * - ``int_trim``
+     - 20 samples
+     - 315
+   * - ``clk_gap``
+     - 3 corners, 2 fault runs
+     - 425
+   * - ``clk_drives_integrator``
      - 3 corners
-     - about 630, or about 52 per simulated period
-     - about 1900
+     - 545
+   * - ``mux_ron``, ``int_noise``
+     - not built; counted at 30 and 300
+     - 330
+   * - a kit
+     -
+     - about 2,960 (49 core-minutes)
 
-   * - ideal step and offset benches (unit tests, not ``signoff``)
-     - one transient of 21 periods, two copies of the circuit
-     - about 40 in the unit tests, and 2 sessions of 20 seeds
-     - 0.3 to 1.0, and about 15 per 20-seed session
-     - about 60
+For both kits this is about 99 core-minutes on schematics, against the 80
+of the budget, and about 245 core-minutes with extracted netlists at the
+"c" factor of 2.5, or about 1,270 at the "rc" factor of 12.9. DRC, LVS and
+extraction are not counted. The finished design therefore does not fit
+the budget. The levers still open, with their estimated saving a kit at the
+schematic cost:
 
-The clock generator's logic is what costs: with its devices (176 in the form then measured) in a
-circuit of the step bench every time point takes four to five times as
-long, even with the generator unclocked and unpowered (135 s against 30 s
-for a whole ``int_step`` run with the same 120,000 iterations, tt,
-2026-12-25), and clocked at the step bench's tolerances it takes about 50 s
-a period. The generator therefore runs in the step bench only in the short
-deck ``clk_supply``, and ``clk_drives_integrator`` keeps to five periods
-after the reset. The ``clk_gap``, ``clk_supply`` and
-``clk_drives_integrator`` figures are wall times of single runs by
-``nundrift.transistor`` on 2026-12-25 with up to seven runs at once on
-8 cores; the steps of 0.2 ns in ``clk_gap`` place its edges to about
-0.1 ns and cost a factor of about 6. In ``signoff run
-signoff/nundrift_sky130.toml`` of 2026-12-25 with the final generator, and
-other runs on the machine, the ``spec`` check took 1294 s and the seven
-faults 647 s. The three ``clk_drives_integrator`` runs set the length of
-``spec``, and the faults ``eo_overlap`` and ``e_early``, three ``clk_gap``
-runs each on one core, that of ``faults``. The fault
-``e_early_offset`` adds 3 ``int_offset`` runs to the 26 above.
+.. list-table::
+   :header-rows: 1
 
-The core seconds of ``ota_ac`` were measured by running the deck that
-``signoff run`` left for each corner (extracted OTA, one thread) under
-``/usr/bin/time`` on 2026-12-24, after the settling transient was added.
-They are the user time of ngspice, model loading included; the transient
-adds about 2 to 2.6 s to each run. Those of ``int_step`` are the user
-time of single runs of the corner and crossing decks that ``signoff sim``
-left on 2026-12-25 (21 to 27 s), and the 20 samples and the tt run of
-``signoff sim signoff/nundrift_sky130.toml int_step --schematic`` took 9 min
-2 s of user time in all. The tolerances that the step bench needs (gear,
-reltol = 10⁻⁵, chgtol = 10⁻¹⁸ C) set that cost. A first form of the bench
-with 20 periods a polarity and a second OTA in the transient for the gain
-took 52 to 66 s a run on the schematic and about four times as long with
-the extracted OTA, which would have taken 43 minutes of a two-core machine;
-the second OTA now runs only in the unit test that needs the gain. On two
-cores the 26 runs of each bench take about 5 minutes, 10 minutes for both
-benches of the 35-minute sign-off slot. In ``signoff run`` of 2026-12-25
-the ``spec`` check with both benches took 149 s and the four faults 45 s on
-8 cores. The whole ``signoff run signoff/nundrift_sg13g2.toml`` of
-2026-12-25 took 6 s of wall time with its fault. The ``int_trim`` figures are the ``signoff sim`` run at tt (43 s)
-and a run of the same deck by ``nundrift.transistor`` (53 s) on
-2026-12-25. The calibration tests (test_int_trim) add 52 step-bench runs
-and one ``int_trim`` run to the unit tests, about 1400 core seconds.
+   * - Lever
+     - Saving
+   * - ``clk_gap`` at steps of up to 2 ns with gear and ``trtol`` = 1
+       (12 core seconds a run), which stays within 0.12 ns of runs at
+       0.05 ns but reads 0.31 ns from the 0.2 ns run at fast; it needs a
+       converged reference in place of the 0.2 ns run
+     - about 360 core seconds
+   * - the offset bench's gain from differences of node voltages, which
+       removes the ``meas`` rounding that limits its shortest form, then a
+       shorter offset bench (7 periods cost 8.1 core seconds against 13.7)
+     - up to about 370
+   * - a sparser replay of the generator's phases, whose PWL corners are
+       breakpoints of the replayed step run (90 core seconds against 15
+       for the same run on ideal phases)
+     - up to about 225
+   * - fewer and wider fingers in every layout, and resistance extraction
+       that merges short wire segments
+     - most of the factor of 5.1 between "rc" and "c"
 
-Whole sign-off run
-------------------
+Whole runs
+----------
 
 .. list-table::
    :header-rows: 1
@@ -147,32 +244,47 @@ Whole sign-off run
      - 2 min 58 s
      - about 3 min 40 s (``spec`` 157 s, ``faults`` 54 s)
      - 9 min 11 s
-
    * - ``.ci/run`` on a fresh clone at commit 2572a3c, with ``int_trim``
        and the calibration tests (499 unit tests over 8 workers)
      - 5 min 19 s
      - about 4 min 40 s (``spec`` 254 s, ``faults`` 45 s)
      - 12 min 28 s
-
    * - ``.ci/run`` on a fresh clone at commit ca641e3, with the SG13G2 OTA
        and both kits' sign-off runs at once (514 unit tests over 8 workers)
      - 4 min 49 s
      - about 4 min 10 s for both runs (SKY130 ``spec`` 226 s and
        ``faults`` 46 s; SG13G2 ``spec`` 2 s and ``faults`` 3 s)
      - 11 min 32 s
-
    * - ``.ci/run`` on a fresh clone at commit 3e7cd5a, with the clock
        generator's benches and faults (570 unit tests over 8 workers)
      - 10 min 19 s
      - about 29 min for both runs (SKY130 ``spec`` 1139 s and ``faults``
        578 s; SG13G2 ``spec`` 2 s and ``faults`` 4 s)
      - 41 min 31 s
+   * - ``.ci/run`` on a fresh clone at commit 30434ef, 8 cores
+     - 17.6 min
+     - SKY130 ``spec`` 775 s, ``faults`` 339 s
+     - 42.5 min
+   * - ``.ci/run`` on a fresh clone at commit 30434ef, two cores
+       (``taskset -c 0,1``), 112 core-minutes
+     - 20 min 24 s
+     - SKY130 ``spec`` 1751 s, ``faults`` 421 s
+     - 58 min 23 s
+   * - the same, with other runs on the six other cores
+     - 24 min 56 s, two tests past their 900 s time-out (``clk_gap`` runs
+       of test_clkgen), so ``make test`` stopped there
+     - not reached
+     - 25 min 3 s, failed
+   * - CI_TWO_CORE_ROW
+     -
+     -
+     -
 
 All runs are fresh clones with an empty HOME on a machine where ``nproc``
-reports 8 cores, on 2026-12-25. The figures of the first run were reported
-with the request to spread the unit tests and were not taken again. In the
-working tree the unit tests took 6 min 40 s on one core at commit
-7e46912, and 4 min 21 s over two workers and 2 min 27 s over eight at
-commit 20aa0c4. With eight workers the unit tests last as long as their longest
-test, the rebuild of the sizes file (about 130 s), and ``nundrift size``
-adds about 2 min 30 s more to ``make test``.
+reports 8 cores, on 2026-12-25, and the two-core runs are pinned with
+``taskset -c 0,1`` under ``/usr/bin/time``. The figures of the first run
+were reported with the request to spread the unit tests and were not taken
+again. On two cores ``pytest -n auto`` starts two workers, and before this
+page's changes each trim sweep started four more ngspice runs of its own,
+which is how the ``clk_gap`` runs of the third two-core run ran past their
+time-out.

@@ -453,6 +453,21 @@ signoff/nundrift_sky130.toml clk_drives_integrator --schematic`` of
      - 11.32 ns
      - 10.62 ns
 
+The window moves the slow figures most: the co-simulation gave 0.47 % and
+0.022 % there on its own window. The replay was run once at slow on the
+co-simulation's window as well, from the two step decks that the post
+script left in the slow run folder of ``signoff run
+signoff/nundrift_sky130.toml`` (2026-12-25), cut to 46.875 µs with the
+slopes over the last three periods and run under sign-off's settings. It
+gave rising slopes of -992.90 and -997.73 µV a period and falling slopes of
+1159.57 and 1154.77 µV a period (ideal, replayed), a slope change of
+0.487 % against the co-simulation's 0.47 %, inside the tolerance, and an
+increment change of 0.0015 % against 0.022 %, which misses the 0.01 of the
+tolerance. The co-simulation at slow was not run again, so its own slopes
+there are not compared, and at slow the step increment of a single period
+scatters by about 0.14 % (Integrator sizing, Bench lengths), which covers
+both increment figures.
+
 A run costs about 180 core seconds: about 73 for the deck, 15 for the
 ideal-phase step run and about 90 for the replayed one, whose PWL corners
 are breakpoints of the transient. ``signoff run
