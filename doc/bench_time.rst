@@ -26,10 +26,11 @@ left out.
      - Runs in one sign-off run, before and after
      - Core seconds a run, before and after
      - Core seconds in all, before and after
-   * - ``ota_ac``
+   * - ``ota_ac`` (extracted OTA)
      - 3 corners and 3 for the fault ``ota_pair_shrunk``: 6, 6
-     - 2.6 to 3.3, unchanged
-     - about 18, 18
+     - 2.6 to 3.3 with capacitance only; now about 15 with wire
+       resistance
+     - about 18, 90
    * - ``int_step``
      - 20 samples, 3 corners, 3 for ``c2_extra_unit``: 26; now 1 for
        the fault at tt: 24
@@ -61,7 +62,7 @@ left out.
    * - sum
      -
      -
-     - about 4,580, 2,050
+     - about 4,580, 2,120
 
 The SG13G2 sign-off run has only ``ota_ac`` (about 1 core second a run,
 6 runs) so far.
@@ -98,13 +99,11 @@ case.
        cores 2 and 3
      - 1,754
      - 933 s
-   * - with every change of this page, ``pytest -n 5`` on five cores
-     - 1,473
-     - 522 s
 
-The three 16-code sweeps of the planted trim cases take about 630 of these
+The three 16-code sweeps of the planted trim cases take about 790 of these
 core seconds and, each on one core, set the end of the run on two workers.
-The machine carried other runs on its other cores during all three runs.
+The machine carried other runs on its other cores during both runs. In the
+two-core CI run below the unit tests took 16 min 34 s.
 
 Extraction factor
 -----------------
@@ -160,8 +159,8 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - Runs
      - Core seconds, schematic
    * - ``ota_ac``
-     - 3 corners, 3 fault runs
-     - 18
+     - 3 corners, 3 fault runs, extracted with wire resistance
+     - 90
    * - ``int_step``
      - 20 samples, 3 corners, 1 fault run, 1 crossing row
      - 400
@@ -183,11 +182,11 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - 330
    * - a kit
      -
-     - about 2,960 (49 core-minutes)
+     - about 3,030 (50 core-minutes)
 
-For both kits this is about 99 core-minutes on schematics, against the 80
-of the budget, and about 245 core-minutes with extracted netlists at the
-"c" factor of 2.5, or about 1,270 at the "rc" factor of 12.9. DRC, LVS and
+For both kits this is about 100 core-minutes on schematics, against the 80
+of the budget, and about 250 core-minutes with extracted netlists at the
+"c" factor of 2.5, or about 1,300 at the "rc" factor of 12.9. DRC, LVS and
 extraction are not counted. The finished design therefore does not fit
 the budget. The levers still open, with their estimated saving a kit at the
 schematic cost:
@@ -202,6 +201,10 @@ schematic cost:
        0.05 ns but reads 0.31 ns from the 0.2 ns run at fast; it needs a
        converged reference in place of the 0.2 ns run
      - about 360 core seconds
+   * - the three 16-code sweeps of the unit tests, each a second
+       simulation of the calibration on a planted case; a cheaper form
+       needs the sweep itself to change, since every code is asserted on
+     - about 790 core seconds of the unit tests
    * - the offset bench's gain from differences of node voltages, which
        removes the ``meas`` rounding that limits its shortest form, then a
        shorter offset bench (7 periods cost 8.1 core seconds against 13.7)
@@ -275,10 +278,14 @@ Whole runs
        of test_clkgen), so ``make test`` stopped there
      - not reached
      - 25 min 3 s, failed
-   * - CI_TWO_CORE_ROW
-     -
-     -
-     -
+   * - ``.ci/run`` on a fresh clone at commit e51c3d9, two cores, with the
+       replay, the cheaper ``clk_gap``, the faults on one-corner rows, the
+       trim bench's reuse of code 8 and the shared unit-test runs
+       (637 unit tests over 2 workers), 67.6 core-minutes
+     - 16 min 34 s
+     - SKY130 ``spec`` 994 s, ``faults`` 120 s; SG13G2 ``spec`` 6 s,
+       ``faults`` 9 s
+     - 35 min 28 s
 
 All runs are fresh clones with an empty HOME on a machine where ``nproc``
 reports 8 cores, on 2026-12-25, and the two-core runs are pinned with

@@ -97,17 +97,13 @@ def test_missing_design_sizes_fail(tmp_path, monkeypatch):
         study.design_plan(KIT, {})
 
 
-def test_garbled_design_sizes_fail(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text, message", [
+    ('kit = "sg13g2"\n[device.mtail]\nw = 1\nl = 2\nnf = 14\n[device.minp\n', "is not TOML"),
+    ('kit = "sg13g2"\n[device.mtail]\nw = 1\nl = 2\nnf = 14\n', "no size for minp"),
+])
+def test_bad_design_sizes_fail(text, message, tmp_path, monkeypatch):
     path = tmp_path / "sizes.toml"
-    path.write_text('kit = "sg13g2"\n[device.mtail]\nw = 1\nl = 2\nnf = 14\n[device.minp\n')
+    path.write_text(text)
     monkeypatch.setattr(study, "DESIGN_SIZES", path)
-    with pytest.raises(study.StudyError, match="is not TOML"):
-        study.design_plan(KIT, {})
-
-
-def test_design_sizes_without_a_device_fail(tmp_path, monkeypatch):
-    path = tmp_path / "sizes.toml"
-    path.write_text('kit = "sg13g2"\n[device.mtail]\nw = 1\nl = 2\nnf = 14\n')
-    monkeypatch.setattr(study, "DESIGN_SIZES", path)
-    with pytest.raises(study.StudyError, match="no size for minp"):
+    with pytest.raises(study.StudyError, match=message):
         study.design_plan(KIT, {})
