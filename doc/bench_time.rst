@@ -26,11 +26,10 @@ left out.
      - Runs in one sign-off run, before and after
      - Core seconds a run, before and after
      - Core seconds in all, before and after
-   * - ``ota_ac`` (extracted OTA)
+   * - ``ota_ac`` (extracted OTA, capacitance only)
      - 3 corners and 3 for the fault ``ota_pair_shrunk``: 6, 6
-     - 2.6 to 3.3 with capacitance only; now about 15 with wire
-       resistance
-     - about 18, 90
+     - 2.6 to 3.3, unchanged
+     - about 18, 18
    * - ``int_step``
      - 20 samples, 3 corners, 3 for ``c2_extra_unit``: 26; now 1 for
        the fault at tt: 24
@@ -62,7 +61,7 @@ left out.
    * - sum
      -
      -
-     - about 4,580, 2,120
+     - about 4,580, 2,050
 
 The SG13G2 sign-off run has only ``ota_ac`` (about 1 core second a run,
 6 runs) so far.
@@ -138,7 +137,11 @@ OTA's ``parasitics`` at the default "c" and at "rc":
      - -0.02768 %
 
 The wire resistance leaves the step error unchanged to seven digits and
-multiplies the run time by 5.1 over the "c" netlist. The extracted OTA has
+multiplies the run time by 5.1 over the "c" netlist. ``ota_ac`` on the OTA
+extracted with "rc" takes about 15 core seconds a run against 3, and meets
+every OTA row at the three corners, but on the layout of the fault
+``ota_pair_shrunk`` its slow run was still in its transient after seven
+minutes, so the OTA is still extracted with capacitance only. The extracted OTA has
 one device a finger, so fewer and wider fingers cut both factors, and the
 resistor network is the larger part.
 
@@ -159,8 +162,8 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - Runs
      - Core seconds, schematic
    * - ``ota_ac``
-     - 3 corners, 3 fault runs, extracted with wire resistance
-     - 90
+     - 3 corners, 3 fault runs
+     - 18
    * - ``int_step``
      - 20 samples, 3 corners, 1 fault run, 1 crossing row
      - 400
@@ -182,11 +185,11 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - 330
    * - a kit
      -
-     - about 3,030 (50 core-minutes)
+     - about 2,960 (49 core-minutes)
 
-For both kits this is about 100 core-minutes on schematics, against the 80
-of the budget, and about 250 core-minutes with extracted netlists at the
-"c" factor of 2.5, or about 1,300 at the "rc" factor of 12.9. DRC, LVS and
+For both kits this is about 99 core-minutes on schematics, against the 80
+of the budget, and about 245 core-minutes with extracted netlists at the
+"c" factor of 2.5, or about 1,270 at the "rc" factor of 12.9. DRC, LVS and
 extraction are not counted. The finished design therefore does not fit
 the budget. The levers still open, with their estimated saving a kit at the
 schematic cost:
