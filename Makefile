@@ -1,7 +1,8 @@
 KIT ?= sky130
 KITS = sky130 sg13g2
 PYTHON ?= python3
-JOBS ?= auto
+# one worker a core that this process may run on, which taskset and containers narrow
+JOBS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 
 # cells whose schematics each kit commits, the ideal phases of its integrator benches and the
 # gate loads of its clock bench

@@ -104,10 +104,14 @@ def test_failed_run_is_not_stored(tmp_path, counted):
     assert not entries(tmp_path)
 
 
-def test_entry_slower_than_the_time_limit_is_not_taken(tmp_path, counted):
+def test_entry_slower_than_the_time_limit_is_not_taken(tmp_path, counted, monkeypatch):
+    # the stored run takes 3 s; the second ngspice logs itself at once and is stopped at 2 s, so a
+    # loaded machine cannot stop it before the log shows it ran
+    monkeypatch.setenv("RUN_DELAY", "3")
     spice.run(DIVIDER, tmp_path / "a")
+    monkeypatch.setenv("RUN_DELAY", "10")
     with pytest.raises(spice.SpiceError, match="timed out"):
-        spice.run(DIVIDER, tmp_path / "b", timeout=0.001)
+        spice.run(DIVIDER, tmp_path / "b", timeout=2)
     assert counted() == 2
 
 
