@@ -69,7 +69,19 @@ def test_switch_kinds_and_phases():
     assert devices["xsxn"][1:4] == ["x", "pe", "inn"]
     assert "w=0.63 l=0.15 nf=1" in " ".join(devices["xsxn"])
     assert "xsxd" not in devices and "xsxp" not in devices
-    assert devices["xsrst"][1:4] == ["x", "rst", "vout"]
+    # the reset is a gate with its own inverter from rst
+    assert devices["xsrstn"][1:5] == ["x", "rst", "vout", "vss"]
+    assert devices["xsrstp"][1:5] == ["x", "rst_b", "vout", "vdd"]
+    assert "xsrst" not in devices
+
+
+def test_reset_gate_has_its_own_inverter():
+    lines, _ = written()
+    devices = {line.split()[0]: line.split() for line in lines}
+    assert devices["xirstn"][1:5] == ["rst_b", "rst", "vss", "vss"]
+    assert devices["xirstp"][1:5] == ["rst_b", "rst", "vdd", "vdd"]
+    # rst_b is internal; the cell's ports are unchanged
+    assert "rst_b" not in lines[0].split() and "rst" in lines[0].split()
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -201,3 +201,50 @@ def test_bad_measure_input(tmp_path, options, message):
 
 def test_switch_error_is_a_value_error():
     assert issubclass(switches.SwitchError, ValueError)
+
+
+# reset discharge
+
+def flat(ron, end, step=0.01):
+    count = round(end / step)
+    return [(round(sign * number * step, 9), ron) for number in range(count + 1) for sign in (1, -1)]
+
+
+def test_discharge_of_a_constant_resistance_is_rc():
+    # a plain resistor: C dV / (V/R) from 0.3 V down to the residue
+    time = switches.discharge_time(flat(100e3, 0.3), 0.3, 9e-12, 1.5e-4)
+    assert time == pytest.approx(100e3 * 9e-12 * math.log(0.3 / 1.5e-4), rel=1e-3)
+    assert switches.discharge_time(flat(100e3, 0.3), -0.3, 9e-12, 1.5e-4) == pytest.approx(time)
+
+
+def test_a_dead_zone_slows_the_discharge_on_its_side_only():
+    points = [(offset, 1e6 if 0.05 <= offset <= 0.15 else 100e3) for offset, _ in flat(0, 0.3)]
+    above = switches.discharge_time(points, 0.3, 9e-12)
+    below = switches.discharge_time(points, -0.3, 9e-12)
+    assert above > 1.2 * below
+    assert below == pytest.approx(switches.discharge_time(flat(100e3, 0.3), -0.3, 9e-12), rel=1e-9)
+
+
+def test_a_start_just_inside_and_just_past_the_residue():
+    assert switches.discharge_time(flat(100e3, 0.3), 0.3, 9e-12, 0.2999) > 0
+    with pytest.raises(switches.SwitchError, match="within the residue"):
+        switches.discharge_time(flat(100e3, 0.3), 0.3, 9e-12, 0.3)
+
+
+@pytest.mark.parametrize("points, start, message", [
+    ([(0.1, 1e5), (0.2, 1e5)], 0.2, "no on-resistance at vref"),
+    (flat(1e5, 0.2), 0.3, "no on-resistance at the start"),
+    ([(0.0, 1e5), (0.3, -1.0)], 0.3, "on-resistance at vref"),
+    (flat(1e5, 0.3), "high", "is not a number"),
+])
+def test_bad_discharge_input(points, start, message):
+    with pytest.raises(switches.SwitchError, match=message):
+        switches.discharge_time(points, start, 9e-12)
+
+
+def test_reset_offsets_reach_both_rails_and_the_swing():
+    kit = kits.load("sky130")
+    offsets, starts = switches.reset_offsets(kit, "slow_cold")
+    assert starts == (0.3, -0.3, 0.81, -0.81)
+    assert {0.0, 0.3, -0.3, 0.81, -0.81} <= set(offsets)
+    assert offsets == sorted(offsets)

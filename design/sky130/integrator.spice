@@ -61,5 +61,8 @@ xst3p tb3 trim_b3 vout vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1
 xsto3n tb3 trim_b3 vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 xit3n trim_b3 trim[3] vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 xit3p trim_b3 trim[3] vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1
-xsrst x rst vout vss sky130_fd_pr__nfet_01v8 w=2.39 l=0.15 nf=1
+xsrstn x rst vout vss sky130_fd_pr__nfet_01v8 w=4.965 l=0.15 nf=3
+xsrstp x rst_b vout vdd sky130_fd_pr__pfet_01v8 w=7.455 l=0.15 nf=3
+xirstn rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xirstp rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1
 .ends integrator

@@ -31,12 +31,15 @@ class Case:
     cq_op: float = 0.0    # charge per volt left on the op-amp side, in units
     ch_short: str = ""    # "" or "plates" (Ch shorted) or "ground" (its x-side plate on gnd)
     trim_code: int = 8
+    x_ron: float = RON    # on-resistance of the switch from x to the op-amp input, ohm
 
     def build(self):
         if not 0 < self.k < 1:
             raise BenchError(f"k must lie between 0 and 1, not {self.k}")
         if not self.gain > 1:
             raise BenchError(f"the gain must exceed 1, not {self.gain}")
+        if not self.x_ron > 0:
+            raise BenchError(f"the x switch's on-resistance must be positive, not {self.x_ron}")
         if not 0 <= self.trim_code < 16:
             raise BenchError(f"trim code {self.trim_code} is outside 0 to 15")
         # C2 with the trim: code 8 is exactly 1/k units, one step is 1/32 unit
@@ -58,7 +61,7 @@ def deck(case, clock, drive, title, unit=UNIT, lines=None, window=None):
     start = 0.0
     text = [title,
             f".param {' '.join(f'{name}={value:.9g}' for name, value in drive.items())}",
-            f".param ron={RON:g} gon={1 / RON:g} goff={1 / ROFF:g}",
+            f".param ron={RON:g} gon={1 / RON:g} goff={1 / ROFF:g} gonx={1 / case.x_ron:g}",
             f"vrst rst 0 pwl(0 1 {clock.period:.6e} 1 {clock.period + clock.edge:.6e} 0)",
             *clock.lines(start)]
     if case.cq_op:
@@ -67,7 +70,7 @@ def deck(case, clock, drive, title, unit=UNIT, lines=None, window=None):
         fields[2] = f"{float(fields[2]) + 3 * clock.edge:.6e}"
         text.append(f"vpq pq 0 pulse({' '.join(fields)})")
     for copy in ("p", "n"):
-        text += netlist.ideal_integrator_lines(circuit, copy, values, unit, case.gain, ADVANCED, lines)
+        text += netlist.ideal_integrator_lines(circuit, copy, values, unit, case.gain, ADVANCED, lines, x_on="gonx")
         if case.cq_op:
             # the x switch's charge: cq_op V(inn) into the op-amp input once the switch is open
             # at the end of e, the same drawn from the joined node once it is closed again;

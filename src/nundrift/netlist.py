@@ -97,10 +97,11 @@ def switch_net(switch, advanced):
     return PHASE_NETS[switch.phases]
 
 
-def ideal_integrator_lines(circuit, copy, values, unit, gain, advanced=(), capacitor_lines=None):
-    """One copy of a circuit by phases: ideal switches (conductances gon and goff), capacitors of
-    `unit` farads per unit, and the op-amp as a VCVS of `gain` with its offset source
-    vos_<copy> at the non-inverting input. A reset switch across C2 is driven by rst."""
+def ideal_integrator_lines(circuit, copy, values, unit, gain, advanced=(), capacitor_lines=None, x_on="gon"):
+    """One copy of a circuit by phases: ideal switches (conductances gon and goff, and x_on for the
+    switch from x to the op-amp input), capacitors of `unit` farads per unit, and the op-amp as a
+    VCVS of `gain` with its offset source vos_<copy> at the non-inverting input. A reset switch
+    across C2 is driven by rst."""
     def node(name):
         if name == "gnd":
             return "0"
@@ -119,8 +120,9 @@ def ideal_integrator_lines(circuit, copy, values, unit, gain, advanced=(), capac
             lines.append(f"rw{number}_{copy} {node(switch.a)} {node(switch.b)} {{ron}}")
         else:
             # a conductance that follows the clock linearly through its edges
+            on = x_on if {switch.a, switch.b} == {"x", "inn"} else "gon"
             lines.append(f"bs{number}_{copy} {node(switch.a)} {node(switch.b)} "
-                         f"i=(v({node(switch.a)})-v({node(switch.b)}))*(goff+gon*v({switch_net(switch, advanced)}))")
+                         f"i=(v({node(switch.a)})-v({node(switch.b)}))*(goff+{on}*v({switch_net(switch, advanced)}))")
     c2 = next(one for one in circuit.capacitors if one.name == "C2")
     lines.append(f"bsrst_{copy} {node(c2.a)} {node(c2.b)} i=(v({node(c2.a)})-v({node(c2.b)}))*(goff+gon*v(rst))")
     # the VCVS drives its output through a resistor into a small load, so the loop has
@@ -214,9 +216,12 @@ def integrator_subckt(kit, table, switches):
         lines.append(instance_line(kit, f"it{bit}p", "p", f"trim_b{bit}", pin, "vdd", "vdd", trim.w_pmos, trim.l,
                                    trim.nf))
 
-    # reset across C2
+    # reset across C2, with its own inverter of the trim switch's size when it is a gate
     reset = switches["reset"]
-    lines.append(instance_line(kit, "srst", "n", "x", "rst", "vout", "vss", reset.w, reset.l, reset.nf))
+    lines += switch_lines(kit, "srst", reset, "x", "vout", "rst", "rst_b")
+    if reset.kind == "tg":
+        lines.append(instance_line(kit, "irstn", "n", "rst_b", "rst", "vss", "vss", trim.w, trim.l, trim.nf))
+        lines.append(instance_line(kit, "irstp", "p", "rst_b", "rst", "vdd", "vdd", trim.w_pmos, trim.l, trim.nf))
     lines.append(".ends integrator")
     return lines
 

@@ -595,14 +595,12 @@ def size_integrator(kit, folder, ota_figures, time_constant=TIME_CONSTANT, fs=PA
                            "ron_corner": one.corner, "tau_ns": one.tau * 1e9, "tau_limit_ns": one.tau_limit * 1e9}
                     for role, one in found.items()}
 
-    # The reset switch clears C2 at vref, so it takes the vref switch's NMOS; the trim
-    # switches are static and in series with at most a quarter unit, so they are the smallest gate.
+    # The trim switches are static and in series with at most a quarter unit, so they are the
+    # smallest gate.
     switch_table["x"] = {"kind": "n", "w": x_width, "w_pmos": 0.0, "nf": 1, "l": kit.L_MIN, "w_dummy": 0.0,
                          "settling_w": settled.width, "settling_ron_ohm": settled.ron}
-    vref = found["vref"]
-    switch_table["reset"] = {"kind": "n", "w": vref.width, "w_pmos": 0.0, "nf": vref.fingers, "l": vref.length,
-                             "w_dummy": 0.0, "ron_ohm": vref.ron, "ron_corner": vref.corner,
-                             "tau_ns": vref.ron * units * unit.capacitance * 1e9, "tau_limit_ns": 1e9 / fs / 5}
+    c2 = (trim["fixed"] + sum(trim["bits"])) * unit.capacitance
+    switch_table["reset"] = switches.size_reset(kit, c2, Path(folder) / "reset", found["vref"].width, period=1 / fs)
     pmos = round(kit.W_MIN * switches.PMOS_RATIOS[kit.NAME] / kit.GRID) * kit.GRID
     switch_table["trim"] = {"kind": "tg", "w": kit.W_MIN, "w_pmos": round(pmos, 6), "nf": 1, "l": kit.L_MIN,
                             "w_dummy": 0.0}

@@ -665,3 +665,130 @@ def figures(switches, store, minimum_gate, unit, k, time):
     found["minimum_gate_cq_corner"] = corner
     found["minimum_gate_cq_tt_ff"] = round(store.charges(minimum_gate)["tt"] * 1e15, 3)
     return found
+
+
+# reset across C2
+
+RESET_RESIDUE = 1.5e-4
+# The discharge has the first half of the reset period. The second half is left for the kicks
+# of the phase edges, which the switch clears near vref.
+RESET_SHARE = 0.5
+RESET_SWING = 0.3
+RESET_STEP = 0.01
+
+
+def discharge_time(points, start, load, residue=RESET_RESIDUE):
+    """Time for a switch to bring the voltage across `load` from `start` to `residue` with one end
+    held at vref. points are (offset from vref, on-resistance with both ends at that voltage); the
+    current with the far end at offset u is the integral of the conductance from 0 to u."""
+    load = positive(load, "load")
+    residue = positive(residue, "residue")
+    if isinstance(start, bool) or not isinstance(start, (int, float)) or not math.isfinite(start):
+        raise SwitchError(f"start voltage {start!r} is not a number")
+    if abs(start) <= residue:
+        raise SwitchError(f"start {start:g} V lies within the residue of {residue:g} V")
+    conductance = {}
+    for offset, ron in points:
+        conductance[round(float(offset), 9)] = 1 / positive(ron, f"on-resistance at vref {offset:+g} V")
+    if 0.0 not in conductance:
+        raise SwitchError("no on-resistance at vref")
+    sign = 1 if start > 0 else -1
+    end = round(abs(start), 9)
+    if sign * end not in conductance:
+        raise SwitchError(f"no on-resistance at the start, vref {start:+g} V")
+    grid = sorted(abs(offset) for offset in conductance if 0 <= sign * offset <= end)
+
+    # current at each grid voltage, then C dV / I from the residue up to the start
+    currents = [0.0]
+    for low, high in zip(grid, grid[1:]):
+        currents.append(currents[-1] + (conductance[sign * low] + conductance[sign * high]) / 2 * (high - low))
+    first = grid[1]
+    time = load / conductance[0.0] * math.log(first / residue) if first > residue else 0.0
+    for (low, low_current), (high, high_current) in zip(zip(grid[1:], currents[1:]), zip(grid[2:], currents[2:])):
+        # the current is linear in the voltage between grid points, so C dV / I has a closed form
+        if math.isclose(high_current, low_current):
+            time += load * (high - low) / low_current
+        else:
+            time += load * (high - low) * math.log(high_current / low_current) / (high_current - low_current)
+    return time
+
+
+def reset_offsets(kit, corner, swing=RESET_SWING, step=RESET_STEP):
+    """Offsets from vref on a grid of `step` out to both rails, with the ends of the swing on it."""
+    half = corner_conditions(kit)[corner][1] / 2
+    steps = math.floor(half / step + 1e-9)
+    offsets = {round(sign * number * step, 9) for number in range(steps + 1) for sign in (1, -1)}
+    offsets |= {round(half, 9), round(-half, 9), round(swing, 9), round(-swing, 9)}
+    return sorted(offsets), (swing, -swing, round(half, 9), round(-half, 9))
+
+
+def next_reset_shape(grid, passing, failing, limit):
+    """The next gate to measure, or None once one grid step under the passing gate fails. The worst
+    time goes as the inverse of the width."""
+    if passing is None:
+        shape, time = failing
+        larger = grid.shape("tg", shape.width * time / limit, "reset")
+        return larger if larger.width > shape.width else grid.above(shape, "reset")
+    lower = grid.below(passing[0], "reset")
+    if lower is None or (failing is not None and lower.width <= failing[0].width):
+        return None
+    if failing is None:
+        shape, time = passing[:2]
+        smaller = grid.shape("tg", shape.width * time / limit, "reset")
+        return smaller if smaller.width < shape.width else lower
+    (low, low_time), (high, high_time) = failing, passing[:2]
+    share = (1 / limit - 1 / low_time) / (1 / high_time - 1 / low_time)
+    guess = grid.shape("tg", low.width + share * (high.width - low.width), "reset")
+    return guess if low.width < guess.width < high.width else lower
+
+
+def size_reset(kit, load, folder, first_width, period=PERIOD, residue=RESET_RESIDUE, share=RESET_SHARE,
+               swing=RESET_SWING, step=RESET_STEP, pmos_ratio=None, length=None, minimum_width=None,
+               finger_max=FINGER_MAX):
+    """The transmission gate that discharges C2 from either end of the swing and from both rails to
+    the residue within its share of the reset period, at every corner and the slow-cold crossing.
+    The conductance grows with width, so each round scales the last gate by its worst time."""
+    kit = device_kit(kit, ("GRID", *(["L_MIN"] if length is None else []), *(["W_MIN"] if minimum_width is None else [])))
+    load = positive(load, "load")
+    limit = positive(period, "period") * fraction(share, "reset share")
+    length = kit.L_MIN if length is None else positive(length, "length")
+    minimum = kit.W_MIN if minimum_width is None else positive(minimum_width, "minimum width")
+    if pmos_ratio is None:
+        pmos_ratio = PMOS_RATIOS.get(kit.NAME)
+        if pmos_ratio is None:
+            raise SwitchError(f"no default PMOS ratio for kit '{kit.NAME}'")
+    grid = Grid(kit, length, minimum, positive(pmos_ratio, "PMOS ratio"), positive(finger_max, "finger limit"))
+    corners = check_corners(kit, None)
+
+    shape = grid.shape("tg", positive(first_width, "first width"), "reset")
+    passing = failing = None
+    for number in range(ROUNDS):
+        times, ron = {}, {}
+        for corner in corners:
+            offsets, starts = reset_offsets(kit, corner, swing, step)
+            found = measure(kit, Path(folder) / f"round{number}" / corner, shape.width, length, offsets,
+                            shape.pmos_width, shape.fingers, corners=[corner])
+            points = [(offset, found.ron[("tg", corner, offset)]) for offset in offsets]
+            ron[corner] = found.ron[("tg", corner, 0.0)]
+            for start in starts:
+                times[(corner, start)] = discharge_time(points, start, load, residue)
+        (corner, start), worst_time = worst(times)
+        if worst_time <= limit:
+            ron_corner, ron_worst = worst(ron)
+            if passing is None or shape.width < passing[0].width:
+                passing = (shape, worst_time, {"ron_ohm": ron_worst, "ron_corner": ron_corner,
+                                               "discharge_us": worst_time * 1e6, "discharge_corner": corner,
+                                               "discharge_start_v": start})
+        elif failing is None or shape.width > failing[0].width:
+            failing = (shape, worst_time)
+        shape = next_reset_shape(grid, passing, failing, limit)
+        if shape is None:
+            break
+    else:
+        raise SwitchError(f"the reset gate search did not close in {ROUNDS} rounds")
+    if passing is None:
+        raise SwitchError("no reset gate discharges C2 in time")
+    shape, _, figures = passing
+    return {"kind": "tg", "w": shape.width, "w_pmos": shape.pmos_width, "nf": shape.fingers, "l": shape.length,
+            "w_dummy": 0.0, **figures, "discharge_limit_us": limit * 1e6, "residue_mv": residue * 1e3,
+            "failing_w": failing[0].width if failing is not None else 0.0}
