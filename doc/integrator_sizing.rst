@@ -182,17 +182,97 @@ subcell and nothing but the kit's devices. Every capacitor is a
    * - reset
      - x, vout
      - rst
-     - NMOS (reset)
+     - transmission gate (reset), with its own inverter
 
 Each trim bit has its own inverter of the trim switch's size, so the cell
-needs no complement of the static code. The sizing adds two switches to the
-sizes file: the reset switch takes the vref switch's NMOS, since it clears
-C2 at vref (86 kΩ against 25 units gives 0.79 µs, about a tenth of the
-reset period at the slow-cold crossing), and the trim switches are the
-smallest transmission gate (0.42 and 0.63 µm), since they are static and in
-series with at most a quarter unit. The charge that the input gate leaves
+needs no complement of the static code, and the reset gate has one of the
+same size from ``rst`` (see Reset). The trim switches are the smallest
+transmission gate (0.42 and 0.63 µm), since they are static and in series
+with at most a quarter unit. The charge that the input gate leaves
 on c1b when phase 1 ends does not reach C2, because x floats until e and
 c1b is driven to vref before x joins the op-amp input.
+
+Reset
+-----
+
+The reset is a transmission gate across C2 (x to vout), NMOS 4.965 µm and
+PMOS 7.455 µm in three fingers at L 0.15 µm, driven by ``rst`` and by its
+own inverter of the trim switch's size. The cell's ports are unchanged.
+The reset was first the vref switch's NMOS (2.39 µm), sized for C2 at vref
+(86 kΩ against 25 units). At ss, 1.62 V, -40 °C the NMOS's body-affected
+threshold exceeds its 0.81 V of gate drive once x sits at vref, so with
+vout above vref it passes only a subthreshold current of about 0.4 µA that
+hardly grows with the voltage across it, and from the upper rail it left
+73 mV across C2 after one reset period.
+
+``nundrift size`` now sizes the gate by its discharge of C2 (25.22 units,
+the largest code). The on-resistance of the gate is measured with both
+ends at each voltage from rail to rail in 10 mV steps, at every corner and
+at the crossing. With x held at vref the current at a far-end voltage u is
+the integral of that conductance from vref to u, and the time to bring C2
+from vref ± 0.3 V and from either rail to 0.15 mV follows from C dV / I.
+That time must fit in half of the reset period (3.91 µs); the other half is
+left for the kicks of the phase edges, which the gate clears near vref.
+The width is scaled by the worst time and bracketed to one grid step, and
+the worst case is the upper rail at the crossing (3.89 µs, 40.6 kΩ at
+vref; one step less, 4.95 µm, fails). The gate's dead zone at the
+crossing lies just above vref, where the NMOS is off and the PMOS not yet
+on. The search adds about 60 core seconds to the sizing (five rounds of
+four runs).
+
+``benches/int_reset.sp`` holds the integrator alone on the ideal phases
+with vin and vcm at vref, charges C2 by ``.ic`` (vout at the start, x and
+the op-amp input at vref) and runs one reset period from vout at
+vref + 0.3 V, vref - 0.3 V, VDD and 0. ``reset_residue_mv`` is the largest
+\|v(x) - v(vout)\| at the end of 2o of the reset period, 5.5 ns before o
+opens, while the loop is still closed. Its limit, 0.15 mV, is 0.05 % of the
+0.3 V swing, the share to which every switch of the integrator settles; it
+is also under 1 % of the 11.8 mV that a step-bench run builds in 11
+periods from the reset. The two-slope benches cancel any charge that the
+reset leaves, so only this bench holds it. The rows are
+``reset_residue`` (every corner) and ``reset_residue_cold`` (ss, 1.62 V,
+-40 °C). A run takes about 4.5 core seconds (four transients of one
+period each).
+
+``reset_exit_mv`` is the charge left once ``rst`` has fallen, read in the
+gap before the next period. The reset ends in the gap after 2o, where the
+op-amp runs open loop and x and vout move together by up to 0.7 V, so the
+gate's channel charge and the x node's other capacitors leave a few
+millivolts on C2. It is the same from every start, no row holds it, and it
+is listed as pending.
+
+.. list-table:: ``signoff sim signoff/nundrift_sky130.toml int_reset --schematic``, 2026-12-25
+   :header-rows: 1
+
+   * - Corner
+     - Residue, NMOS 2.39 µm
+     - Residue, gate
+     - Exit, NMOS 2.39 µm
+     - Exit, gate
+   * - tt
+     - 0.00004 mV
+     - 0.00001 mV
+     - 5.13 mV
+     - 4.39 mV
+   * - slow
+     - 0.00009 mV
+     - 0.00002 mV
+     - 2.33 mV
+     - 1.99 mV
+   * - fast
+     - 0.00001 mV
+     - 0.00001 mV
+     - 6.81 mV
+     - 5.61 mV
+   * - ss, 1.62 V, -40 °C
+     - 72.8 mV (from VDD; 0.118 mV from vref + 0.3 V)
+     - 0.029 mV
+     - 74.0 mV
+     - 1.35 mV
+
+With the gate the residue is the same from all four starts to the printed
+digits. The reviewer's 0.29 V came from a different start of the bench and
+was not repeated by this bench.
 
 Step bench
 ----------
@@ -332,9 +412,33 @@ Every crossing meets the step, supply and offset limits. At ss, 1.62 V and
 0 °C the step error is -0.105 % and γ/(k/A) 1.037. The first crossing is
 what set the x switch's width: with 0.42 µm its step error was +5.3 %,
 because the switch hardly conducts at mid-rail there and x no longer joins
-the op-amp input in e. At that crossing the reset also leaves 0.29 V
-across C2 when vout starts high, which the two-slope method hides but a
-chip would not; it is listed.
+the op-amp input in e. At that crossing the NMOS reset also left charge
+across C2 when vout started high, which the two-slope method hides but a
+chip would not; the reset is now a gate sized there (see Reset).
+
+The first crossing is now a pair of project rows, ``step_error_cold`` and
+``offset_factor_cold`` (``corners = ["slow"]`` with ``at = {temp =
+[-40]}``), with the limits of the corner rows. With the reset gate,
+``signoff sim signoff/nundrift_sky130.toml int_step --schematic --corner
+slow --at temp=-40`` and the same for ``int_offset`` gave 0.076 % and
+1.255 on 2026-12-25 (the one-off runs above, with the NMOS reset, gave
+-0.053 % and 1.366). The two runs take about 21 and 17 core seconds.
+
+Settling of the x switch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 0.63 µm x switch measures 674 kΩ at mid-rail at the crossing, 4.2 times
+the settling rule of the other switches. The ideal-element benches show
+that the method does not need it to settle: with the OTA's 19.05 fF of
+input capacitance at A = 309, an x switch of 100 Ω, 10 kΩ and 1 MΩ gives the
+same step error (-0.0298 %) and offset ratio (1.1498) to the printed
+digits (test_x_switch_need_not_settle, about 4 core seconds for all its
+runs, 2026-12-25). At 200 MΩ the offset ratio holds (1.1504) but the step
+error moves to -0.049 %, 0.019 % from the others, so that case is a listed
+miss of the test. The real switch at the crossing lies inside the range
+that holds, and the crossing row ``step_error_cold`` holds the transistor
+switch there, so the settling rule is not applied to the x switch.
+
 
 Offset
 ------

@@ -183,3 +183,36 @@ def test_planted_clocks_move_only_their_edge():
     assert right["pe"][1] < right["po"][0]
     for name in ("p1", "p1a", "p2", "p2a"):
         assert early[name] == right[name] and late[name] == right[name]
+
+
+# The x switch at A = 309 with the OTA's 19.05 fF of input capacitance (wiring included). The
+# transistor switch is 674 kOhm at mid-rail at ss, 1.62 V, -40 C.
+X_CP = 19.05 / 367.476
+X_MISS = "listed miss: at 200 MOhm the step error is -0.049 % against -0.030 % at 100 Ohm (0.019 % apart)"
+
+
+@pytest.fixture(scope="module")
+def x_switch_reference(tmp_path_factory):
+    case = ideal.Case("compensated", 1 / 25, 309, cp=X_CP, x_ron=100.0)
+    folder = tmp_path_factory.mktemp("x_switch")
+    return ideal.step_bench(case, folder / "step"), ideal.offset_bench(case, folder / "offset")
+
+
+def test_x_switch_reference_case(x_switch_reference):
+    step, offset = x_switch_reference
+    assert step == pytest.approx(-0.00030, abs=0.00002)
+    assert offset == pytest.approx(1.15, abs=0.01)
+
+
+@pytest.mark.parametrize("ron", [1e4, 1e6, pytest.param(2e8, marks=pytest.mark.xfail(reason=X_MISS, strict=True))])
+def test_x_switch_need_not_settle(x_switch_reference, tmp_path, ron):
+    # within the step bench's solver error (0.01 %) and a hundredth of the offset ratio
+    step, offset = x_switch_reference
+    case = ideal.Case("compensated", 1 / 25, 309, cp=X_CP, x_ron=ron)
+    assert ideal.offset_bench(case, tmp_path / "offset") == pytest.approx(offset, abs=0.01)
+    assert ideal.step_bench(case, tmp_path / "step") == pytest.approx(step, abs=0.0001)
+
+
+def test_x_switch_resistance_must_be_positive():
+    with pytest.raises(ideal.BenchError, match="on-resistance must be positive"):
+        ideal.Case("compensated", 1 / 25, 309, x_ron=0.0).build()
