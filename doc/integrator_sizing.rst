@@ -271,7 +271,7 @@ is listed as pending.
      - 1.35 mV
 
 With the gate the residue is the same from all four starts to the printed
-digits. The reviewer's 0.29 V came from a different start of the bench and
+digits. The step and offset benches still meet their rows with the gate: ``signoff sim`` of ``int_step`` and ``int_offset`` with ``--schematic`` on 2026-12-25 gave step errors of 0.029 %, 0.093 % and 0.064 % (magnitudes) and γ/(k/A) of 1.033, 0.889 and 1.254 at tt, slow and fast, against -0.030 %, -0.124 % and +0.065 % and 1.027, 0.915 and 1.332 with the NMOS reset. The reviewer's 0.29 V came from a different start of the bench and
 was not repeated by this bench.
 
 Step bench
