@@ -1,4 +1,4 @@
-ota_ac: open-loop gain, phase margin, output range, input capacitance and settling of the OTA
+ota_ac: open-loop gain, phase margin, output range, input capacitance, offset and settling of the OTA
 .param vref={vdd/2}
 
 * bin the fet models on the width of one finger
@@ -32,6 +32,10 @@ set num_threads=1
 op
 let supply_ua = -i(vdd)*1e6
 print supply_ua
+
+* input-referred offset: out follows inn at DC, so out - inp is the offset at inp
+let offset_mv = (v(out) - v(inp))*1e3
+print offset_mv
 
 * heavy load
 ac dec 20 1 1e9

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import types
@@ -146,3 +147,93 @@ def test_shrunk_pair_fault_drops_the_gain(kit_name, patch, tmp_path):
     kit = kits.load(kit_name)
     run = sizing.spice.run(sizing.bench_deck(kit, found, "slow"), tmp_path / "slow", kit=kit)
     assert run.figures(["dc_gain_db"])["dc_gain_db"] < 40
+
+
+# random offset
+
+MATCHED = types.SimpleNamespace(NAME="matched", VTH_MISMATCH={
+    "n": {"avt": 3e-3, "per_l": (0.1, 0.9), "per_w": (0.0, 1.0), "per_area": (0.0, 1.0)},
+    "p": {"avt": 6e-3},
+})
+OFFSET_SIZES = {"minn": sizing.ota.Size(2.0, 0.5, 2), "mps2": sizing.ota.Size(1.0, 4.0, 4),
+                "mnm2": sizing.ota.Size(1.0, 1.0, 1)}
+OFFSET_PLAN = sizing.Plan(4e-6, 8, ())
+
+
+def test_threshold_sigma_by_hand():
+    # 3 mV um over sqrt(4 x 0.5) times (0.1/0.5 + 0.9) for the nfet; 6 mV um over 4 um for the pfet
+    assert sizing.threshold_sigma(MATCHED, "n", OFFSET_SIZES["minn"]) == pytest.approx(3e-3 / 2**0.5 * 1.1)
+    assert sizing.threshold_sigma(MATCHED, "p", OFFSET_SIZES["mps2"]) == pytest.approx(1.5e-3)
+
+
+def test_offset_estimate_by_hand(monkeypatch):
+    # gm/ID 20 at 4 uA for the pair (80 uS), 10 at 9 uA for the sources (90 uS) and 8 at 5 uA
+    # for the mirror (40 uS)
+    gm_id = {"minn": 20.0, "mps2": 10.0, "mnm2": 8.0}
+    monkeypatch.setattr(sizing, "operating_point",
+                        lambda tables, corner, kind, size, current: {"gm_id": gm_id[next(
+                            name for name, one in OFFSET_SIZES.items() if one == size)]})
+    found = sizing.offset_estimate(MATCHED, None, OFFSET_SIZES, OFFSET_PLAN)
+    pair = 2**0.5 * 3e-3 / 2**0.5 * 1.1 * 1e3
+    source = 2**0.5 * 1.5e-3 * 90 / 80 * 1e3
+    mirror = 2**0.5 * 3e-3 * 1.0 * 40 / 80 * 1e3
+    assert found["pair"] == pytest.approx(pair)
+    assert found["psource"] == pytest.approx(source)
+    assert found["mirror"] == pytest.approx(mirror)
+    assert found["total"] == pytest.approx((pair**2 + source**2 + mirror**2) ** 0.5)
+
+
+@pytest.mark.parametrize("total, missed", [(3.76, True), (3.75, False), (3.2, False)])
+def test_offset_aim(total, missed):
+    estimate = {"total": total, "pair": 3.0, "psource": 1.0, "mirror": 1.0}
+    found = sizing.offset_missed(estimate, 3.75)
+    assert (found is not None) == missed
+    if missed:
+        assert "3.76 mV over the aim of 3.75 mV" in found
+
+
+@pytest.mark.parametrize("table, words", [
+    ({"n": {"avt": 3e-3}}, "no pfet threshold mismatch"),
+    ({"n": {"avt": "3.356e-3"}, "p": {"avt": 6e-3}}, "nfet avt must be a number"),
+    ({"n": {"avt": 3e-3}, "p": {"avt": -6e-3}}, "pfet avt must be a number"),
+    ({"n": {"avt": 3e-3, "per_l": (0.1,)}, "p": {"avt": 6e-3}}, "nfet per_l must be a (coefficient, constant) pair"),
+    ({"n": {"avt": 3e-3, "per_lenght": (0.1, 0.9)}, "p": {"avt": 6e-3}}, "unknown nfet mismatch entries per_lenght"),
+    ("3e-3", "gives no threshold mismatch coefficients"),
+])
+def test_garbled_mismatch_coefficients(table, words):
+    kit = types.SimpleNamespace(NAME="garbled", VTH_MISMATCH=table)
+    with pytest.raises(sizing.SizingError, match=words.replace("(", r"\(").replace(")", r"\)")):
+        for kind in ("n", "p"):
+            sizing.threshold_sigma(kit, kind, OFFSET_SIZES["minn"])
+
+
+def test_kit_without_mismatch_is_not_estimated():
+    nokit = types.SimpleNamespace(NAME="nokit")
+    assert not sizing.estimates_offset(nokit)
+    with pytest.raises(sizing.SizingError, match="kit nokit gives no threshold mismatch coefficients"):
+        sizing.threshold_sigma(nokit, "n", OFFSET_SIZES["minn"])
+    assert not sizing.estimates_offset(kits.load("sg13g2"))
+    assert sizing.estimates_offset(kits.load("sky130"))
+
+
+def test_sky130_mismatch_follows_the_model_library():
+    kit = kits.load("sky130")
+    folder = kit.model_library().parent / "continuous"
+    parameters = (folder / "models_global.spice").read_text()
+    for kind, device in (("n", "nfet_01v8"), ("p", "pfet_01v8")):
+        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device} = ([0-9.e+-]+)", parameters)
+        assert match, f"no mismatch parameter of {device} in {folder / 'models_global.spice'}"
+        assert kit.VTH_MISMATCH[kind]["avt"] == float(match.group(1))
+    models = (folder / "models_fet.spice").read_text()
+    assert "delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}" in models
+    factors = kit.VTH_MISMATCH["n"]
+    assert factors["per_l"] == pytest.approx((0.008 * 8, 0.992))
+    assert factors["per_w"] == pytest.approx((0.035 * 7, 0.965))
+    assert factors["per_area"] == pytest.approx((0.001 * 56, 0.999))
+
+
+def test_committed_sky130_sizes_keep_the_offset_aim():
+    _, found = sizes.read_ota(COMMITTED)
+    figures = sizes.load(COMMITTED)[1]["figures"]
+    assert figures["offset_sigma_estimated_mv"] <= sizing.OFFSET_AIM_MV
+    assert found["mnm2"].l >= 1.0 and found["mps2"].l >= 1.0

@@ -34,6 +34,11 @@ SUPPLY_AIM_UA = 22.0
 PM_MIN_DEG = 60.0
 UGF_MIN_HZ = 0.5e6
 SETTLE_MAX_US = 1.9
+# The target is an input-referred random offset sigma of 5 mV over 20 mismatch samples at tt.
+# The sigma of 20 samples spreads by about 1/sqrt(38), 16 %, so the estimate aims two of
+# those spreads under the target.
+OFFSET_MAX_MV = 5.0
+OFFSET_AIM_MV = 3.75
 # the folding node may swing at most this many times the input, so that the
 # Miller part of Cp across the input drain stays small
 FOLD_SWING_MAX = 4.0
@@ -133,7 +138,8 @@ def size_ota(kit, run_folder):
         results = check(kit, sizes, run_folder / f"check{attempt + 1}")
         missed = unmet(results, kit)
         if not missed:
-            return sizes, figures(results, estimated)
+            offset = offset_estimate(kit, tables, sizes, plan) if estimates_offset(kit) else None
+            return sizes, figures(results, estimated, offset)
         offsets = {corner: results[corner]["dc_gain_db"] - estimated[corner] for corner in corners}
     raise SizingError("no sizing met the OTA targets; last check: " + "; ".join(missed))
 
@@ -280,6 +286,7 @@ def pick_lengths(kit, tables, pair_current, offsets):
     best = None
     cascodes, mirrors = setting(kit, "CASCODE_LENGTHS"), setting(kit, "MIRROR_LENGTHS")
     aim, top = setting(kit, "GAIN_AIM_DB"), setting(kit, "GAIN_MAX_DB")
+    matched = estimates_offset(kit)
     for lengths in product(cascodes, cascodes, mirrors):
         plan = Plan(pair_current, round(2 * pair_current / BRANCH), lengths)
         try:
@@ -293,19 +300,96 @@ def pick_lengths(kit, tables, pair_current, offsets):
             continue
         if input_capacitance_ff(tables, sizes, pair_current) > CP_MAX_FF - CP_WIRING_FF:
             continue
+        if matched and offset_missed(offset_estimate(kit, tables, sizes, plan), OFFSET_AIM_MV):
+            continue
         margin = min(min(gain - aim, top - gain) for gain in gains.values())
         area = sum(size.total_width * size.l for size in sizes.values())
         candidate = (-round(margin, 2), round(area, 3), lengths)
         if best is None or candidate < best:
             best = candidate
     if best is None:
-        raise SizingError("no cascode and mirror lengths fit the gm/ID tables")
+        kept = f" and keep the offset sigma under {OFFSET_AIM_MV:g} mV" if matched else ""
+        raise SizingError(f"no cascode and mirror lengths fit the gm/ID tables{kept}")
     return best[2]
 
 
 def input_capacitance_ff(tables, sizes, pair_current):
     point = operating_point(tables, "tt", "n", sizes["minn"], pair_current)
     return point["cgg_w"] * sizes["minn"].total_width * 1e15
+
+
+# random offset
+
+# devices whose threshold mismatch reaches the input, by role, with the one of each pair
+# whose gm the tables give at its bias
+OFFSET_ROLES = (("pair", "minn"), ("psource", "mps2"), ("mirror", "mnm2"))
+FACTORS = ("per_l", "per_w", "per_area")
+
+
+def estimates_offset(kit):
+    """Whether the kit gives the threshold mismatch that the offset estimate needs; without
+    it (SG13G2 so far) the sizing does not estimate the offset."""
+    return getattr(kit, "VTH_MISMATCH", None) is not None
+
+
+def mismatch_coefficients(kit, kind):
+    """The kit's threshold-mismatch coefficients of one fet kind, checked."""
+    name = getattr(kit, "NAME", kit)
+    table = getattr(kit, "VTH_MISMATCH", None)
+    if not isinstance(table, dict):
+        raise SizingError(f"kit {name} gives no threshold mismatch coefficients (VTH_MISMATCH)")
+    entry = table.get(kind)
+    if not isinstance(entry, dict):
+        raise SizingError(f"kit {name} gives no {kind}fet threshold mismatch coefficients")
+    avt = entry.get("avt")
+    if isinstance(avt, bool) or not isinstance(avt, (int, float)) or not 0 < avt < 0.1:
+        raise SizingError(f"kit {name}: {kind}fet avt must be a number of V um between 0 and 0.1, not {avt!r}")
+    unknown = set(entry) - {"avt", *FACTORS}
+    if unknown:
+        raise SizingError(f"kit {name}: unknown {kind}fet mismatch entries {', '.join(sorted(unknown))}")
+    for factor in FACTORS:
+        pair = entry.get(factor, (0.0, 1.0))
+        if (not isinstance(pair, (tuple, list)) or len(pair) != 2
+                or not all(isinstance(one, (int, float)) and not isinstance(one, bool) for one in pair)):
+            raise SizingError(f"kit {name}: {kind}fet {factor} must be a (coefficient, constant) pair, not {pair!r}")
+    return entry
+
+
+def threshold_sigma(kit, kind, size):
+    """Sigma of one device's threshold shift in V, from its total width and length."""
+    entry = mismatch_coefficients(kit, kind)
+    w, l = size.total_width, size.l
+    sigma = entry["avt"] / math.sqrt(w * l)
+    for factor, over in zip(FACTORS, (l, w, w * l)):
+        coefficient, constant = entry.get(factor, (0.0, 1.0))
+        sigma *= coefficient / over + constant
+    return sigma
+
+
+def offset_estimate(kit, tables, sizes, plan, corner="tt"):
+    """Input-referred random offset sigma in mV, in all and from each pair of devices.
+
+    Each pair adds sqrt(2) times its threshold sigma scaled by its gm over the input pair's.
+    """
+    currents = {"pair": plan.pair_current, "psource": plan.psource_current, "mirror": plan.cascode_current}
+    gm = {}
+    for role, name in OFFSET_ROLES:
+        point = operating_point(tables, corner, ota.device(name).kind, sizes[name], currents[role])
+        gm[role] = point["gm_id"] * currents[role]
+    found = {}
+    for role, name in OFFSET_ROLES:
+        sigma = threshold_sigma(kit, ota.device(name).kind, sizes[name])
+        found[role] = 1e3 * math.sqrt(2) * sigma * gm[role] / gm["pair"]
+    found["total"] = math.sqrt(sum(found[role] ** 2 for role, _ in OFFSET_ROLES))
+    return found
+
+
+def offset_missed(estimate, aim):
+    """What the estimate misses against the aim in mV, or None."""
+    if estimate["total"] > aim:
+        parts = ", ".join(f"{role} {estimate[role]:.2f}" for role, _ in OFFSET_ROLES)
+        return f"estimated offset sigma {estimate['total']:.2f} mV over the aim of {aim:g} mV ({parts})"
+    return None
 
 
 # check with the testbench
@@ -364,7 +448,7 @@ def unmet(results, kit=None):
     return missed
 
 
-def figures(results, estimated):
+def figures(results, estimated, offset=None):
     rounding = {"dc_gain_db": 2, "gain_low_db": 2, "gain_high_db": 2, "gain_low_150mv_db": 2,
                 "gain_high_150mv_db": 2, "pm_deg": 1, "pm_light_deg": 1,
                 "cp_ff": 2, "supply_ua": 2,
@@ -375,6 +459,10 @@ def figures(results, estimated):
         for name in BENCH_FIGURES:
             value = values[name]
             found[f"{name}_{corner}"] = round(value, rounding[name]) if name in rounding else float(f"{value:.3g}")
+    if offset is not None:
+        found["offset_sigma_estimated_mv"] = round(offset["total"], 2)
+        for role, _ in OFFSET_ROLES:
+            found[f"offset_{role}_estimated_mv"] = round(offset[role], 2)
     return found
 
 

@@ -25,6 +25,36 @@ W_MIN = 0.42
 GRID = 0.005
 
 
+# threshold mismatch of the core fets: sigma = avt/sqrt(W L) in V with W and L in um,
+# sw_mm_vth0_sky130_fd_pr__nfet_01v8 and __pfet_01v8 in combined/continuous/models_global.spice.
+# The nfet's delvto in combined/continuous/models_fet.spice scales its random part by
+# (0.064/l + 0.992)(0.245/w + 0.965)(0.056/(w l) + 0.999), given as (coefficient, constant)
+# pairs over l, w and w l; the pfet adds its random part unscaled.
+VTH_MISMATCH = {
+    "n": {"avt": 3.356e-3, "per_l": (0.064, 0.992), "per_w": (0.245, 0.965), "per_area": (0.056, 0.999)},
+    "p": {"avt": 5.856e-3},
+}
+
+
+# OTA sizing for matching: a pair of three fingers and long folding sources and mirror keep
+# the estimated offset sigma under its aim. The gm/ID tables see the mirror at 0.4 V, far
+# above the headroom the cascode bias leaves it, so they overstate its output resistance
+# and with it the gain and the folding swing; the sizing corrects the gain from the bench,
+# and the bench's Cp holds the Miller part that the swing limit stands for.
+OTA_SETTINGS = {
+    "ROLES": {
+        "reference": ("n", 1.0, 1.0, 18.0),
+        "pair": ("n", 2.0, 0.5, 19.0),
+        "psource": ("p", 1.0, 4.0, 8.0),
+        "pcascode": ("p", 2.0, 0.0, 12.0),
+        "ncascode": ("n", 1.0, 0.0, 20.0),
+        "mirror": ("n", 1.0, 0.0, 10.0),
+    },
+    "MIRROR_LENGTHS": (4.0,),
+    "FOLD_SWING_MAX": 20.0,
+}
+
+
 def model_library():
     path = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
