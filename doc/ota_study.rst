@@ -114,7 +114,7 @@ Sizes
      - input pair
      - 2 µm
      - 0.5 µm
-     - 2
+     - 3
      - 4 µA each
    * - ``mtail``
      - tail
@@ -125,8 +125,8 @@ Sizes
    * - ``mps1``, ``mps2``
      - folding sources
      - 1 µm
-     - 0.5 µm
-     - 9
+     - 4 µm
+     - 18
      - 9 µA each
    * - ``mpc1``, ``mpc2``
      - PMOS cascodes
@@ -143,8 +143,8 @@ Sizes
    * - ``mnm1``, ``mnm2``
      - NMOS mirror
      - 1 µm
-     - 0.15 µm
-     - 1
+     - 4 µm
+     - 5
      - 5 µA each
    * - ``mb1``
      - reference diode
@@ -161,8 +161,8 @@ Sizes
    * - ``mb3``, ``mb6``
      - PMOS reference diode and its mirror
      - 1 µm
-     - 0.5 µm
-     - 1
+     - 4 µm
+     - 2
      - 1 µA each
    * - ``mb5``
      - PMOS cascode bias diode
@@ -185,9 +185,10 @@ Performance
 -----------
 
 The figures are from the ``ota_ac`` testbench on the schematic netlist, as
-run by ``nundrift size --kit sky130`` on 2026-12-24 and stored in the
-``[figures]`` table of design/sky130/sizes.toml. The load is 10 pF unless
-stated.
+run by ``signoff sim signoff/nundrift_sky130.toml ota_ac --schematic`` on
+2026-12-25 at tt, slow and fast; ``nundrift size --kit sky130`` gives the
+same figures in the ``[figures]`` table of design/sky130/sizes.toml. The
+load is 10 pF unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -199,54 +200,59 @@ stated.
      - fast
    * - DC gain
      - 40 to 52 dB, 43 dB aimed at slow
-     - 47.03 dB
-     - 47.52 dB
-     - 46.29 dB
+     - 47.89 dB
+     - 48.78 dB
+     - 47.63 dB
    * - gain at vref - 0.3 V
      - at least 40 dB
-     - 44.10 dB
-     - 44.89 dB
-     - 43.36 dB
+     - 42.78 dB
+     - 44.06 dB
+     - 42.40 dB
    * - gain at vref + 0.3 V
      - at least 40 dB
-     - 48.97 dB
-     - 44.55 dB
-     - 48.31 dB
+     - 51.42 dB
+     - 46.78 dB
+     - 51.32 dB
    * - phase margin
      - at least 60°
-     - 90.1°
-     - 90.1°
-     - 90.1°
+     - 88.5°
+     - 88.8°
+     - 88.4°
    * - phase margin at 1 pF
      -
-     - 87.5°
-     - 87.8°
-     - 87.4°
+     - 73.6°
+     - 75.8°
+     - 72.6°
    * - unity-gain frequency
      - at least 0.5 MHz
-     - 1.09 MHz
-     - 0.89 MHz
-     - 1.24 MHz
+     - 1.15 MHz
+     - 0.96 MHz
+     - 1.29 MHz
    * - input capacitance
      - at most 20 fF before wiring
-     - 8.79 fF
-     - 9.05 fF
-     - 8.88 fF
+     - 13.08 fF
+     - 13.60 fF
+     - 13.18 fF
    * - supply current
      - at most 25 µA with the 2 µA reference
-     - 20.00 µA
-     - 20.61 µA
-     - 19.54 µA
+     - 20.44 µA
+     - 20.28 µA
+     - 20.80 µA
    * - settling of a 0.3 V rising step to 0.05 %
      - at most 1.9 µs
-     - 1.21 µs
-     - 1.41 µs
-     - 1.11 µs
+     - 1.14 µs
+     - 1.31 µs
+     - 1.07 µs
    * - settling of a 0.3 V falling step to 0.05 %
      - at most 1.9 µs
-     - 1.34 µs
-     - 1.86 µs
-     - 1.18 µs
+     - 1.26 µs
+     - 1.63 µs
+     - 1.14 µs
+   * - offset without mismatch
+     -
+     - -0.68 mV
+     - -0.27 mV
+     - -1.18 mV
 
 The sizing run takes about 20 s of one core, most of it in loading the
 model library.
@@ -259,9 +265,15 @@ capacitor still held the output and the folding node down, and read
 low.) About half of cgs is shielded because the common source
 follows ``inn``. The gate-drain capacitance is multiplied by one plus the
 swing of the folding node. The PMOS cascodes are 1 µm long, so that their
-source looks into a low resistance, and the sizing estimates that swing at
-2.3, 2.9 and 1.9 times the input at tt, slow and fast; a candidate whose
-estimate exceeds 4 is rejected. The unit test of the testbench compares both
+source looks into a low resistance. The gm/ID tables hold every device at
+0.4 V across it, while the 4 µm mirror sits at the smaller drain voltage
+that the cascode bias leaves it, near the edge of saturation, so the
+tables overstate its output resistance. The sizing therefore estimates the
+gain 17 to 23 dB too high (69.1, 65.8 and 70.3 dB against 47.9, 48.8 and
+47.6 dB) and the swing at up to 16 times the input. It corrects the gain
+from the bench, and for SKY130 it rejects a candidate only above a swing
+estimate of 20, since the bench's input capacitance holds the Miller part
+that the swing limit stands for. The unit test of the testbench compares both
 the gain and the input capacitance with these hand calculations from the
 operating point.
 
@@ -276,9 +288,10 @@ tail at the slow corner, while the integrator holds its input at vref; but
 its feedback factor is 1, and the integrator's feedback factor and
 worst-phase load are known only once the circuit is reconstructed.
 
-An operating-point run of the schematic at tt on 2026-12-25 (a one-off
-deck with the models of the sign-off run, not kept in the project) shows
-why the width of the mirror-side PMOS cascode ``mpc1`` hardly moves these
+With the former sizes (input pair of two fingers, folding sources of
+0.5 µm and a mirror of one 1/0.15 µm finger), an operating-point run of the
+schematic at tt on 2026-12-25 (a one-off deck with the models of the
+sign-off run, not kept in the project) showed why the width of the mirror-side PMOS cascode ``mpc1`` hardly moves these
 figures. The DC gain is set at the output, where the 0.15 µm cascode
 ``mnc2`` (gm·ro about 23) over ``mnm2`` gives about 3 MΩ against about
 160 MΩ looking into ``mpc2``, while ``mpc1`` works into the low impedance
@@ -298,9 +311,12 @@ After extraction
 ----------------
 
 ``signoff run signoff/nundrift_sky130.toml`` simulates the same testbench
-on the netlist that Magic extracts from the layout (149.7 fF of wiring,
-area 1190 µm²). The figures below are from the sign-off run inside
-``make test`` on 2026-12-24 (the per-corner run logs of that run).
+on the netlist that Magic extracts from the layout (406.5 fF of wiring,
+area 3447 µm²). The figures below are from
+``signoff sim signoff/nundrift_sky130.toml ota_ac`` on 2026-12-25, which
+simulates that netlist, and the drc, lvs and pex checks of
+``signoff run signoff/nundrift_sky130.toml --only drc,lvs,pex,rebuilt`` on the
+same date passed.
 
 .. list-table::
    :header-rows: 1
@@ -310,48 +326,145 @@ area 1190 µm²). The figures below are from the sign-off run inside
      - slow
      - fast
    * - DC gain
-     - 47.03 dB
-     - 47.40 dB
-     - 46.73 dB
+     - 47.89 dB
+     - 46.59 dB
+     - 50.66 dB
    * - gain at vref - 0.3 V
-     - 44.10 dB
-     - 44.72 dB
-     - 43.78 dB
+     - 42.78 dB
+     - 42.05 dB
+     - 45.30 dB
    * - gain at vref + 0.3 V
-     - 48.97 dB
-     - 44.35 dB
-     - 48.77 dB
+     - 51.42 dB
+     - 45.21 dB
+     - 54.21 dB
    * - phase margin at 10 pF
-     - 90.0°
-     - 90.0°
-     - 89.9°
+     - 87.8°
+     - 88.1°
+     - 87.8°
    * - phase margin at 1 pF
-     - 86.3°
-     - 86.7°
-     - 86.1°
+     - 70.1°
+     - 72.1°
+     - 69.5°
    * - unity-gain frequency at 10 pF
-     - 1.09 MHz
-     - 0.88 MHz
-     - 1.26 MHz
+     - 1.15 MHz
+     - 0.94 MHz
+     - 1.30 MHz
    * - input capacitance, wiring included
-     - 11.03 fF
-     - 11.34 fF
-     - 11.13 fF
+     - 15.94 fF
+     - 16.14 fF
+     - 16.34 fF
    * - supply current
-     - 20.00 µA
-     - 20.48 µA
-     - 19.62 µA
+     - 20.44 µA
+     - 20.54 µA
+     - 20.45 µA
    * - settling, rising step
-     - 1.21 µs
-     - 1.42 µs
-     - 1.09 µs
+     - 1.14 µs
+     - 1.32 µs
+     - 1.05 µs
    * - settling, falling step
-     - 1.34 µs
-     - 1.87 µs
-     - 1.16 µs
+     - 1.26 µs
+     - 1.66 µs
+     - 1.12 µs
 
 The supply current does not include the 2 µA reference, which the bench's
-source delivers into ``ibias``. With it the cell draws at most 22.5 µA.
+source delivers into ``ibias``. With it the cell draws at most 22.8 µA.
+
+Matching
+--------
+
+The plan sets the op-amp's input-referred random offset at 5 mV sigma or
+less, held by the row ``ota_offset`` over 20 mismatch samples at tt. The
+threshold mismatch of the kit's combined library is Pelgrom's, with
+3.356 mV·µm for ``nfet_01v8`` and 5.856 mV·µm for ``pfet_01v8``, and the
+nfet's random part is scaled by its geometry factors of the library's
+model. The sizing estimates each pair's part at the input as
+sqrt(2) times its threshold sigma times its gm over the gm of the input
+pair, from the gm/ID tables at tt, and keeps the sum under an aim of
+3.75 mV. The sigma of 20 samples spreads by about 16 %, so the aim sits two
+such spreads under the target. SG13G2 gives the sizing no mismatch
+coefficients, and its offset is not estimated.
+
+The former sizes came to 30 mV in the estimate, almost all of it from the
+1/0.15 µm mirror, and to about 37 mV over 20 samples, which moved the
+integrator's op-amp gain from about 100 to 270. The input pair now has
+three fingers of 2/0.5 µm, and the folding sources (18 fingers of
+1/4 µm, gm/ID 8) and the mirror (5 fingers of 1/4 µm, gm/ID 10) are long.
+In strong inversion a device's part at the input falls with its length
+for a given current, whatever its gm/ID, so length is the lever, while the
+input pair's part falls only with its area and raises the input
+capacitance with it.
+
+.. list-table:: Input-referred offset sigma at tt
+   :header-rows: 1
+
+   * - Pair of devices
+     - Threshold sigma, one device
+     - Estimate of the sizing
+     - From the bench's sensitivity
+   * - input pair ``minp``, ``minn``
+     - 2.22 mV
+     - 3.14 mV
+     - 3.13 mV
+   * - folding sources ``mps1``, ``mps2``
+     - 0.69 mV
+     - 0.84 mV
+     - 0.85 mV
+   * - mirror ``mnm1``, ``mnm2``
+     - 0.77 mV
+     - 0.69 mV
+     - 0.63 mV
+   * - NMOS cascodes ``mnc1``, ``mnc2``
+     - 4.89 mV
+     - not counted
+     - 0.57 mV
+   * - PMOS cascodes ``mpc1``, ``mpc2``
+     - 2.07 mV
+     - not counted
+     - 0.11 mV
+   * - all
+     -
+     - 3.32 mV
+     - 3.35 mV
+
+The sensitivities come from one-off runs of the ``ota_ac`` operating point
+at tt on 2026-12-25, each with 1 mV in series with one gate (a deck built
+by the project's runner on the committed sizes, not kept in the project).
+A millivolt on the gate of an input device moves the offset by 0.996 mV,
+on a folding source by 0.875 mV and on a mirror device by 0.58 mV. The
+mirror passes less than its gm ratio to the input, as it sits near the edge
+of saturation, and for the same reason a millivolt on an NMOS cascode still
+moves the offset by 0.08 mV. The same runs with the former sizes gave 2.79 mV from
+each input device, 4.12 mV from each folding source and 20.4 mV from each
+mirror device, 29.7 mV in all.
+
+.. list-table:: Offset over 20 mismatch samples at tt (``offset_mv``)
+   :header-rows: 1
+
+   * - Netlist
+     - Sigma
+     - Least and greatest
+     - Run
+   * - schematic
+     - 4.13 mV
+     - -8.14 and 7.66 mV
+     - ``signoff sim signoff/nundrift_sky130.toml ota_ac --schematic``,
+       2026-12-25
+   * - extracted
+     - 4.61 mV
+     - -9.01 and 9.68 mV
+     - ``signoff sim signoff/nundrift_sky130.toml ota_ac``, 2026-12-25
+
+Both meet the 5 mV of the row. The samples give 1.23 times the estimate on
+the schematic, as they did with the former sizes (about 37 mV against
+30 mV). With fixed seeds the same draws fall on the input pair, which
+carries most of the sum, so the ratio is a property of the 20 draws rather
+than of the estimate. The extracted netlist gives its devices other draws
+and reads 4.61 mV, so the margin to the row is 8 % there.
+
+In the same samples the DC gain lies between 45.4 and 50.8 dB on the
+schematic and 44.5 and 51.9 dB extracted, and the gain with the output
+0.3 V under vref falls to 40.5 dB on the schematic and 39.7 dB extracted;
+the rows that hold the gain are judged at the corners only.
 
 Crossings outside the specification corners
 -------------------------------------------
