@@ -421,7 +421,8 @@ smaller switch alone met the row at every corner and crossing.
 With the chosen switch the engine takes 0 to 10 % of the channel charge on
 the op-amp side and predicts γ/(k/A) from 1.07 to 1.16 (Cp 0.158, x side
 0.003, op-amp side 0 to -0.090 at A = 237, with 10 fF of wiring in Cp).
-That band does not hold the transistor figure at the fast corner (1.332),
+That band does not hold the transistor figure at the fast corner (1.285,
+1.332 with the former OTA sizes),
 which grows with the switch's width (1.22 at 0.42 µm, 1.97 at 1.56 µm
 without a dummy), a dependence the settled-charge model lacks; there the
 engine is a guide and the bench decides. The first figure of that range,
@@ -429,7 +430,7 @@ with none of the charge on the op-amp side, is the engine's prediction of
 the bench; test_int_offset compares it at tt at the gain that the bench
 measures, with the OTA's 8.8 fF of input capacitance, and holds the
 bench within 25 % of it and of the ideal-element bench. In its run of
-2026-12-25 the bench gave 1.030 against 1.062 from the engine and 1.063
+2026-12-25, with the former OTA sizes, the bench gave 1.030 against 1.062 from the engine and 1.063
 from the ideal-element bench, and the bench's gain of 223.53 agreed with
 223.49 from the second OTA of the step test.
 
@@ -439,8 +440,9 @@ deck at reltol = 10⁻⁶: 1.0296 against 1.0289 at tt and 0.869 against
 tenth of k/A that the bench must resolve (runs of 2026-12-25 with the
 kit's corner libraries).
 
-Figures of the chosen design from ``signoff run
-signoff/nundrift_sky130.toml`` on 2026-12-25:
+Figures of the chosen design with the OTA sized for matching (OTA study,
+section Matching), from ``signoff sim signoff/nundrift_sky130.toml
+int_offset --schematic`` on 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -449,25 +451,26 @@ signoff/nundrift_sky130.toml`` on 2026-12-25:
      - γ/(k/A)
      - A of the integrator's op-amp
    * - tt
-     - 1.027
-     - 223.5
+     - 0.982
+     - 248.4
    * - slow
-     - 0.915
-     - 235.0
+     - 0.878
+     - 273.5
    * - fast
-     - 1.332
-     - 219.1
+     - 1.285
+     - 239.9
    * - tt, 20 mismatch samples
-     - 0.764 to 1.682, mean 1.04, sigma 0.22; one sample outside
-     - 101 to 271
+     - 0.839 to 1.217, mean 1.00, sigma 0.11
+     - 186 to 353
 
-The sample outside the window, 1.682, is the one whose op-amp gain is
-lowest (101) and whose offset is largest (about 80 mV). The OTA's offset
-under mismatch has a sigma of about 37 mV, mostly from its 0.15 µm mirror
-and cascode devices, and its gain moves with it. The project row
-``offset_factor_samples`` is listed as a miss with this figure. Mending
-it is OTA work: longer mirror devices lower the offset and the spread of
-the gain, and the OTA rows must be held again.
+With the former OTA sizes (``signoff run signoff/nundrift_sky130.toml`` of
+2026-12-25) the figures were 1.027, 0.915 and 1.332 at tt, slow and fast,
+and 0.764 to 1.682 over the samples (mean 1.04, sigma 0.22). The one
+sample outside the window, 1.682, had the lowest op-amp gain (101) and
+the largest offset (about 80 mV), since the OTA's offset sigma was then
+about 37 mV, mostly from its 1/0.15 µm mirror. The OTA's offset sigma is
+now 4.1 mV over the same samples, its input capacitance 13.1 to 13.6 fF
+against 8.8 to 9.1 fF, and every sample lies in the window.
 
 Trim and calibration
 --------------------
