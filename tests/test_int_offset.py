@@ -27,7 +27,7 @@ def test_offset_ratio_against_the_engine_and_the_ideal_bench(typical, tmp_path):
 
 
 def test_gain_at_the_offset_common_mode(typical):
-    # the OTA bench gives 47.0 dB (224) at tt at vref; here the common mode is 50 mV off
+    # the OTA bench gives 47.9 dB (248) at tt at vref; here the common mode is 50 mV off
     assert 150 < typical["ota_gain"] < 330
 
 
