@@ -537,10 +537,10 @@ and the NMOS mirror whose lengths set the gain.
      - 18
    * - input pair
      - 0.5 µm
-     - 18
+     - 19
    * - folding sources
-     - 0.5 µm
-     - 12
+     - 4 µm
+     - 8
    * - PMOS cascodes
      - searched
      - 12
@@ -548,11 +548,11 @@ and the NMOS mirror whose lengths set the gain.
      - searched
      - 20
    * - NMOS mirror
-     - searched
-     - 12
+     - 4 µm (the only length searched)
+     - 10
 
 The input current is the larger of two needs: a unity-gain frequency of
-1 MHz at 10 pF with the pair's gm/ID (3.5 µA per device), and a slew rate
+1 MHz at 10 pF with the pair's gm/ID (3.3 µA per device), and a slew rate
 of 0.8 V/µs into 10 pF (4 µA per device). It is rounded up to whole units
 of the 1 µA bias branch for the tail (8 µA). Each folding source carries
 the tail current and 1 µA more (9 µA), so that one folded branch keeps its
@@ -569,14 +569,16 @@ whole fingers, every other device to the nearest.
 The gain of every candidate set of cascode and mirror lengths is estimated
 at each corner from the tables (gm and gds at each device's current
 density). A candidate is dropped if its input capacitance estimate exceeds
-20 fF or its folding-node swing estimate exceeds 4 at any corner; of the
+20 fF, its folding-node swing estimate exceeds 20 at any corner (4 for
+SG13G2), or its offset estimate exceeds 3.75 mV (section Matching); of the
 rest, the set whose estimate lies deepest inside 43 to 52 dB at all corners
 is kept. The testbench then runs at every corner. If a target is missed, the
 difference between simulated and estimated gain is added to the estimate
 per corner and the search runs again, at most three times. The committed
-design (PMOS cascodes 1 µm, NMOS cascodes and mirror 0.15 µm) passed at the
-first check; its estimates are 46.56, 48.23 and 44.97 dB against 47.03,
-47.52 and 46.29 dB simulated at tt, slow and fast.
+design (PMOS cascodes 1 µm, NMOS cascodes 0.15 µm, mirror 4 µm) passed at
+the first check; its estimates are 69.06, 65.77 and 70.34 dB against
+47.89, 48.78 and 47.63 dB simulated at tt, slow and fast, for the reason
+given under Performance.
 
 The gm/ID tables are DC sweeps of the gate voltage at a drain voltage of
 0.4 V with source and bulk grounded, for finger widths of 0.42, 1 and 2 µm
