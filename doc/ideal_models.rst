@@ -180,7 +180,10 @@ share each sample), the step error of every sample is printed by
 test_mim_mismatch_samples. In the run of 2026-12-25 the mean was -0.104 %
 (SKY130) and -0.090 % (SG13G2) and the sigma 0.037 % and 0.066 %, against
 an increment sigma of 0.050 % and 0.083 % from the engine; twenty samples
-give the sigma only to about 16 %.
+give the sigma only to about 16 %. The engine's increment sigma itself is held
+within 20 % of a 200-seed ngspice Monte Carlo of C1, C3 and the 25 units
+of C2 by test_capacitors (1.07 and 1.05 times on SKY130 and SG13G2 in the
+run of 2026-12-24).
 
 Faults on the ideal model
 -------------------------

@@ -40,8 +40,8 @@ Figures
 -------
 
 From ``make sizes`` on 2026-12-24, and on 2026-12-25 for the x switch and
-the offset terms (the [integrator] and [switch.*] tables of
-design/sky130/sizes.toml), and from ``make sizes KIT=sg13g2`` on
+the offset terms, and on 2026-12-25 after the OTA was sized for matching
+(the [integrator] and [switch.*] tables of design/sky130/sizes.toml), and from ``make sizes KIT=sg13g2`` on
 2026-12-25 (design/sg13g2/sizes.toml). Only the SKY130 integrator is built
 so far; the SG13G2 figures are the sizing's.
 
@@ -84,20 +84,24 @@ so far; the SG13G2 figures are the sizing's.
      - NMOS 0.225/0.13 µm, no dummy, 0.173 fF per volt (the settling rule
        alone gives 1.48 µm and 131 kΩ at worst)
    * - Cp with wiring, Cq_x, Cq_op
-     - 19.1 fF, 0.475 fF, 0.048 fF
+     - 23.6 fF, 0.475 fF, 0.048 fF
      - 24.0 fF, 0.173 fF, 0.017 fF
    * - offset terms
-     - Cp 0.158, x side 0.003, op-amp side -0.090 at A = 237 (47.5 dB at
-       slow); γ/(k/A) from 1.070 (10 % of the charge on the op-amp side)
-       to 1.160 (none)
+     - Cp 0.195, x side 0.003, op-amp side -0.104 at A = 274 (48.8 dB at
+       slow); γ/(k/A) from 1.094 (10 % of the charge on the op-amp side)
+       to 1.198 (none)
      - Cp 0.161, x side 0.001, op-amp side -0.035 at A = 308 (49.8 dB at
        tt); γ/(k/A) from 1.128 to 1.162
    * - A_max and Cp_max for a budget of 0.3
-     - 370 and 36.3 fF
+     - 270 and 36.3 fF
      - 1228 and 44.6 fF
 
-The offset budget is met on paper with the 0.63 µm x switch and no dummy.
-With the first split and the settled switch with its dummy, it allowed only
+The offset budget was met on paper with the 0.63 µm x switch and no dummy
+until the OTA was sized for matching (OTA on SKY130, Matching). Its larger
+input pair raised Cp with wiring from 19.1 to 23.6 fF and its gain at slow
+from 47.5 to 48.8 dB, so the terms now sum to 0.302 against 0.3, and the
+OTA's largest gain, 274, lies over the A_max of 270 (pending). The
+transistor-level offset rows decide, and they hold. With the first split and the settled switch with its dummy, it allowed only
 A = 74 against an OTA gain of 206 to 237. A larger Ch does not help much,
 because the Cp term falls only to about 2·Cp per unit and the finite-gain
 error grows with Ch. The signal switch is large
