@@ -1,6 +1,7 @@
 int_offset: offset factor of the integrator by two slopes, with the gain of its own op-amp
 .param vref={vdd/2}
 .param vos=0.05
+.param vstep=0.75
 
 * bin the fet models on the width of one finger
 .option wnflag=1
@@ -15,7 +16,8 @@ vss vss 0 0
 vref_src ref_supply 0 {vdd}
 ibias ref_supply ibias 2u
 vvref vref 0 {vref}
-vvin vin 0 {vref}
+* vin steps in the gap before period 12, while no input switch is closed
+vvin vin 0 pwl(0 {vref} 93.748u {vref} 93.752u {vref+vstep})
 vvcm vcm 0 {vref+vos}
 
 * ideal phases: 5 ns gaps, 1a and 2a 5 ns early, e and o two edges inside 1 and 2, so
@@ -33,37 +35,98 @@ xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po p
 
 .control
 set num_threads=1
-* The slopes run over the 8 periods before the end of 2o of period 11 after the reset.
-* The op-amp's gain comes from its output and inverting input at the end of 2e in the reset
-* period and in period 11: the output moves by 0.4 to 4 mV between them while its
-* non-inverting input stays at vcm, so common-mode effects stay out of the figure.
-tran 2n 93.75u 0 10n
+* 1. two runs of 11 periods after the reset; the slopes run over the 8 periods before the end
+* of 2o of period 11. The op-amp's gain comes from its output and inverting input at the ends
+* of 2e in period 11 and 1e in period 12, where the loop is closed through the x switch alone:
+* the vin step moves the output by about k times the step while the non-inverting input stays
+* at vcm. The inverting input is read as its distance from vcm, since meas keeps seven digits.
+tran 2n 95.7u 0 10n
 meas tran rise_first find v(vout) at=31.241u
 meas tran rise_last find v(vout) at=93.741u
-meas tran out_reset_plus find v(vout) at=5.850375u
-meas tran in_reset_plus find v(xint.inn) at=5.850375u
-meas tran out_late_plus find v(vout) at=91.787875u
-meas tran in_late_plus find v(xint.inn) at=91.787875u
+let in_error = v(vcm) - v(xint.inn)
+meas tran vin_held_plus find v(vin) at=91.787875u
+meas tran vin_stepped_plus find v(vin) at=95.694125u
+meas tran out_held_plus find v(vout) at=91.787875u
+meas tran out_stepped_plus find v(vout) at=95.694125u
+meas tran error_held_plus find in_error at=91.787875u
+meas tran error_stepped_plus find in_error at=95.694125u
+meas tran error_early_held_plus find in_error at=91.737875u
+meas tran error_early_stepped_plus find in_error at=95.644125u
+let vin_chord_plus = vin_stepped_plus - vin_held_plus
+let out_chord_plus = out_stepped_plus - out_held_plus
+let in_chord_plus = error_held_plus - error_stepped_plus
+let drift_held_plus = error_held_plus - error_early_held_plus
+let drift_stepped_plus = error_stepped_plus - error_early_stepped_plus
 let rise = (rise_last - rise_first)/8
-let gain_plus = (out_late_plus - out_reset_plus)/(in_reset_plus - in_late_plus)
 * results pass from one analysis to the next as variables
 set rise = $&rise
-set gain_plus = $&gain_plus
+set vin_chord_plus = $&vin_chord_plus
+set out_chord_plus = $&out_chord_plus
+set in_chord_plus = $&in_chord_plus
+set drift_held_plus = $&drift_held_plus
+set drift_stepped_plus = $&drift_stepped_plus
 
 alterparam vos=-0.05
+alterparam vstep=-0.75
 reset
-tran 2n 93.75u 0 10n
+tran 2n 95.7u 0 10n
 meas tran fall_first find v(vout) at=31.241u
 meas tran fall_last find v(vout) at=93.741u
-meas tran out_reset_minus find v(vout) at=5.850375u
-meas tran in_reset_minus find v(xint.inn) at=5.850375u
-meas tran out_late_minus find v(vout) at=91.787875u
-meas tran in_late_minus find v(xint.inn) at=91.787875u
+let in_error = v(vcm) - v(xint.inn)
+meas tran vin_held_minus find v(vin) at=91.787875u
+meas tran vin_stepped_minus find v(vin) at=95.694125u
+meas tran out_held_minus find v(vout) at=91.787875u
+meas tran out_stepped_minus find v(vout) at=95.694125u
+meas tran error_held_minus find in_error at=91.787875u
+meas tran error_stepped_minus find in_error at=95.694125u
+meas tran error_early_held_minus find in_error at=91.737875u
+meas tran error_early_stepped_minus find in_error at=95.644125u
+let vin_chord_minus = vin_stepped_minus - vin_held_minus
+let out_chord_minus = out_stepped_minus - out_held_minus
+let in_chord_minus = error_held_minus - error_stepped_minus
+let drift_held_minus = error_held_minus - error_early_held_minus
+let drift_stepped_minus = error_stepped_minus - error_early_stepped_minus
 let fall = (fall_last - fall_first)/8
-let gain_minus = (out_late_minus - out_reset_minus)/(in_reset_minus - in_late_minus)
+let vin_chord_plus = $vin_chord_plus
+let out_chord_plus = $out_chord_plus
+let in_chord_plus = $in_chord_plus
+let drift_held_plus = $drift_held_plus
+let drift_stepped_plus = $drift_stepped_plus
 
-let gain_plus = $gain_plus
-let ota_gain = (gain_plus + gain_minus)/2
+* 2. the gain of each run, taken only from points that have settled to 1 % of the chord of
+* the inverting input in the 50 ns before them, with the output moved against the vin step by
+* at least half of k times the step
+let gain_faults = 0
+foreach run plus minus
+  let in_chord = in_chord_$run
+  let vin_chord = vin_chord_$run
+  let moved = -out_chord_$run*vin_chord
+  let unsettled = (abs(drift_held_$run) ge 0.01*abs(in_chord)) + (abs(drift_stepped_$run) ge 0.01*abs(in_chord))
+  let unmoved = moved le 0.02*vin_chord*vin_chord
+  let reversed = out_chord_$run*in_chord ge 0
+  if unsettled
+    echo "Error: int_offset, $run run: the op-amp's inverting input moved by 1 % of its chord or more in the 50 ns before a gain point"
+  end
+  if unmoved
+    echo "Error: int_offset, $run run: the output moved by less than half of k times the vin step"
+  end
+  if reversed
+    echo "Error: int_offset, $run run: the output and the inverting input moved the same way"
+  end
+  if unsettled + unmoved + reversed
+    let gain_faults = gain_faults + 1
+  else
+    let gain_$run = -out_chord_$run/in_chord
+  end
+end
+* a failed check voids the run: the gain is left to a measure outside the run, which fails
+if gain_faults
+  meas tran gain_void find v(vout) at=1
+  let ota_gain = gain_void
+else
+  let ota_gain = (gain_plus + gain_minus)/2
+end
+
 let gamma = ($rise - fall)/(2*0.05)
 * k = 1/25
 let offset_ratio = gamma/(0.04/ota_gain)

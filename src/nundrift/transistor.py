@@ -51,13 +51,16 @@ def set_params(body, params, where):
 
 
 def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=None, extra=(), control=(),
-               params=None):
+               params=None, temperature=None):
     """The bench with the kit's models at a corner of the kit's sizing table and the committed
     cells; `options` replaces the bench's own .options line, `params` sets values on its .param
-    lines, `extra` lines go in before .control and `control` lines at the start of it."""
+    lines, `extra` lines go in before .control and `control` lines at the start of it, and
+    `temperature` replaces the corner's."""
     if corner not in kit.CORNERS:
         raise BenchError(f"kit '{kit.NAME}' has no corner '{corner}'")
-    process, supply, temperature = kit.CORNERS[corner]
+    process, supply, corner_temperature = kit.CORNERS[corner]
+    if temperature is None:
+        temperature = corner_temperature
     path = Path(root) / "benches" / f"{bench}.sp"
     if not path.is_file():
         raise BenchError(f"no bench at {path}")
@@ -112,9 +115,57 @@ def step_slopes(kit, root, folder, code, corner="tt", timeout=900):
 
 
 OFFSET_FIGURES = ("ota_gain", "gamma", "offset_ratio")
+GAIN_POINTS = ("gain_plus", "gain_minus", "out_held_plus", "out_stepped_plus", "out_held_minus", "out_stepped_minus")
 
 
 def offset_run(kit, root, folder, corner="tt", options=None, timeout=900):
     """Figures of the offset bench on the committed schematic; it measures its own op-amp gain."""
     deck = bench_deck(kit, root, "int_offset", corner, options=options)
-    return spice.run(deck, Path(folder), name="int_offset", timeout=timeout, kit=kit).figures(OFFSET_FIGURES)
+    return spice.run(deck, Path(folder), name="int_offset", timeout=timeout, kit=kit).figures(OFFSET_FIGURES
+                                                                                              + GAIN_POINTS)
+
+
+# A second OTA in the OTA bench's deck, its non-inverting input at a given common mode and its
+# output held at a given level by a servo at its inverting input. The servo acts through an
+# inductor that is open from far below 1 Hz, so that the bench's own AC and transient runs see
+# the OTA open-loop at its last operating point.
+CHORD_LINES = (
+    "vcvdd cvdd 0 {vdd}",
+    "vcref_src cref_supply 0 {vdd}",
+    "icbias cref_supply cbias 2u",
+    "vccm ccm 0 {vdd/2}",
+    "vclevel clevel 0 {vdd/2}",
+    "xchord ccm cinn cout cbias cvdd vss ota",
+    "ecservo cservo ccm cout clevel 1000",
+    "lcservo cservo cinn 1e15",
+    "ccinn cinn 0 1u",
+    "ccl cout 0 1p",
+)
+
+
+def chord_control(name, common_mode, first, second):
+    # the output's distance from each level is kept, since variables carry six digits
+    return (
+        f"alter vccm dc={common_mode!r}",
+        f"alter vclevel dc={first!r}",
+        "op",
+        "let chord_error = v(ccm) - v(cinn)",
+        f"let chord_miss = v(cout) - {first!r}",
+        "set chord_error = $&chord_error",
+        "set chord_miss = $&chord_miss",
+        f"alter vclevel dc={second!r}",
+        "op",
+        f"let {name} = ({second!r} - {first!r} + v(cout) - {second!r} - $chord_miss)"
+        "/(v(ccm) - v(cinn) - $chord_error)",
+        f"print {name}",
+    )
+
+
+def chord_gain(kit, root, folder, chords, corner="tt", temperature=None, timeout=300):
+    """Open-loop gain of a second OTA on the committed schematic, as the chord between two output
+    levels at a fixed non-inverting input; `chords` maps each figure's name to its common mode and
+    two levels. The OTA bench's own analyses run after the chords."""
+    control = [line for name, points in chords.items() for line in chord_control(name, *points)]
+    deck = bench_deck(kit, root, "ota_ac", corner, cells=("ota",), extra=CHORD_LINES, control=control,
+                      temperature=temperature)
+    return spice.run(deck, Path(folder), name="chord_gain", timeout=timeout, kit=kit).figures(tuple(chords))
