@@ -37,21 +37,23 @@ xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po p
 set num_threads=1
 * 1. two runs of 11 periods after the reset; the slopes run over the 8 periods before the end
 * of 2o of period 11. The op-amp's gain comes from its output and inverting input at the ends
-* of 2e in period 11 and 1e in period 12, where the loop is closed through the x switch alone:
-* the vin step moves the output by about k times the step while the non-inverting input stays
-* at vcm. The inverting input is read as its distance from vcm, since meas keeps seven digits.
-tran 2n 95.7u 0 10n
+* of 2o in period 11 and 1o in period 12, 2 ns before 2a or 1a opens: the vin step moves the
+* output by about k times the step while the non-inverting input stays at vcm. The ends of e
+* are not used, since at ss, 1.62 V, -40 C the x switch leaves x 1.7 mV from the op-amp input
+* at the end of 1e after the step. The inverting input is read as its distance from vcm,
+* since meas keeps seven digits.
+tran 2n 97.65u 0 10n
 meas tran rise_first find v(vout) at=31.241u
 meas tran rise_last find v(vout) at=93.741u
 let in_error = v(vcm) - v(xint.inn)
-meas tran vin_held_plus find v(vin) at=91.787875u
-meas tran vin_stepped_plus find v(vin) at=95.694125u
-meas tran out_held_plus find v(vout) at=91.787875u
-meas tran out_stepped_plus find v(vout) at=95.694125u
-meas tran error_held_plus find in_error at=91.787875u
-meas tran error_stepped_plus find in_error at=95.694125u
-meas tran error_early_held_plus find in_error at=91.737875u
-meas tran error_early_stepped_plus find in_error at=95.644125u
+meas tran vin_held_plus find v(vin) at=93.738u
+meas tran vin_stepped_plus find v(vin) at=97.64425u
+meas tran out_held_plus find v(vout) at=93.738u
+meas tran out_stepped_plus find v(vout) at=97.64425u
+meas tran error_held_plus find in_error at=93.738u
+meas tran error_stepped_plus find in_error at=97.64425u
+meas tran error_early_held_plus find in_error at=93.688u
+meas tran error_early_stepped_plus find in_error at=97.59425u
 let vin_chord_plus = vin_stepped_plus - vin_held_plus
 let out_chord_plus = out_stepped_plus - out_held_plus
 let in_chord_plus = error_held_plus - error_stepped_plus
@@ -69,18 +71,18 @@ set drift_stepped_plus = $&drift_stepped_plus
 alterparam vos=-0.05
 alterparam vstep=-0.75
 reset
-tran 2n 95.7u 0 10n
+tran 2n 97.65u 0 10n
 meas tran fall_first find v(vout) at=31.241u
 meas tran fall_last find v(vout) at=93.741u
 let in_error = v(vcm) - v(xint.inn)
-meas tran vin_held_minus find v(vin) at=91.787875u
-meas tran vin_stepped_minus find v(vin) at=95.694125u
-meas tran out_held_minus find v(vout) at=91.787875u
-meas tran out_stepped_minus find v(vout) at=95.694125u
-meas tran error_held_minus find in_error at=91.787875u
-meas tran error_stepped_minus find in_error at=95.694125u
-meas tran error_early_held_minus find in_error at=91.737875u
-meas tran error_early_stepped_minus find in_error at=95.644125u
+meas tran vin_held_minus find v(vin) at=93.738u
+meas tran vin_stepped_minus find v(vin) at=97.64425u
+meas tran out_held_minus find v(vout) at=93.738u
+meas tran out_stepped_minus find v(vout) at=97.64425u
+meas tran error_held_minus find in_error at=93.738u
+meas tran error_stepped_minus find in_error at=97.64425u
+meas tran error_early_held_minus find in_error at=93.688u
+meas tran error_early_stepped_minus find in_error at=97.59425u
 let vin_chord_minus = vin_stepped_minus - vin_held_minus
 let out_chord_minus = out_stepped_minus - out_held_minus
 let in_chord_minus = error_held_minus - error_stepped_minus
