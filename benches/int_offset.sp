@@ -45,20 +45,20 @@ set num_threads=1
 tran 2n 97.65u 0 10n
 meas tran rise_first find v(vout) at=31.241u
 meas tran rise_last find v(vout) at=93.741u
-let in_error = v(vcm) - v(xint.inn)
+let in_gap = v(vcm) - v(xint.inn)
 meas tran vin_held_plus find v(vin) at=93.738u
 meas tran vin_stepped_plus find v(vin) at=97.64425u
 meas tran out_held_plus find v(vout) at=93.738u
 meas tran out_stepped_plus find v(vout) at=97.64425u
-meas tran error_held_plus find in_error at=93.738u
-meas tran error_stepped_plus find in_error at=97.64425u
-meas tran error_early_held_plus find in_error at=93.688u
-meas tran error_early_stepped_plus find in_error at=97.59425u
+meas tran gap_held_plus find in_gap at=93.738u
+meas tran gap_stepped_plus find in_gap at=97.64425u
+meas tran gap_early_held_plus find in_gap at=93.688u
+meas tran gap_early_stepped_plus find in_gap at=97.59425u
 let vin_chord_plus = vin_stepped_plus - vin_held_plus
 let out_chord_plus = out_stepped_plus - out_held_plus
-let in_chord_plus = error_held_plus - error_stepped_plus
-let drift_held_plus = error_held_plus - error_early_held_plus
-let drift_stepped_plus = error_stepped_plus - error_early_stepped_plus
+let in_chord_plus = gap_held_plus - gap_stepped_plus
+let drift_held_plus = gap_held_plus - gap_early_held_plus
+let drift_stepped_plus = gap_stepped_plus - gap_early_stepped_plus
 let rise = (rise_last - rise_first)/8
 * results pass from one analysis to the next as variables
 set rise = $&rise
@@ -74,20 +74,20 @@ reset
 tran 2n 97.65u 0 10n
 meas tran fall_first find v(vout) at=31.241u
 meas tran fall_last find v(vout) at=93.741u
-let in_error = v(vcm) - v(xint.inn)
+let in_gap = v(vcm) - v(xint.inn)
 meas tran vin_held_minus find v(vin) at=93.738u
 meas tran vin_stepped_minus find v(vin) at=97.64425u
 meas tran out_held_minus find v(vout) at=93.738u
 meas tran out_stepped_minus find v(vout) at=97.64425u
-meas tran error_held_minus find in_error at=93.738u
-meas tran error_stepped_minus find in_error at=97.64425u
-meas tran error_early_held_minus find in_error at=93.688u
-meas tran error_early_stepped_minus find in_error at=97.59425u
+meas tran gap_held_minus find in_gap at=93.738u
+meas tran gap_stepped_minus find in_gap at=97.64425u
+meas tran gap_early_held_minus find in_gap at=93.688u
+meas tran gap_early_stepped_minus find in_gap at=97.59425u
 let vin_chord_minus = vin_stepped_minus - vin_held_minus
 let out_chord_minus = out_stepped_minus - out_held_minus
-let in_chord_minus = error_held_minus - error_stepped_minus
-let drift_held_minus = error_held_minus - error_early_held_minus
-let drift_stepped_minus = error_stepped_minus - error_early_stepped_minus
+let in_chord_minus = gap_held_minus - gap_stepped_minus
+let drift_held_minus = gap_held_minus - gap_early_held_minus
+let drift_stepped_minus = gap_stepped_minus - gap_early_stepped_minus
 let fall = (fall_last - fall_first)/8
 let vin_chord_plus = $vin_chord_plus
 let out_chord_plus = $out_chord_plus

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -32,16 +33,101 @@ def test_gain_at_the_offset_common_mode(typical):
 
 
 def test_gain_against_a_second_op_amp(typical, tmp_path):
-    # the step bench's second OTA, a follower at vref, against the integrator's own OTA read
-    # between two settled points of the offset run
-    second = transistor.step_run(KIT, ROOT, tmp_path)["ota_gain"]
-    print(f"own op-amp {typical['ota_gain']:.2f}, second op-amp {second:.2f}")
-    assert typical["ota_gain"] == pytest.approx(second, rel=0.05)
+    # a second OTA held at the bench's two output levels of each run, at that run's common mode
+    vref = KIT.CORNERS["tt"][1] / 2
+    chords = {"second_plus": (vref + 0.05, typical["out_held_plus"], typical["out_stepped_plus"]),
+              "second_minus": (vref - 0.05, typical["out_held_minus"], typical["out_stepped_minus"])}
+    second = transistor.chord_gain(KIT, ROOT, tmp_path, chords)
+    mean = (second["second_plus"] + second["second_minus"]) / 2
+    print(f"own op-amp {typical['gain_plus']:.2f}, {typical['gain_minus']:.2f}, mean {typical['ota_gain']:.2f}; "
+          f"second op-amp {second['second_plus']:.2f}, {second['second_minus']:.2f}, mean {mean:.2f}")
+    assert typical["gain_plus"] == pytest.approx(second["second_plus"], rel=0.05)
+    assert typical["gain_minus"] == pytest.approx(second["second_minus"], rel=0.05)
+    assert typical["ota_gain"] == pytest.approx(mean, rel=0.05)
+
+
+@pytest.mark.parametrize("chords, message", [
+    ({}, "no chords"),
+    ({"second_plus": (0.95, 0.92)}, "'second_plus' needs a common mode and two output levels"),
+    ({"second_plus": (0.95, 0.92, "0.89")}, "'second_plus' needs a common mode and two output levels"),
+    ({"second_plus": (0.95, 0.92, float("nan"))}, "'second_plus' needs a common mode and two output levels"),
+    ({"second_plus": (0.95, 0.92, 0.92)}, "'second_plus' has the same output level twice"),
+])
+def test_garbled_chords_fail(chords, message, tmp_path):
+    with pytest.raises(transistor.BenchError, match=message):
+        transistor.chord_gain(KIT, ROOT, tmp_path, chords)
+
+
+# the deck's gain and its checks, cut from the offset bench and run on given chords
+
+BLOCK = re.compile(r"\* 2\. the gain of each run.*?(?=\nlet gamma)", re.DOTALL)
+SETTLED = {"vin_chord": 0.75, "out_chord": -0.03, "in_chord": 1.25e-4, "drift_held": 1e-9, "drift_stepped": -1e-9}
+
+
+def deck_gain(folder, plus=None, minus=None, leave_out=()):
+    text = (ROOT / "benches" / "int_offset.sp").read_text()
+    block = BLOCK.search(text)
+    assert block, "the offset bench has no gain block"
+    values = []
+    for run, changes in (("plus", plus), ("minus", minus)):
+        chords = dict(SETTLED, **(changes or {}))
+        if run == "minus":
+            chords = dict(chords, vin_chord=-chords["vin_chord"], out_chord=-chords["out_chord"],
+                          in_chord=-chords["in_chord"])
+        values += [f"let {name}_{run} = {value!r}" for name, value in chords.items() if f"{name}_{run}" not in leave_out]
+    deck = ["gain block", "vout vout 0 0.9", "rout vout 0 1k", ".control", "tran 1n 10n", *values, block.group(0),
+            "print gain_plus gain_minus ota_gain", ".endc", ".end"]
+    return spice.run(deck, folder, name="block", kit=KIT).figures(("gain_plus", "gain_minus", "ota_gain"))
+
+
+def test_deck_gain_of_settled_chords(tmp_path):
+    found = deck_gain(tmp_path, minus={"in_chord": 1.5e-4})
+    assert found["gain_plus"] == pytest.approx(240)
+    assert found["gain_minus"] == pytest.approx(200)
+    assert found["ota_gain"] == pytest.approx(220)
+
+
+@pytest.mark.parametrize("run", ["plus", "minus"])
+@pytest.mark.parametrize("drift", ["drift_held", "drift_stepped"])
+def test_deck_gain_settling_limit(run, drift, tmp_path):
+    inside = {drift: 0.0099 * SETTLED["in_chord"]}
+    assert deck_gain(tmp_path / "inside", **{run: inside})["ota_gain"] == pytest.approx(240)
+    with pytest.raises(spice.SpiceError, match=f"{run} run: the op-amp's inverting input moved by 1 %"):
+        deck_gain(tmp_path / "past", **{run: {drift: -0.0101 * SETTLED["in_chord"]}})
+
+
+@pytest.mark.parametrize("run", ["plus", "minus"])
+def test_deck_gain_step_limit(run, tmp_path):
+    # half of k times the 0.75 V step is 15 mV
+    found = deck_gain(tmp_path / "inside", **{run: {"out_chord": -0.0151}})
+    assert found[f"gain_{run}"] == pytest.approx(0.0151 / 1.25e-4)
+    with pytest.raises(spice.SpiceError, match=f"{run} run: the output moved by less than half of k"):
+        deck_gain(tmp_path / "past", **{run: {"out_chord": -0.0149}})
+    with pytest.raises(spice.SpiceError, match=f"{run} run: the output moved by less than half of k"):
+        deck_gain(tmp_path / "missing", **{run: {"vin_chord": 0.0}})
+
+
+def test_deck_gain_of_a_reversed_chord_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="minus run: the output and the inverting input moved the same way"):
+        deck_gain(tmp_path, minus={"in_chord": -1.25e-4})
+
+
+def test_deck_gain_of_a_flat_input_fails_without_dividing(tmp_path):
+    with pytest.raises(spice.SpiceError, match="plus run: the op-amp's inverting input moved") as error:
+        deck_gain(tmp_path, plus={"in_chord": 0.0, "drift_held": 0.0, "drift_stepped": 0.0})
+    assert "divide" not in str(error.value)
+    assert "gain_void" in (tmp_path / "block.out").read_text()
+
+
+def test_deck_gain_with_a_chord_missing_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="in_chord_minus"):
+        deck_gain(tmp_path, leave_out=("in_chord_minus",))
 
 
 def test_garbled_offset_output_fails(tmp_path, monkeypatch):
-    deck = transistor.bench_deck(KIT, ROOT, "int_offset", "tt").replace("print ota_gain gamma offset_ratio",
-                                                                        "print gamma")
-    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 93.75u", "tran 2n 20u"))
+    deck = transistor.bench_deck(KIT, ROOT, "int_offset", "tt")
+    assert "tran 2n 97.65u" in deck and "print gain_plus gain_minus ota_gain gamma offset_ratio" in deck
+    deck = deck.replace("print gain_plus gain_minus ota_gain gamma offset_ratio", "print gamma")
+    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 97.65u", "tran 2n 20u"))
     with pytest.raises(spice.SpiceError):
         transistor.offset_run(KIT, ROOT, tmp_path, timeout=120)

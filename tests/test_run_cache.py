@@ -149,7 +149,7 @@ def test_fixture_decks_are_the_same_in_every_worker(tmp_path, monkeypatch):
     root = Path(__file__).resolve().parents[1]
     kit = kits.load("sky130")
     output = "".join(f"{name} = 1\n" for name in ("ota_gain", "increment", "step_error_signed_pct", "integrator_ua",
-                                                   "clkgen_ua", "gamma", "offset_ratio"))
+                                                   "clkgen_ua", "gamma", "offset_ratio", *transistor.GAIN_POINTS))
     decks = []
 
     def run(deck, folder, **options):

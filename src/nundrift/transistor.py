@@ -1,5 +1,6 @@
 """The project's benches run on the committed schematics outside sign-off, for second simulations."""
 
+import math
 import re
 from pathlib import Path
 
@@ -165,6 +166,14 @@ def chord_gain(kit, root, folder, chords, corner="tt", temperature=None, timeout
     """Open-loop gain of a second OTA on the committed schematic, as the chord between two output
     levels at a fixed non-inverting input; `chords` maps each figure's name to its common mode and
     two levels. The OTA bench's own analyses run after the chords."""
+    if not chords:
+        raise BenchError("no chords to take a gain from")
+    for name, points in chords.items():
+        if (not isinstance(points, (tuple, list)) or len(points) != 3
+                or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in points)):
+            raise BenchError(f"chord '{name}' needs a common mode and two output levels, not {points!r}")
+        if points[1] == points[2]:
+            raise BenchError(f"chord '{name}' has the same output level twice")
     control = [line for name, points in chords.items() for line in chord_control(name, *points)]
     deck = bench_deck(kit, root, "ota_ac", corner, cells=("ota",), extra=CHORD_LINES, control=control,
                       temperature=temperature)
