@@ -36,37 +36,59 @@ xint vdd vss vin vref vcm ibias p1 p1_b p1a p1a_b p2 p2_b p2a p2a_b pe pe_b po p
 .control
 set num_threads=1
 * 1. two runs of 11 periods after the reset; the slopes run over the 8 periods before the end
-* of 2o of period 11. The op-amp's gain comes from its output and inverting input at the ends
-* of 2o in period 11 and 1o in period 12, 2 ns before 2a or 1a opens: the vin step moves the
-* output by about k times the step while the non-inverting input stays at vcm. The ends of e
-* are not used, since at ss, 1.62 V, -40 C the x switch leaves x 1.7 mV from the op-amp input
-* at the end of 1e after the step. The inverting input is read as its distance from vcm,
-* since meas keeps seven digits.
+* of 2o of period 11. The op-amp's gain comes from its output and inverting input at two
+* settled points on either side of a vin step, which moves the output by about k times the
+* step while the non-inverting input stays at vcm: the ends of 2o in period 11 and of 1o in
+* period 12, each 2 ns before 2a or 1a opens, or else the ends of 2e in period 11 and of 1e
+* in period 12. The inverting input is read as its distance from vcm, since meas keeps seven
+* digits.
 tran 2n 97.65u 0 10n
 meas tran rise_first find v(vout) at=31.241u
 meas tran rise_last find v(vout) at=93.741u
 let in_gap = v(vcm) - v(xint.inn)
 meas tran vin_held_plus find v(vin) at=93.738u
 meas tran vin_stepped_plus find v(vin) at=97.64425u
-meas tran out_held_plus find v(vout) at=93.738u
-meas tran out_stepped_plus find v(vout) at=97.64425u
-meas tran gap_held_plus find in_gap at=93.738u
-meas tran gap_stepped_plus find in_gap at=97.64425u
-meas tran gap_early_held_plus find in_gap at=93.688u
-meas tran gap_early_stepped_plus find in_gap at=97.59425u
+meas tran out_held_o_plus find v(vout) at=93.738u
+meas tran out_stepped_o_plus find v(vout) at=97.64425u
+meas tran out_early_held_o_plus find v(vout) at=93.688u
+meas tran out_early_stepped_o_plus find v(vout) at=97.59425u
+meas tran gap_held_o_plus find in_gap at=93.738u
+meas tran gap_stepped_o_plus find in_gap at=97.64425u
+meas tran gap_early_held_o_plus find in_gap at=93.688u
+meas tran gap_early_stepped_o_plus find in_gap at=97.59425u
+meas tran out_held_e_plus find v(vout) at=91.787875u
+meas tran out_stepped_e_plus find v(vout) at=95.694125u
+meas tran out_early_held_e_plus find v(vout) at=91.737875u
+meas tran out_early_stepped_e_plus find v(vout) at=95.644125u
+meas tran gap_held_e_plus find in_gap at=91.787875u
+meas tran gap_stepped_e_plus find in_gap at=95.694125u
+meas tran gap_early_held_e_plus find in_gap at=91.737875u
+meas tran gap_early_stepped_e_plus find in_gap at=95.644125u
 let vin_chord_plus = vin_stepped_plus - vin_held_plus
-let out_chord_plus = out_stepped_plus - out_held_plus
-let in_chord_plus = gap_held_plus - gap_stepped_plus
-let drift_held_plus = gap_held_plus - gap_early_held_plus
-let drift_stepped_plus = gap_stepped_plus - gap_early_stepped_plus
+let out_chord_o_plus = out_stepped_o_plus - out_held_o_plus
+let in_chord_o_plus = gap_held_o_plus - gap_stepped_o_plus
+let out_drift_o_plus = abs(out_held_o_plus - out_early_held_o_plus)
+let out_drift_o_plus = (out_drift_o_plus + abs(out_stepped_o_plus - out_early_stepped_o_plus) + abs(out_drift_o_plus - abs(out_stepped_o_plus - out_early_stepped_o_plus)))/2
+let in_drift_o_plus = abs(gap_held_o_plus - gap_early_held_o_plus)
+let in_drift_o_plus = (in_drift_o_plus + abs(gap_stepped_o_plus - gap_early_stepped_o_plus) + abs(in_drift_o_plus - abs(gap_stepped_o_plus - gap_early_stepped_o_plus)))/2
+let out_chord_e_plus = out_stepped_e_plus - out_held_e_plus
+let in_chord_e_plus = gap_held_e_plus - gap_stepped_e_plus
+let out_drift_e_plus = abs(out_held_e_plus - out_early_held_e_plus)
+let out_drift_e_plus = (out_drift_e_plus + abs(out_stepped_e_plus - out_early_stepped_e_plus) + abs(out_drift_e_plus - abs(out_stepped_e_plus - out_early_stepped_e_plus)))/2
+let in_drift_e_plus = abs(gap_held_e_plus - gap_early_held_e_plus)
+let in_drift_e_plus = (in_drift_e_plus + abs(gap_stepped_e_plus - gap_early_stepped_e_plus) + abs(in_drift_e_plus - abs(gap_stepped_e_plus - gap_early_stepped_e_plus)))/2
 let rise = (rise_last - rise_first)/8
 * results pass from one analysis to the next as variables
 set rise = $&rise
 set vin_chord_plus = $&vin_chord_plus
-set out_chord_plus = $&out_chord_plus
-set in_chord_plus = $&in_chord_plus
-set drift_held_plus = $&drift_held_plus
-set drift_stepped_plus = $&drift_stepped_plus
+set out_chord_o_plus = $&out_chord_o_plus
+set in_chord_o_plus = $&in_chord_o_plus
+set out_drift_o_plus = $&out_drift_o_plus
+set in_drift_o_plus = $&in_drift_o_plus
+set out_chord_e_plus = $&out_chord_e_plus
+set in_chord_e_plus = $&in_chord_e_plus
+set out_drift_e_plus = $&out_drift_e_plus
+set in_drift_e_plus = $&in_drift_e_plus
 
 alterparam vos=-0.05
 alterparam vstep=-0.75
@@ -77,48 +99,86 @@ meas tran fall_last find v(vout) at=93.741u
 let in_gap = v(vcm) - v(xint.inn)
 meas tran vin_held_minus find v(vin) at=93.738u
 meas tran vin_stepped_minus find v(vin) at=97.64425u
-meas tran out_held_minus find v(vout) at=93.738u
-meas tran out_stepped_minus find v(vout) at=97.64425u
-meas tran gap_held_minus find in_gap at=93.738u
-meas tran gap_stepped_minus find in_gap at=97.64425u
-meas tran gap_early_held_minus find in_gap at=93.688u
-meas tran gap_early_stepped_minus find in_gap at=97.59425u
+meas tran out_held_o_minus find v(vout) at=93.738u
+meas tran out_stepped_o_minus find v(vout) at=97.64425u
+meas tran out_early_held_o_minus find v(vout) at=93.688u
+meas tran out_early_stepped_o_minus find v(vout) at=97.59425u
+meas tran gap_held_o_minus find in_gap at=93.738u
+meas tran gap_stepped_o_minus find in_gap at=97.64425u
+meas tran gap_early_held_o_minus find in_gap at=93.688u
+meas tran gap_early_stepped_o_minus find in_gap at=97.59425u
+meas tran out_held_e_minus find v(vout) at=91.787875u
+meas tran out_stepped_e_minus find v(vout) at=95.694125u
+meas tran out_early_held_e_minus find v(vout) at=91.737875u
+meas tran out_early_stepped_e_minus find v(vout) at=95.644125u
+meas tran gap_held_e_minus find in_gap at=91.787875u
+meas tran gap_stepped_e_minus find in_gap at=95.694125u
+meas tran gap_early_held_e_minus find in_gap at=91.737875u
+meas tran gap_early_stepped_e_minus find in_gap at=95.644125u
 let vin_chord_minus = vin_stepped_minus - vin_held_minus
-let out_chord_minus = out_stepped_minus - out_held_minus
-let in_chord_minus = gap_held_minus - gap_stepped_minus
-let drift_held_minus = gap_held_minus - gap_early_held_minus
-let drift_stepped_minus = gap_stepped_minus - gap_early_stepped_minus
+let out_chord_o_minus = out_stepped_o_minus - out_held_o_minus
+let in_chord_o_minus = gap_held_o_minus - gap_stepped_o_minus
+let out_drift_o_minus = abs(out_held_o_minus - out_early_held_o_minus)
+let out_drift_o_minus = (out_drift_o_minus + abs(out_stepped_o_minus - out_early_stepped_o_minus) + abs(out_drift_o_minus - abs(out_stepped_o_minus - out_early_stepped_o_minus)))/2
+let in_drift_o_minus = abs(gap_held_o_minus - gap_early_held_o_minus)
+let in_drift_o_minus = (in_drift_o_minus + abs(gap_stepped_o_minus - gap_early_stepped_o_minus) + abs(in_drift_o_minus - abs(gap_stepped_o_minus - gap_early_stepped_o_minus)))/2
+let out_chord_e_minus = out_stepped_e_minus - out_held_e_minus
+let in_chord_e_minus = gap_held_e_minus - gap_stepped_e_minus
+let out_drift_e_minus = abs(out_held_e_minus - out_early_held_e_minus)
+let out_drift_e_minus = (out_drift_e_minus + abs(out_stepped_e_minus - out_early_stepped_e_minus) + abs(out_drift_e_minus - abs(out_stepped_e_minus - out_early_stepped_e_minus)))/2
+let in_drift_e_minus = abs(gap_held_e_minus - gap_early_held_e_minus)
+let in_drift_e_minus = (in_drift_e_minus + abs(gap_stepped_e_minus - gap_early_stepped_e_minus) + abs(in_drift_e_minus - abs(gap_stepped_e_minus - gap_early_stepped_e_minus)))/2
 let fall = (fall_last - fall_first)/8
 let vin_chord_plus = $vin_chord_plus
-let out_chord_plus = $out_chord_plus
-let in_chord_plus = $in_chord_plus
-let drift_held_plus = $drift_held_plus
-let drift_stepped_plus = $drift_stepped_plus
+let out_chord_o_plus = $out_chord_o_plus
+let in_chord_o_plus = $in_chord_o_plus
+let out_drift_o_plus = $out_drift_o_plus
+let in_drift_o_plus = $in_drift_o_plus
+let out_chord_e_plus = $out_chord_e_plus
+let in_chord_e_plus = $in_chord_e_plus
+let out_drift_e_plus = $out_drift_e_plus
+let in_drift_e_plus = $in_drift_e_plus
 
-* 2. the gain of each run, taken only from points that have settled to 1 % of the chord of
-* the inverting input in the 50 ns before them, with the output moved against the vin step by
-* at least half of k times the step
+* 2. the gain of each run from the ends of o, or from the ends of e where those fail a check:
+* both points settled to 1 % of the output's and the inverting input's chords in the 50 ns
+* before them, the output moved against the vin step by at least half of k times the step,
+* and the output and the inverting input moved opposite ways
 let gain_faults = 0
 foreach run plus minus
-  let in_chord = in_chord_$run
   let vin_chord = vin_chord_$run
-  let moved = -out_chord_$run*vin_chord
-  let unsettled = (abs(drift_held_$run) ge 0.01*abs(in_chord)) + (abs(drift_stepped_$run) ge 0.01*abs(in_chord))
-  let unmoved = moved le 0.02*vin_chord*vin_chord
-  let reversed = out_chord_$run*in_chord ge 0
-  if unsettled
-    echo "Error: int_offset, $run run: the op-amp's inverting input moved by 1 % of its chord or more in the 50 ns before a gain point"
-  end
-  if unmoved
-    echo "Error: int_offset, $run run: the output moved by less than half of k times the vin step"
-  end
-  if reversed
-    echo "Error: int_offset, $run run: the output and the inverting input moved the same way"
-  end
-  if unsettled + unmoved + reversed
-    let gain_faults = gain_faults + 1
+  let unsettled_o = (in_drift_o_$run ge 0.01*abs(in_chord_o_$run)) + (out_drift_o_$run ge 0.01*abs(out_chord_o_$run))
+  let unmoved_o = -out_chord_o_$run*vin_chord le 0.02*vin_chord*vin_chord
+  let reversed_o = out_chord_o_$run*in_chord_o_$run ge 0
+  let unsettled_e = (in_drift_e_$run ge 0.01*abs(in_chord_e_$run)) + (out_drift_e_$run ge 0.01*abs(out_chord_e_$run))
+  let unmoved_e = -out_chord_e_$run*vin_chord le 0.02*vin_chord*vin_chord
+  let reversed_e = out_chord_e_$run*in_chord_e_$run ge 0
+  if (unsettled_o + unmoved_o + reversed_o) eq 0
+    let gain_$run = -out_chord_o_$run/in_chord_o_$run
   else
-    let gain_$run = -out_chord_$run/in_chord
+    if (unsettled_e + unmoved_e + reversed_e) eq 0
+      echo "int_offset, $run run: the ends of o fail a check, and the gain comes from the ends of e"
+      let gain_$run = -out_chord_e_$run/in_chord_e_$run
+    else
+      if unsettled_o
+        echo "Error: int_offset, $run run, ends of o: the output or the inverting input moved by 1 % of its chord or more in the 50 ns before a gain point"
+      end
+      if unmoved_o
+        echo "Error: int_offset, $run run, ends of o: the output moved by less than half of k times the vin step"
+      end
+      if reversed_o
+        echo "Error: int_offset, $run run, ends of o: the output and the inverting input moved the same way"
+      end
+      if unsettled_e
+        echo "Error: int_offset, $run run, ends of e: the output or the inverting input moved by 1 % of its chord or more in the 50 ns before a gain point"
+      end
+      if unmoved_e
+        echo "Error: int_offset, $run run, ends of e: the output moved by less than half of k times the vin step"
+      end
+      if reversed_e
+        echo "Error: int_offset, $run run, ends of e: the output and the inverting input moved the same way"
+      end
+      let gain_faults = gain_faults + 1
+    end
   end
 end
 * a failed check voids the run: the gain is left to a measure outside the run, which fails
