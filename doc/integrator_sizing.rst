@@ -342,12 +342,62 @@ Offset
 ``benches/int_offset.sp`` holds vin at vref and runs 11 periods after the
 reset with vcm = vref + 50 mV and again with vref - 50 mV. γ is the
 difference of the two output slopes over the last 8 periods, divided by
-100 mV, and ``offset_ratio`` is γ/(k/A). The gain A is that of the
-integrator's own op-amp: in each run its output and inverting input are
-read at the end of 2e in the reset period and in period 11, where the
-output has moved by a few millivolts at a fixed non-inverting input, and
-A is the mean of the two runs. At tt it gives 223.5, against 224 from the
-OTA bench.
+100 mV, and ``offset_ratio`` is γ/(k/A).
+
+The gain A is that of the integrator's own op-amp, taken at a fixed
+non-inverting input over a controlled output step. After the last slope
+point, vin steps by 0.75 V in the gap before phase 1 of period 12, while
+no input switch is closed, up in the +50 mV run and down in the −50 mV
+run. The run goes on to the end of 1o of period 12, and C1 moves the
+output by about k times the step, 30 mV. The output and the inverting
+input are read at the end of 2o of period 11 and at the end of 1o of
+period 12, each 2 ns before 2a or 1a opens. At both points the op-amp's
+loop has settled, so vout = A·(vcm − v(inn) − Vos) holds, and A of each
+run is the change of the output over that of the inverting input. The
+two chords lie on either side of the operating point, and A is their
+mean. The inverting input is read as its distance from vcm, since a
+``meas`` result keeps seven digits.
+
+Each pair of points must pass these checks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Fails when
+   * - settled points
+     - the output or the inverting input moved by 1 % of its chord or
+       more in the 50 ns before either point
+   * - output step
+     - the output moved by less than half of k times the vin step, or in
+       the direction of the step
+   * - sign of the gain
+     - the output and the inverting input moved the same way
+
+Where the ends of o fail a check, the run takes its gain from the ends of
+2e in period 11 and of 1e in period 12, where the loop closes through the
+x switch alone, and says so in its log. The op-amp's gain is the same in
+both loops, but a circuit may break one of them: with Ch shorted to
+ground or with e rising early, the op-amp is open-loop or still moving at
+the ends of o, and with the x switch missing it is open-loop in e. Where
+both pairs fail, the run is void, with an ngspice error for each failed
+check that names the run and the pair. The gain is then left to a
+measure outside the run, which fails, so that no ``offset_ratio`` is
+printed. The gain can therefore neither divide by zero nor rest on a
+chord of a few millivolts.
+
+The ends of o come first because they settle at every corner and at the
+crossing ss, 1.62 V, −40 °C, where the ends of e do not: there the x
+switch still leaves 1.7 mV between x and the op-amp input at the end of
+1e after the step. At tt the two pairs give 227.06 and 221.65 (o) and
+237.86 and 210.72 (e) in the two runs, and means of 224.36 and 224.29.
+The step comes after the last slope point, and the slopes and γ are
+those of the former bench to all seven digits at tt, slow and fast.
+
+The former bench read the output and the inverting input at the end of 2e
+in the reset period and in period 11, where the output had moved by only
+0.4 to 4 mV. At ss, 1.62 V, −40 °C its two runs gave 308 and 154, and
+with a Vos of 10 mV one seed divided by zero.
 
 Two other ways of taking A were tried first and dropped. A follower step
 of the integrator's own op-amp moves its common mode with its output, so
@@ -357,6 +407,61 @@ open-loop gain of a second OTA in the deck was right at the corners but
 has its own mismatch, and the OTA's gain varies from about 100 to 340
 between samples, so the ratio spread from 0.37 to 3.58 with 7 of 20
 samples outside.
+
+Gain against a second OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's gain is held against the open-loop gain of a second OTA at the
+same operating point. ``transistor.chord_gain`` places it in the OTA
+bench's deck with its non-inverting input at the run's vcm and holds its
+output at each of the run's two levels by a servo on its inverting input
+in DC operating points. The servo acts through an inductor that is open
+above DC, so the OTA bench's own analyses that follow see the second OTA
+at rest. test_int_offset takes the chords of both runs at tt and holds
+each gain and their mean within 5 % of the bench's. The crossing
+ss, 1.62 V, −40 °C with high R and C was run once outside CI by ``signoff
+sim signoff/nundrift_sky130.toml int_offset --schematic --samples 0
+--corner slow --at temp=-40``, and the second OTA at the levels that it
+printed by ``chord_gain`` at the kit's slow corner with ``temperature=-40``
+(the kit's ss section with nominal R and C, which the OTA, having neither,
+does not see). The corners come from ``signoff sim
+signoff/nundrift_sky130.toml int_offset --schematic --samples 0`` and the
+second OTA at their levels. All runs are of 2026-12-25 on the schematic.
+
+.. list-table:: Gain of the integrator's op-amp against a second OTA
+   :header-rows: 1
+
+   * - Corner
+     - +50 mV run, bench / second OTA
+     - −50 mV run, bench / second OTA
+     - Mean, bench / second OTA
+     - γ/(k/A)
+   * - tt
+     - 227.06 / 227.08
+     - 221.65 / 221.64
+     - 224.36 / 224.36
+     - 1.031
+   * - slow
+     - 243.89 / 243.92
+     - 226.04 / 226.03
+     - 234.96 / 234.97
+     - 0.915
+   * - fast
+     - 216.68 / 216.69
+     - 213.48 / 213.47
+     - 215.08 / 215.08
+     - 1.308
+   * - ss, 1.62 V, −40 °C
+     - 279.73 / 279.79
+     - 162.63 / 162.91
+     - 221.18 / 221.35
+     - 1.319
+
+The largest difference, 0.17 % in the −50 mV run at the crossing, is far
+inside the 5 % of the test. The two runs differ by a factor of 1.7 at
+the crossing, where the output of the +50 mV run sits near 1.0 V and that
+of the −50 mV run near 0.81 V (vref is 0.81 V), and the second OTA shows
+the same split at those levels.
 
 Design of the x switch
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -409,7 +514,8 @@ draws more charge from the op-amp input than the switch leaves there.
      - 1.027
      - 0.915
      - 1.332
-     - the integrator's own op-amp
+     - the integrator's own op-amp, over the former chord of a few
+       millivolts
 
 The 0.42 µm switch meets the offset row at the corners but fails the step
 row at the slow-cold crossing (+5.3 %), and 0.84 µm leaves only 0.06 of
@@ -421,7 +527,8 @@ smaller switch alone met the row at every corner and crossing.
 With the chosen switch the engine takes 0 to 10 % of the channel charge on
 the op-amp side and predicts γ/(k/A) from 1.07 to 1.16 (Cp 0.158, x side
 0.003, op-amp side 0 to -0.090 at A = 237, with 10 fF of wiring in Cp).
-That band does not hold the transistor figure at the fast corner (1.332),
+That band does not hold the transistor figure at the fast corner (1.308,
+and 1.332 with the former gain),
 which grows with the switch's width (1.22 at 0.42 µm, 1.97 at 1.56 µm
 without a dummy), a dependence the settled-charge model lacks; there the
 engine is a guide and the bench decides. The first figure of that range,
@@ -429,9 +536,8 @@ with none of the charge on the op-amp side, is the engine's prediction of
 the bench; test_int_offset compares it at tt at the gain that the bench
 measures, with the OTA's 8.8 fF of input capacitance, and holds the
 bench within 25 % of it and of the ideal-element bench. In its run of
-2026-12-25 the bench gave 1.030 against 1.062 from the engine and 1.063
-from the ideal-element bench, and the bench's gain of 223.53 agreed with
-223.49 from the second OTA of the step test.
+2026-12-25 the bench gave 1.031 against 1.062 from the engine and 1.063
+from the ideal-element bench, at A = 224.4.
 
 The bench's numerical floor was taken once, at tt and slow, by the same
 deck at reltol = 10⁻⁶: 1.0296 against 1.0289 at tt and 0.869 against
@@ -439,8 +545,10 @@ deck at reltol = 10⁻⁶: 1.0296 against 1.0289 at tt and 0.869 against
 tenth of k/A that the bench must resolve (runs of 2026-12-25 with the
 kit's corner libraries).
 
-Figures of the chosen design from ``signoff run
-signoff/nundrift_sky130.toml`` on 2026-12-25:
+Figures of the chosen design from ``signoff sim
+signoff/nundrift_sky130.toml int_offset --schematic --samples 0`` on
+2026-12-25, and of the samples from ``signoff run
+signoff/nundrift_sky130.toml`` on 2026-12-25 with the former gain:
 
 .. list-table::
    :header-rows: 1
@@ -449,15 +557,15 @@ signoff/nundrift_sky130.toml`` on 2026-12-25:
      - γ/(k/A)
      - A of the integrator's op-amp
    * - tt
-     - 1.027
-     - 223.5
+     - 1.031
+     - 224.4
    * - slow
      - 0.915
      - 235.0
    * - fast
-     - 1.332
-     - 219.1
-   * - tt, 20 mismatch samples
+     - 1.308
+     - 215.1
+   * - tt, 20 mismatch samples, former gain
      - 0.764 to 1.682, mean 1.04, sigma 0.22; one sample outside
      - 101 to 271
 

@@ -33,10 +33,11 @@ def test_gain_at_the_offset_common_mode(typical):
 
 
 def test_gain_against_a_second_op_amp(typical, tmp_path):
-    # a second OTA held at the bench's two output levels of each run, at that run's common mode
+    # a second OTA held at the bench's two output levels of each run, at that run's common mode;
+    # at tt both runs take their gain from the ends of o
     vref = KIT.CORNERS["tt"][1] / 2
-    chords = {"second_plus": (vref + 0.05, typical["out_held_plus"], typical["out_stepped_plus"]),
-              "second_minus": (vref - 0.05, typical["out_held_minus"], typical["out_stepped_minus"])}
+    chords = {"second_plus": (vref + 0.05, typical["out_held_o_plus"], typical["out_stepped_o_plus"]),
+              "second_minus": (vref - 0.05, typical["out_held_o_minus"], typical["out_stepped_o_minus"])}
     second = transistor.chord_gain(KIT, ROOT, tmp_path, chords)
     mean = (second["second_plus"] + second["second_minus"]) / 2
     print(f"own op-amp {typical['gain_plus']:.2f}, {typical['gain_minus']:.2f}, mean {typical['ota_gain']:.2f}; "
@@ -61,67 +62,91 @@ def test_garbled_chords_fail(chords, message, tmp_path):
 # the deck's gain and its checks, cut from the offset bench and run on given chords
 
 BLOCK = re.compile(r"\* 2\. the gain of each run.*?(?=\nlet gamma)", re.DOTALL)
-SETTLED = {"vin_chord": 0.75, "out_chord": -0.03, "in_chord": 1.25e-4, "drift_held": 1e-9, "drift_stepped": -1e-9}
+SETTLED = {"out_chord": -0.03, "in_chord": 1.25e-4, "out_drift": 1e-8, "in_drift": 1e-9}
+E_POINTS = {"out_chord": -0.03, "in_chord": 1.5e-4}
 
 
-def deck_gain(folder, plus=None, minus=None, leave_out=()):
+def deck_gain(folder, changes=None, leave_out=(), step=0.75):
+    """The block's gains, on settled chords of a +0.75 V step at both pairs of points, with
+    `changes` keyed by (pair, run)."""
     text = (ROOT / "benches" / "int_offset.sp").read_text()
     block = BLOCK.search(text)
     assert block, "the offset bench has no gain block"
-    values = []
-    for run, changes in (("plus", plus), ("minus", minus)):
-        chords = dict(SETTLED, **(changes or {}))
-        if run == "minus":
-            chords = dict(chords, vin_chord=-chords["vin_chord"], out_chord=-chords["out_chord"],
-                          in_chord=-chords["in_chord"])
-        values += [f"let {name}_{run} = {value!r}" for name, value in chords.items() if f"{name}_{run}" not in leave_out]
-    deck = ["gain block", "vout vout 0 0.9", "rout vout 0 1k", ".control", "tran 1n 10n", *values, block.group(0),
+    values = {"vin_chord_plus": step, "vin_chord_minus": -0.75}
+    for run, sign in (("plus", 1), ("minus", -1)):
+        for pair, base in (("o", SETTLED), ("e", dict(SETTLED, **E_POINTS))):
+            chords = dict(base, **(changes or {}).get((pair, run), {}))
+            for name, value in chords.items():
+                values[f"{name}_{pair}_{run}"] = value * sign if "chord" in name else value
+    lets = [f"let {name} = {value!r}" for name, value in values.items() if name not in leave_out]
+    deck = ["gain block", "vout vout 0 0.9", "rout vout 0 1k", ".control", "tran 1n 10n", *lets, block.group(0),
             "print gain_plus gain_minus ota_gain", ".endc", ".end"]
     return spice.run(deck, folder, name="block", kit=KIT).figures(("gain_plus", "gain_minus", "ota_gain"))
 
 
-def test_deck_gain_of_settled_chords(tmp_path):
-    found = deck_gain(tmp_path, minus={"in_chord": 1.5e-4})
+def test_deck_gain_from_the_ends_of_o(tmp_path):
+    found = deck_gain(tmp_path, {("o", "minus"): {"in_chord": 1.5e-4}})
     assert found["gain_plus"] == pytest.approx(240)
     assert found["gain_minus"] == pytest.approx(200)
     assert found["ota_gain"] == pytest.approx(220)
+    assert "gain comes from the ends of e" not in (tmp_path / "block.out").read_text()
 
 
 @pytest.mark.parametrize("run", ["plus", "minus"])
-@pytest.mark.parametrize("drift", ["drift_held", "drift_stepped"])
-def test_deck_gain_settling_limit(run, drift, tmp_path):
-    inside = {drift: 0.0099 * SETTLED["in_chord"]}
-    assert deck_gain(tmp_path / "inside", **{run: inside})["ota_gain"] == pytest.approx(240)
-    with pytest.raises(spice.SpiceError, match=f"{run} run: the op-amp's inverting input moved by 1 %"):
-        deck_gain(tmp_path / "past", **{run: {drift: -0.0101 * SETTLED["in_chord"]}})
+@pytest.mark.parametrize("drift, chord", [("in_drift", "in_chord"), ("out_drift", "out_chord")])
+def test_deck_gain_settling_limit(run, drift, chord, tmp_path):
+    inside = {("o", run): {drift: 0.0099 * abs(SETTLED[chord])}}
+    assert deck_gain(tmp_path / "inside", inside)[f"gain_{run}"] == pytest.approx(240)
+    past = {("o", run): {drift: 0.0101 * abs(SETTLED[chord])}}
+    assert deck_gain(tmp_path / "past", past)[f"gain_{run}"] == pytest.approx(200)
+    assert f"{run} run: the ends of o fail a check, and the gain comes from the ends of e" in \
+        (tmp_path / "past" / "block.out").read_text()
+    both = {("o", run): {drift: 0.0101 * abs(SETTLED[chord])},
+            ("e", run): {drift: 0.0101 * abs(dict(SETTLED, **E_POINTS)[chord])}}
+    with pytest.raises(spice.SpiceError, match=f"{run} run, ends of o: the output or the inverting input moved by 1 %"):
+        deck_gain(tmp_path / "both", both)
+    assert f"{run} run, ends of e: the output or the inverting input moved by 1 %" in \
+        (tmp_path / "both" / "block.out").read_text()
 
 
 @pytest.mark.parametrize("run", ["plus", "minus"])
 def test_deck_gain_step_limit(run, tmp_path):
     # half of k times the 0.75 V step is 15 mV
-    found = deck_gain(tmp_path / "inside", **{run: {"out_chord": -0.0151}})
-    assert found[f"gain_{run}"] == pytest.approx(0.0151 / 1.25e-4)
-    with pytest.raises(spice.SpiceError, match=f"{run} run: the output moved by less than half of k"):
-        deck_gain(tmp_path / "past", **{run: {"out_chord": -0.0149}})
-    with pytest.raises(spice.SpiceError, match=f"{run} run: the output moved by less than half of k"):
-        deck_gain(tmp_path / "missing", **{run: {"vin_chord": 0.0}})
+    assert deck_gain(tmp_path / "inside", {("o", run): {"out_chord": -0.0151}})[f"gain_{run}"] == \
+        pytest.approx(0.0151 / 1.25e-4)
+    assert deck_gain(tmp_path / "past", {("o", run): {"out_chord": -0.0149}})[f"gain_{run}"] == pytest.approx(200)
+    short = {(pair, run): {"out_chord": -0.0149} for pair in ("o", "e")}
+    with pytest.raises(spice.SpiceError, match=f"{run} run, ends of o: the output moved by less than half of k"):
+        deck_gain(tmp_path / "short", short)
+
+
+def test_deck_gain_without_a_vin_step_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="plus run, ends of o: the output moved by less than half of k"):
+        deck_gain(tmp_path, step=0.0)
+
+
+@pytest.mark.parametrize("failing, expected", [("e", 240), ("o", 200)])
+def test_deck_gain_takes_the_first_pair_that_passes(failing, expected, tmp_path):
+    assert deck_gain(tmp_path, {(failing, "plus"): {"in_chord": -1.25e-4}})["gain_plus"] == pytest.approx(expected)
 
 
 def test_deck_gain_of_a_reversed_chord_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="minus run: the output and the inverting input moved the same way"):
-        deck_gain(tmp_path, minus={"in_chord": -1.25e-4})
+    reversed_chords = {(pair, "minus"): {"in_chord": -1.5e-4} for pair in ("o", "e")}
+    with pytest.raises(spice.SpiceError, match="minus run, ends of o: the output and the inverting input moved the same"):
+        deck_gain(tmp_path, reversed_chords)
 
 
 def test_deck_gain_of_a_flat_input_fails_without_dividing(tmp_path):
-    with pytest.raises(spice.SpiceError, match="plus run: the op-amp's inverting input moved") as error:
-        deck_gain(tmp_path, plus={"in_chord": 0.0, "drift_held": 0.0, "drift_stepped": 0.0})
+    flat = {(pair, "plus"): {"in_chord": 0.0, "in_drift": 0.0} for pair in ("o", "e")}
+    with pytest.raises(spice.SpiceError, match="plus run, ends of o: the output or the inverting input moved") as error:
+        deck_gain(tmp_path, flat)
     assert "divide" not in str(error.value)
     assert "gain_void" in (tmp_path / "block.out").read_text()
 
 
 def test_deck_gain_with_a_chord_missing_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="in_chord_minus"):
-        deck_gain(tmp_path, leave_out=("in_chord_minus",))
+    with pytest.raises(spice.SpiceError, match="in_chord_o_minus"):
+        deck_gain(tmp_path, leave_out=("in_chord_o_minus",))
 
 
 def test_garbled_offset_output_fails(tmp_path, monkeypatch):

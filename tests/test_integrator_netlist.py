@@ -163,14 +163,41 @@ def test_bench_samples_at_the_end_of_2o(bench):
     # no read inside the reset period, and the run stops with the last period
     assert times[start - 1] > clock.period
     stops = [float(one) * 1e-6 for one in re.findall(r"^\s*tran 2n (\S+)u 0 10n$", deck, re.MULTILINE)]
-    assert stops == pytest.approx([(end + 1) * clock.period] * reads, abs=1e-13)
+    if bench == "int_offset":
+        # the offset bench runs on to the end of 1o of the next period for its gain
+        after = (end + 1) * clock.period + clock.pulses()["p1a"][1]
+        assert len(stops) == reads and all(after < stop < after + 10e-9 for stop in stops)
+    else:
+        assert stops == pytest.approx([(end + 1) * clock.period] * reads, abs=1e-13)
     divisors = [int(one) for one in re.findall(r"_last - \w+_first\)/(\d+)$", deck, re.MULTILINE)]
     assert divisors == [end - start] * reads
-    # the op-amp gain's reads, at the end of 2e in the reset period and in the last period
-    reset = [float(one) * 1e-6 for one in re.findall(r"_reset_\w+ find v\(\S+\) at=(\S+)u", deck)]
-    late = [float(one) * 1e-6 for one in re.findall(r"_late_\w+ find v\(\S+\) at=(\S+)u", deck)]
-    assert len(late) == len(reset)
-    assert [one - two for one, two in zip(late, reset)] == pytest.approx([end * clock.period] * len(late), abs=1e-13)
+
+
+def test_offset_bench_reads_its_gain_before_the_phase_edges():
+    # 2 ns before 2a or 1a opens at the ends of o and before e opens at the ends of e, in the
+    # last slope period and the one after it, and 50 ns earlier for the settling checks
+    clock = netlist.Clock()
+    pulses, period = clock.pulses(), clock.period
+    last = WINDOWS["int_offset"][1]
+    points = {"held_o": last * period + pulses["p2a"][1], "stepped_o": (last + 1) * period + pulses["p1a"][1],
+              "held_e": last * period + pulses["pe"][1] + pulses["pe"][2], "stepped_e": (last + 1) * period + pulses["pe"][1]}
+    deck = (ROOT / "benches" / "int_offset.sp").read_text()
+    for name, edge in points.items():
+        point, pair = name.rsplit("_", 1)
+        for run in ("plus", "minus"):
+            for quantity in ("out", "gap"):
+                at = re.search(rf"^meas tran {quantity}_{point}_{pair}_{run} find \S+ at=(\S+)u$", deck, re.MULTILINE)
+                early = re.search(rf"^meas tran {quantity}_early_{point}_{pair}_{run} find \S+ at=(\S+)u$", deck,
+                                  re.MULTILINE)
+                assert at and early, (quantity, name, run)
+                assert float(at.group(1)) * 1e-6 == pytest.approx(edge - 2e-9, abs=1e-13)
+                assert float(early.group(1)) * 1e-6 == pytest.approx(edge - 52e-9, abs=1e-13)
+
+    # vin steps after 2 has opened and before 1 closes again, after the last slope read
+    step = re.search(r"^vvin vin 0 pwl\(0 \{vref\} (\S+)u \{vref\} (\S+)u \{vref\+vstep\}\)$", deck, re.MULTILINE)
+    assert step
+    begin, done = (float(one) * 1e-6 for one in step.groups())
+    assert last * period + pulses["p2"][1] + 1e-9 < begin < done < (last + 1) * period + pulses["p1"][0]
 
 
 def test_x_dummy_is_written_when_the_sizes_give_one(tmp_path):
