@@ -397,7 +397,22 @@ those of the former bench to all seven digits at tt, slow and fast.
 The former bench read the output and the inverting input at the end of 2e
 in the reset period and in period 11, where the output had moved by only
 0.4 to 4 mV. At ss, 1.62 V, −40 °C its two runs gave 308 and 154, and
-with a Vos of 10 mV one seed divided by zero.
+with a Vos of 10 mV one seed divided by zero. Without the x switch the
+op-amp is open-loop in e, and the former chord gave A = 1.03 at tt,
+which cancelled the fault's large γ, so that the ratio read 1.069. The
+planted fault ``x_switch_removed`` (the netlist writer leaves out the x
+switch) now reads 236 at tt with A = 227.9 from the ends of o, and the
+faults ``ch_shorted`` and ``e_early_offset`` read 234 and 13.9 with
+their gains from the ends of e (runs of 2026-12-25 of sign-off's decks
+of those faults).
+
+test_int_offset cuts the gain block out of the bench and runs it on given
+chords: just inside and just past each check for each run, a missing
+step, a flat inverting input, a missing chord, and each pair failing in
+turn. The run goes on 3.9 µs past period 11, which adds 3.5 to 3.7 % to
+the time points of a run at tt, slow and fast. Timed with ``/usr/bin/time``
+on the run folders' decks on a shared machine, a run took 12.7 to 16.2
+core seconds against 13.3 to 15.9 for the former bench.
 
 Two other ways of taking A were tried first and dropped. A follower step
 of the integrator's own op-amp moves its common mode with its output, so
@@ -899,8 +914,8 @@ Bench lengths
 
 The step, offset and trim benches run 11 periods a polarity after the
 reset and take their slopes from the end of 2o of period 3 to that of
-period 11. The offset bench reads the op-amp gain at the end of 2e in the
-reset period and in period 11. Their tight solver tolerances make each
+period 11. The offset bench then steps vin and runs on to the end of 1o
+of period 12 for the op-amp gain (see Offset above). Their tight solver tolerances make each
 simulated period cost about half a core second, so shorter forms were
 sought. The trim bench alone was shortened in cost: when the routine keeps
 code 8, the code-8 response stands for the trimmed one, so it runs two
@@ -958,8 +973,10 @@ output moves by only 0.1 to 0.5 mV between the gain reads of the offset
 bench, against 0.5 to 2.3 µV at the inverting input, and a ``meas`` result
 keeps seven significant digits (0.1 µV at 0.85 V), so the gain of that
 polarity, and the offset factor with it, is uncertain by several percent in
-either length. A gain taken from differences of node voltages would remove
-that floor, and a shorter offset bench could then be tried again.
+either length. That was the former gain. The present one reads an output
+chord of about 30 mV and the inverting input as its distance from vcm,
+which removes that floor; a shorter offset bench has not been tried
+again with it.
 
 One run of each deck that ``signoff sim`` left, under ``/usr/bin/time``
 with ngspice on one core, on 2026-12-25 (user and system seconds):
