@@ -11,8 +11,13 @@ UNIT_FF = 367.476
 
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    return transistor.offset_run(KIT, ROOT, tmp_path_factory.mktemp("int_offset"))
+def typical_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("int_offset")
+
+
+@pytest.fixture(scope="module")
+def typical(typical_folder):
+    return transistor.offset_run(KIT, ROOT, typical_folder)
 
 
 def test_offset_ratio_against_the_engine_and_the_ideal_bench(typical, tmp_path):
@@ -32,9 +37,10 @@ def test_gain_at_the_offset_common_mode(typical):
     assert 150 < typical["ota_gain"] < 330
 
 
-def test_gain_against_a_second_op_amp(typical, tmp_path):
+def test_gain_against_a_second_op_amp(typical, typical_folder, tmp_path):
     # a second OTA held at the bench's two output levels of each run, at that run's common mode;
     # at tt both runs take their gain from the ends of o
+    assert "the gain comes from the ends of e" not in (typical_folder / "int_offset.out").read_text()
     vref = KIT.CORNERS["tt"][1] / 2
     chords = {"second_plus": (vref + 0.05, typical["out_held_o_plus"], typical["out_stepped_o_plus"]),
               "second_minus": (vref - 0.05, typical["out_held_o_minus"], typical["out_stepped_o_minus"])}
@@ -132,7 +138,7 @@ def test_deck_gain_takes_the_first_pair_that_passes(failing, expected, tmp_path)
 
 def test_deck_gain_of_a_reversed_chord_fails(tmp_path):
     reversed_chords = {(pair, "minus"): {"in_chord": -1.5e-4} for pair in ("o", "e")}
-    with pytest.raises(spice.SpiceError, match="minus run, ends of o: the output and the inverting input moved the same"):
+    with pytest.raises(spice.SpiceError, match="minus run, ends of o: the output and the inverting input moved"):
         deck_gain(tmp_path, reversed_chords)
 
 
@@ -153,6 +159,7 @@ def test_garbled_offset_output_fails(tmp_path, monkeypatch):
     deck = transistor.bench_deck(KIT, ROOT, "int_offset", "tt")
     assert "tran 2n 97.65u" in deck and "print gain_plus gain_minus ota_gain gamma offset_ratio" in deck
     deck = deck.replace("print gain_plus gain_minus ota_gain gamma offset_ratio", "print gamma")
-    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 97.65u", "tran 2n 20u"))
+    shortened = deck.replace("tran 2n 97.65u", "tran 2n 20u")
+    monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: shortened)
     with pytest.raises(spice.SpiceError):
         transistor.offset_run(KIT, ROOT, tmp_path, timeout=120)

@@ -180,7 +180,8 @@ def test_offset_bench_reads_its_gain_before_the_phase_edges():
     pulses, period = clock.pulses(), clock.period
     last = WINDOWS["int_offset"][1]
     points = {"held_o": last * period + pulses["p2a"][1], "stepped_o": (last + 1) * period + pulses["p1a"][1],
-              "held_e": last * period + pulses["pe"][1] + pulses["pe"][2], "stepped_e": (last + 1) * period + pulses["pe"][1]}
+              "held_e": last * period + pulses["pe"][1] + pulses["pe"][2],
+              "stepped_e": (last + 1) * period + pulses["pe"][1]}
     deck = (ROOT / "benches" / "int_offset.sp").read_text()
     for name, edge in points.items():
         point, pair = name.rsplit("_", 1)

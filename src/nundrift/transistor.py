@@ -116,7 +116,8 @@ def step_slopes(kit, root, folder, code, corner="tt", timeout=900):
 
 
 OFFSET_FIGURES = ("ota_gain", "gamma", "offset_ratio")
-GAIN_POINTS = ("gain_plus", "gain_minus", "out_held_o_plus", "out_stepped_o_plus", "out_held_o_minus", "out_stepped_o_minus")
+GAIN_POINTS = ("gain_plus", "gain_minus", "out_held_o_plus", "out_stepped_o_plus", "out_held_o_minus",
+               "out_stepped_o_minus")
 
 
 def offset_run(kit, root, folder, corner="tt", options=None, timeout=900):
