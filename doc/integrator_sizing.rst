@@ -78,6 +78,9 @@ so far; the SG13G2 figures are the sizing's.
    * - vref switch
      - NMOS 2.39/0.15 µm, 86.3 kΩ at worst
      - NMOS 2.185/0.13 µm, 70.3 kΩ at worst
+   * - Ch switches (hold)
+     - NMOS 0.84/0.15 µm (the settling rule alone gives 1.49 µm)
+     - NMOS 0.3/0.13 µm
    * - x switch
      - NMOS 0.63/0.15 µm, no dummy, channel charge 0.475 fF per volt (the
        settling rule alone gives 1.56 µm and 160 kΩ at worst)
@@ -165,11 +168,11 @@ subcell and nothing but the kit's devices. Every capacitor is a
    * - Ch to vref
      - hb, vref
      - e
-     - NMOS (vref)
+     - NMOS (hold), 0.84 µm (see Switches of Ch)
    * - Ch to x
      - hb, x
      - o
-     - NMOS (vref)
+     - NMOS (hold), 0.84 µm
    * - x
      - x, inn
      - e
@@ -700,6 +703,94 @@ the largest offset (about 80 mV), since the OTA's offset sigma was then
 about 37 mV, mostly from its 1/0.15 µm mirror. The OTA's offset sigma is
 now 4.1 mV over the same samples, its input capacitance 13.1 to 13.6 fF
 against 8.8 to 9.1 fF, and every sample lies in the window.
+
+Switches of Ch
+~~~~~~~~~~~~~~
+
+With the OTA sized for matching, the offset ratio held over 20 samples at
+tt and slow but not at fast, where 5 of 20 samples lay over 1.5 (0.959 to
+1.822). The fast samples do not follow the op-amp's gain or offset. They
+follow the two switches of Ch's bottom plate (hb to vref in e, hb to x in
+o), which then had the vref switch's size, 2.39 µm. Their channel charge
+follows x, and so Vos, and what of it stays on hb reaches the op-amp input
+through Ch at full strength and counts A times against k/A, like the
+x switch's charge on the op-amp side. Its share moves with each sample's
+thresholds, and at fast the term is largest.
+
+The sizing now gives these two switches a role of their own, ``hold``.
+The settling rule of the other switches, with Ch's one unit as the load,
+gives 1.49 µm. The width is set, like the x switch's, in kit minimum
+widths from the runs below: two, 0.84 µm, which breaks the rule by about
+1.8 times in resistance. The step row at the slow-cold crossing holds the
+switches there. Each row of the table is one ``signoff sim
+signoff/nundrift_sky130.toml int_offset int_step --schematic`` on a copy
+of the committed schematic with the two widths changed, on 2026-12-25,
+with the OTA sized for matching (only the fast corner where a row says
+so). The x switch and Ch rows are other attempts on the same samples at
+fast, with the switches of Ch at 2.39 µm.
+
+.. list-table:: γ/(k/A) over 20 samples, least to greatest, and the slow-cold step error
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - slow
+     - fast
+     - Step error at ss, 1.62 V, -40 °C
+   * - switches of Ch 2.39 µm (the vref size)
+     - 0.837 to 1.235
+     - 0.772 to 0.993
+     - 0.959 to 1.822, 5 outside
+     - 0.165 %
+   * - 1.49 µm (the settling rule)
+     - not run
+     - not run
+     - 0.910 to 1.660, 4 outside
+     - not run
+   * - 1.195 µm
+     - 0.724 to 1.045
+     - 0.698 to 0.901
+     - 0.889 to 1.579, 3 outside
+     - 0.171 %
+   * - 0.84 µm (chosen)
+     - 0.678 to 0.980
+     - 0.681 to 0.879
+     - 0.848 to 1.444
+     - 0.153 %
+   * - 0.6 µm
+     - 0.645 to 0.937 in 22 runs (the samples, tt, and tt at -40 °C),
+       2 outside
+     - 0.673 to 0.876
+     - 0.812 to 1.345
+     - 1.525 %
+   * - 0.42 µm
+     - not run
+     - 0.648 to 1.725, 2 outside
+     - 0.769 to 1.248
+     - not run
+   * - x switch 0.42 µm
+     - not run
+     - not run
+     - 0.968 to 1.810, 4 outside
+     - not run
+   * - x switch 1.26 µm
+     - not run
+     - not run
+     - 1.254 to 2.375, 19 outside
+     - not run
+   * - Ch of two units
+     - not run
+     - not run
+     - 0.883 to 2.165, 1 outside
+     - not run
+
+A narrower switch of Ch lowers the ratio at every corner and narrows its
+spread at fast, so the window closes from below at tt and slow and from
+above at fast. At 0.84 µm every sample of the three corners lies inside,
+with 0.011 to spare at tt and 0.056 at fast. Below it the step error at the
+slow-cold crossing rises steeply (1.525 % at 0.6 µm), and one slow sample
+at 0.42 µm read 1.725. The engine's charge model has no term for these
+switches, so it predicts none of this (pending, with the engine's band).
 
 Trim and calibration
 --------------------
