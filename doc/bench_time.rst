@@ -66,6 +66,36 @@ left out.
 The SG13G2 sign-off run has only ``ota_ac`` (about 1 core second a run,
 6 runs) so far.
 
+The offset work of 2026-12-25 added these runs to a SKY130 sign-off run.
+The core seconds are those that the runs' logs or ``/usr/bin/time`` gave
+on the schematic (Integrator sizing, Offset and Reset; OTA on SKY130,
+Matching).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs added
+     - Core seconds a run
+     - Core seconds in all
+   * - ``int_offset``: 20 samples at slow and 20 at fast for
+       ``offset_factor_samples``, 1 at slow and -40 °C for
+       ``offset_factor_cold``, 1 for the fault ``x_switch_removed``
+     - 12.7 to 16.2 (the gain's half period adds 3.5 to 3.7 % of time
+       points)
+     - about 630
+   * - ``int_step`` at slow and -40 °C for ``step_error_cold``
+     - 21.2
+     - about 21
+   * - ``int_reset`` at tt, slow, fast and slow at -40 °C
+     - about 4.5
+     - about 18
+   * - ``ota_ac``, 20 samples of the extracted OTA for ``ota_offset``
+     - 3.5
+     - about 70
+   * - sum
+     -
+     - about 740
+
 The integrator benches (``int_step``, ``int_offset``, ``int_trim``) keep
 11 periods a polarity. Shorter forms held the step error within 0.01 % and
 the offset factor within 0.01 of the 11-period figures at the corners and
@@ -168,9 +198,9 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - 20 samples, 3 corners, 1 fault run, 1 crossing row
      - 400
    * - ``int_offset``
-     - 20 samples at each of 3 corners, 3 corners, 2 fault runs, 1
+     - 20 samples at each of 3 corners, 3 corners, 3 fault runs, 1
        crossing row
-     - 925
+     - 940
    * - ``int_trim``
      - 20 samples
      - 315
@@ -180,16 +210,22 @@ switches, which have no layout yet, is taken equal to the OTA's.
    * - ``clk_drives_integrator``
      - 3 corners
      - 545
+   * - ``int_reset``
+     - 3 corners, 1 crossing row
+     - 18
+   * - ``ota_ac`` samples
+     - 20 samples for the offset row
+     - 70
    * - ``mux_ron``, ``int_noise``
      - not built; counted at 30 and 300
      - 330
    * - a kit
      -
-     - about 2,960 (49 core-minutes)
+     - about 3,050 (51 core-minutes)
 
-For both kits this is about 99 core-minutes on schematics, against the 80
-of the budget, and about 245 core-minutes with extracted netlists at the
-"c" factor of 2.5, or about 1,270 at the "rc" factor of 12.9. DRC, LVS and
+For both kits this is about 102 core-minutes on schematics, against the 80
+of the budget, and about 250 core-minutes with extracted netlists at the
+"c" factor of 2.5, or about 1,280 at the "rc" factor of 12.9. DRC, LVS and
 extraction are not counted. The finished design therefore does not fit
 the budget. The levers still open, with their estimated saving a kit at the
 schematic cost:

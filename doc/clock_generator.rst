@@ -221,8 +221,14 @@ on. The period, the read time and the ideal fall of o are taken from
 ``int_step.sp`` and the phase file it includes, so the replay follows any
 change of the bench's length. Points that a straight line through the kept
 ones reproduces within 0.1 mV are dropped, which leaves about 4,900 points
-of the 12 phases from about 20,000 time points of the record. The
-generator's phases lag the ideal ones by 10.6 to 11.3 ns
+of the 12 phases from about 20,000 time points of the record. The kept
+times are then put on a 1 ps grid. Without it, the points of different
+phases fell within a fraction of a picosecond of each other at the edges,
+and with the OTA sized for matching ngspice stopped at fast with a time
+step of 10⁻²⁰ s at the fall of o in the reset period. On that deck the grid
+moved the rising and falling slopes by 0.004 % and 0.007 % against a run
+of the ungridded deck with the trapezoidal method, which did not stop
+(runs of 2026-12-25). The generator's phases lag the ideal ones by 10.6 to 11.3 ns
 (``clock_lag_ns``), since ``clk`` rises 3 ns into each period and the gates
 add their delay.
 

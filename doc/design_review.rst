@@ -1,526 +1,512 @@
 Design review
 =============
 
-The architecture plan was reviewed before any block was designed. The
-findings, their fixes and the test or run that covers each are kept here in
-the project's terms. A finding whose cover is not built yet names the step
-of the plan (Order of work) that builds it, and its parts stand in the
-pending list until then.
+The architecture plan was reviewed before any block was designed, and
+again after the first blocks were built on the schematic. Each later
+departure from the plan was reviewed by a reviewer with no part in it.
+Every table gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. The figures and the reasoning are
+in the design notes that the cells cite by section. A cover that is not
+built yet stands in the pending list.
 
 Findings of the plan review
 ---------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 28 8 30 29
+   :widths: 5 30 8 28 29
 
    * - Id
-     - Finding
+     - Failing case
      - Severity
-     - Fix
+     - Fix, or why none
      - Covered by
    * - R1
-     - Random mismatch of the MIM units was under-budgeted. C1 and C3 are
-       single units, so the increment's sigma is 1.44 times the unit's, and
-       100 fF units gave about 0.3 % (SKY130) and 0.5 % (SG13G2) at three
-       sigma against a 0.15 % share.
+     - With 100 fF units, three sigma of the increment was about 0.3 %
+       (SKY130) and 0.5 % (SG13G2) against a 0.15 % share, since C1 and
+       C3 are single units.
      - high
-     - The unit is sized from matching (about 370 fF on SKY130, 440 fF on
-       SG13G2); on SG13G2 the random share rises to 0.25 % and the
-       systematic share falls to 0.20 %. The engine also prints the yield
-       under the older SKY130 mismatch figure.
-     - Unit test of the capacitor sizing (test_capacitors): the engine's
-       increment sigma against a 200-seed ngspice Monte Carlo of C1, C3
-       and the 25 units of C2 made from the kit's own MIM models, within
-       20 % on both kits (1.07 and 1.05 times in the run of 2026-12-24).
-       The Monte Carlo measures each capacitor of the array. The ideal
-       integrator deck with the kits' MIM devices, mismatch on and 20
-       seeds, prints the step error of every sample
-       (test_mim_mismatch_samples; Ideal-element models). ``nundrift size`` prints the step-error
-       yield under the older SKY130 figure. The 20-sample ``step_error``
-       row holds the transistor-level schematic in every sign-off run
-       (``step_error/schematic``); in ``signoff sim ... int_step
-       --schematic`` of 2026-12-25 the samples gave 0.004 % to 0.176 % in
-       magnitude, sigma 0.059 % (Integrator sizing, Step bench). The
-       layout half is pending.
+     - The unit is sized from matching, about 370 fF on SKY130 and
+       440 fF on SG13G2, and the SG13G2 shares are rebalanced.
+     - test_capacitors against a 200-seed Monte Carlo of the array;
+       test_mim_mismatch_samples (Ideal-element models, Design-review
+       cases); the 20-sample row ``step_error`` (Integrator sizing, Step
+       bench). The layout half is pending.
    * - R2
-     - The offset row fails at high OTA gain. The charge of the switch
-       between x and the OTA input follows Vos and does not scale with 1/A,
-       so γ/(k/A) ≈ 1 + Cp/Ch ± A·Cq/((1+k)·Ch) falls under 0.667 when A is
-       large.
+     - The x switch's charge follows Vos and does not scale with 1/A, so
+       γ/(k/A) falls under 0.667 at high gain.
      - high
-     - The OTA gain has a window, not only a floor. Until the engine gives
-       A_max, the OTA is held at 52 dB or less at every corner. The offset
-       budget and the switch measures (NMOS switch with a half-size
-       dummy, larger Ch) come with the integrator.
-     - Project row ``ota_gain_max`` (at most 52 dB, every corner, extracted
-       OTA) in the SKY130 sign-off run. The accepted charge model carries Cp
-       and the x switch's charge (Reconstruction of the integrator, Op-amp
-       input capacitance and switch charge): γ/(k/A) = 1 + 3.04·Cp/Ch +
-       2.08·Cq_x/Ch - 2.92·A·Cq_op/Ch at k = 1/25 with Ch of one unit. The
-       term that scales with A comes from the charge left on the op-amp
-       side after the dummy, not from the charge left on x.
-       ``nundrift size`` prints the terms, A_max and Cp_max (Integrator
-       sizing). The transistor-level offset bench ``int_offset`` showed
-       that the x switch leaves almost all of its channel charge on x, so
-       the half-size dummy over-compensated (γ/(k/A) 2.30 at tt). The x
-       switch is now 0.63 µm with no dummy, a change of the plan reviewed
-       below (Review of the x switch). ``offset_factor/schematic`` holds
-       in every sign-off run (1.027, 0.915 and 1.332 at tt, slow and fast
-       in ``signoff run`` of 2026-12-25), the engine's prediction agrees
-       with the bench within 25 % at tt (test_int_offset), and the fault
-       ``ch_shorted`` is caught. The 20-sample project row misses with one
-       sample at 1.682 (pending). The ideal offset bench at A = 3000
-       follows the model to 0.004·k/A (test_numerical_floor_at_gain_3000),
-       and the transistor-level bench's floor is 0.022·k/A at slow
-       (Integrator sizing, Offset). The ideal bench's switch-charge
-       source agrees with the model at A = 100 and not at 316 and 1000
-       (listed miss).
+     - A gain window (``ota_gain_max``); the switch charge in the charge
+       model; the x switch a 0.63 µm NMOS without dummy (Review of the x
+       switch).
+     - ``offset_factor`` at every corner and the fault ``ch_shorted``;
+       test_int_offset against the engine; test_numerical_floor_at_gain_3000
+       (Integrator sizing, Offset; Reconstruction of the integrator, Op-amp
+       input capacitance and switch charge).
    * - R3
-     - Cp/Ch had no limit. The offset ratio crosses 1.5 near Cp/Ch = 0.15,
-       and long input devices alone can carry 40 fF.
+     - Cp/Ch had no limit, and the offset ratio crosses 1.5 near
+       Cp/Ch = 0.15.
      - medium
-     - Cp at most 0.1·Ch, wiring and switch sides included. Until Ch is
-       sized, the OTA input capacitance is held at 30 fF or less.
-     - Project row ``ota_cp`` (``cp_ff`` of the OTA bench on the extracted
-       netlist, every corner). The accepted charge model gives Cp a
-       coefficient of 3.04 at k = 1/25 with Ch of one unit, not 1 (1.96
-       per unit of C1 and 1.00 per Ch), so the limit that keeps the whole
-       budget is Cp = 36 fF with no switch charge, about 0.1·Ch as
-       planned. The ideal-element benches with Cp of 0, 10, 20 and 40 fF
-       agree with the model within 0.1 % and confirm the coefficient
-       (test_explicit_cp_against_the_engine, test_cp_term_is_not_the_plans).
-       On the transistor-level schematic at tt the offset bench gives
-       1.030 against 1.062 from the engine with the OTA's 8.8 fF and none
-       of the x switch's charge on the op-amp side (test_int_offset, run
-       of 2026-12-25).
+     - Cp at most 0.1·Ch with wiring and switch sides, held by the row
+       ``ota_cp`` at 30 fF.
+     - ``ota_cp`` on the extracted OTA at every corner;
+       test_explicit_cp_against_the_engine and
+       test_cp_term_is_not_the_plans (Ideal-element models,
+       Design-review cases).
    * - R4
-     - CI would overrun 60 minutes with sampled rows, ±Vs pairs, noise at
-       fs and faults re-running sampled rows.
+     - Sampled rows, ±Vs pairs, noise at fs and faults on sampled rows
+       would overrun 60 minutes of CI.
      - high
-     - Clock generator as its own cell, ideal phases in integrator
-       benches, at most 20 periods per polarity, faults aimed at plain
-       rows, and a measured bench-time table.
-     - The bench-time table (Bench run times) with the OTA bench, the
-       step bench ``int_step`` (26 runs a sign-off run, 52 to 66 core
-       seconds each, measured 2026-12-25) and the wall times of the unit
-       tests and of the whole ``.ci/run`` before and after the unit tests
-       were spread over the cores. The clock generator has its own benches
-       there; with its logic in a step-bench circuit each step run took
-       four to five times as long, so the step bench counts its current
-       from a separate one-period deck.
+     - Clock generator in its own cell, ideal phases in the integrator
+       benches, at most 20 periods a polarity, faults on plain rows.
+     - Bench run times, and R9 below.
    * - R5
-     - A row with samples runs at the typical corner only, so
-       ``step_error`` alone leaves slow and fast unchecked.
+     - ``step_error`` with samples runs at tt only, so slow and fast go
+       unchecked.
      - high
-     - The locked plain row ``step_error_corners`` holds the same figure
-       and limit at every corner.
-     - Every sign-off run holds ``step_error_corners/schematic`` at tt,
-       slow and fast on the transistor-level schematic (-0.040 %, -0.055 %
-       and +0.036 % in ``signoff sim`` of 2026-12-25). The layout half is
-       pending until the integrator layout exists.
+     - The locked plain row ``step_error_corners`` at every corner.
+     - Every sign-off run (Integrator sizing, Step bench). The layout
+       half is pending.
    * - R6
-     - The clock order around the overlapping phases was not constrained.
-       If e rises while a phase-2 switch on x is still closed, charge
-       sharing moves x and the offset ratio grows several times.
+     - e rising while a phase-2 switch on x is still closed moves x, and
+       the offset ratio grows several times.
      - high
-     - The rise of e is derived from the fall of 1a and 2a, and a project
-       row holds at least 5 ns from that fall to the rise of e. The
-       integrator benches use the same timing.
-     - The edge-order study of the reconstructed circuit (Reconstruction
-       of the integrator, Phase edges whose order matters; unit test
-       test_edges_whose_order_matters). In the accepted circuit the order
-       that the non-overlap does not give is at 1o to 2e: the phase-1
-       switch that samples the output on C3 must open before e closes.
-       On the ideal model an e rising 2 ns before 1a and 2a fall moves
-       γ/(k/A) from 0.98 to 94.6 (test_early_e_leaves_the_offset_window,
-       with a clock that the test writes from its own cases; the
-       product's clock has the design's timing only).
-       In the clock generator the rise of e waits for the delayed fall of o
-       and of the outgoing 1a or 2a (Clock generator on SKY130,
-       Operation). The row ``clk_e_order`` holds that order, and
-       ``clk_gap`` holds it with the non-overlap gaps, at tt, slow and fast
-       on the schematic: 10.59 ns and 9.92 ns at least, at fast, in
-       ``signoff run signoff/nundrift_sky130.toml`` of 2026-12-25 with the
-       final design. The fault ``e_early`` makes e rise 0.27 to 0.47 ns
-       before 1a or 2a has fallen and fails ``clk_e_order`` at every corner
-       in that run. The same patch gives the ideal phases of the integrator
-       benches an e 2 ns before 1a or 2a starts to fall, and the fault
-       ``e_early_offset`` then fails ``offset_factor`` with γ/(k/A) of 12.8
-       to 30.8. The layout half of the rows waits for the generator's
-       layout (pending).
+     - e rises after the fall of 1a and 2a, held at 5 ns by a row.
+     - ``clk_e_order`` and ``clk_gap`` at every corner; the faults
+       ``e_early`` and ``e_early_offset``; test_early_e_leaves_the_offset_window
+       (Clock generator on SKY130, Operation and Faults).
    * - R7
-     - The mux has a dead zone at slow and cold. At ss, 1.62 V, -40 °C the
-       body-affected thresholds exceed the gate drive, and the NMOS needed
-       there passes mid-rail alone, which hides the fault that removes the
-       PMOS.
+     - The mux has a dead zone at ss, 1.62 V, -40 °C, and the NMOS that
+       mends it hides the PMOS fault.
      - high
-     - The mux is sized at ss, 1.62 V, -40 °C and keeps that corner for its
-       rows. The PMOS fault is caught by a row at VDD - 0.2 V, where only
-       the PMOS conducts.
-     - Not built yet. Input mux step: rows ``mux_ron_top`` and
-       ``mux_slow_cold`` and the fault ``mux_pmos_removed`` (pending).
+     - The mux is sized at that crossing, and a row at VDD - 0.2 V
+       catches the missing PMOS.
+     - Not built yet: the rows ``mux_ron_top`` and ``mux_slow_cold`` and
+       the fault ``mux_pmos_removed`` come with the mux (pending).
    * - R8
-     - The trim had no centre code. With 15 steps of 1/16 unit centred on
-       25 units, 25 units fell at code 7.5.
+     - The trim had no centre code: 25 units fell at code 7.5.
      - low
-     - Code 8 gives exactly 25 units, with a step of 1/32 unit and a range
-       of -8 to +7 steps.
-     - The trim plan of the sizing (24.75 fixed units and bits of 1/32 to
-       1/4 unit); the unit test asserts that code 8 gives exactly 25 units
-       and an error under 0.01 % of the finite-gain error
-       (test_trim_code_8_is_exactly_25_units). All 16 codes on the ideal
-       model follow the engine, and code 8 equals the finite-gain error to
-       10⁻⁶ (test_trim_codes). At transistor level code 8 gives the step
-       error of a plain 25-unit C2 within 0.004 %, and the calibration
-       picks the best code of a 16-code sweep on C2 errors planted at
-       +0.6 %, -0.5 % and between codes 9 and 10 (test_int_trim); three
-       more cases ran once outside CI (integrator sizing notes, Trim and
-       calibration).
+     - Code 8 gives exactly 25 units, with steps of 1/32 unit from -8 to
+       +7.
+     - test_trim_code_8_is_exactly_25_units, test_trim_codes and
+       test_int_trim (Integrator sizing, Trim and calibration).
+
+Findings of the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R9
+     - The finished design needs about 156 core-minutes of sign-off on
+       schematics, and about four times that with an extracted OTA, so it
+       does not fit 60 minutes of CI on two cores.
+     - high
+     - A budget of 120 core-minutes for two cores, a lever table, and
+       the extraction factor measured at each layout.
+     - The wall time of ``.ci/run`` on a fresh clone on two cores at each
+       landing that adds a bench, fault or layout; the finished-design sum
+       (Bench run times). It does not fit yet (pending,
+       ``unbuilt:check:ci_budget``).
+   * - R10
+     - The SG13G2 mux sized as one finger misses 1 kΩ at ss, 1.08 V,
+       -40 °C once its layout draws narrow fingers.
+     - medium
+     - The mux is sized with the finger width that its layout draws.
+     - Not built yet: the SG13G2 mux and its crossing row (pending).
+   * - R11
+     - A crossing row with passive corners in ``at`` keeps the corner's
+       own passive models, and one without ``corners`` repeats at every
+       corner.
+     - medium
+     - Crossing rows name their corner and a reason and hold only
+       temperature and supply in ``at``; the passive crossings run in own
+       decks.
+     - The rows ``step_error_cold`` and ``offset_factor_cold`` (slow at
+       -40 °C) in every sign-off run; the one-off crossings (Integrator
+       sizing, Crossings).
+   * - R12
+     - A replay built as a command bench would receive only one extracted
+       cell, and the other would silently be the schematic.
+     - medium
+     - The replay is a deck bench that instantiates both cells, and its
+       post script refuses a cell from outside the run folder.
+     - ``clk_drives_integrator`` and test_replay (Clock generator on
+       SKY130, Replay against the co-simulation). The extracted run waits
+       for the layouts (pending).
 
 Cases from the second review
 ----------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 30 8 28 29
 
    * - Case
-     - Finding
-     - Fix
+     - Failing case
+     - Severity
+     - Fix, or why none
      - Covered by
    * - 1
-     - No row checks the phase order of the clock generator, and the
-       generator never drives the integrator in any bench. A generator
-       with e and o swapped, or with 1a falling together with 1, passes
-       every row and loses the offset compensation or the bottom-plate
-       sampling.
-     - The clock-generator bench checks the four-quarter sequence and the
-       1a/2a advance at every corner, and a project row runs the extracted
-       clock generator driving the integrator for a few periods against
-       the ideal-phase run.
-     - Rows ``clk_sequence`` (0 quarters out of order at tt, slow and
-       fast) and ``clk_drives_integrator`` with ``clk_drives_step`` (the
-       generator's schematic drives the integrator's schematic for five
-       periods: slopes within 0.35 to 0.71 % and increments within 0.022
-       to 0.071 % of the ideal-phase run) in ``signoff run
-       signoff/nundrift_sky130.toml`` of 2026-12-25. The clock tool's own
-       cases show e and o swapped (11 quarters out of order) and 1a falling
-       after 1 (a negative advance, counted) (test_clock_timing). The
-       extracted generator waits for its layout (pending).
+     - A generator with e and o swapped, or with 1a falling together with
+       1, passed every row, since no bench checked the order or let the
+       generator drive the integrator.
+     - high
+     - A row on the quarter sequence, and a replay of the generator's
+       phases into the step bench.
+     - ``clk_sequence``, ``clk_drives_integrator`` and ``clk_drives_step``;
+       test_clock_timing (Clock generator on SKY130, Results).
    * - 2
-     - No row tested the OTA with its output more than about 30 mV from
-       vref, because the step and offset benches move the output little
-       and ``ota_gain`` holds it at vref. An OTA that clips early would
-       pass.
-     - The OTA bench also holds the output at vref - 0.3 V and
-       vref + 0.3 V with a DC source in series with the feedback
-       inductor, and prints the gain at each end.
-     - Project rows ``ota_gain_low`` and ``ota_gain_high`` (at least 40 dB,
-       every corner, extracted OTA) in the SKY130 sign-off run.
+     - No row held the OTA with its output far from vref, so an OTA that
+       clips early would pass.
+     - medium
+     - The OTA bench also holds the output 0.3 V under and over vref.
+     - ``ota_gain_low`` and ``ota_gain_high`` at every corner (OTA on
+       SKY130, Performance).
 
 Review of the OTA topology
 --------------------------
 
-The OTA departs from the plan: a folded cascode instead of the telescopic
-cascode that the plan names for SKY130 (see the OTA study, Choice of
-topology). The change was reviewed by a reviewer with no part in the OTA
-design, against the first committed sizing. Its findings and what became of
-them:
+The OTA is a folded cascode instead of the plan's telescopic cascode (OTA
+on SKY130, Choice of topology).
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 27 25
+   :widths: 5 30 8 28 29
 
    * - Id
-     - Finding
+     - Failing case
      - Severity
-     - Fix
+     - Fix, or why none
      - Covered by
    * - T1
-     - The input capacitance was read at 10 kHz, where the 10 pF load still
-       held the output and the folding node down; the Miller part across
-       the input drain had not reached its low-frequency value, so Cp read
-       low.
+     - Cp read at 10 kHz missed the Miller part at the input drain.
      - high
-     - The bench reads Cp at 100 Hz. The PMOS cascodes are 1 µm long, so
-       that the folding node swings little, and the sizing rejects a
-       candidate whose estimated swing exceeds 4 times the input.
-     - Project row ``ota_cp`` on the extracted netlist, every corner; the
-       unit test of the bench compares Cp at 100 Hz with a hand calculation
-       from the operating point.
+     - Cp is read at 100 Hz, and the sizing bounds the folding node's
+       swing.
+     - ``ota_cp``; the bench test against a hand calculation.
    * - T2
-     - Settling to 0.05 % at the slow corner used the whole quarter period,
-       and no row held it.
+     - Settling at slow used the whole quarter, and no row held it.
      - high
-     - The tail is sized for slew as well as unity-gain frequency (8 µA);
-       the bias branches run at 1 µA to keep the supply inside 25 µA; the
-       bench steps a unity follower by 0.3 V up and down.
-     - Project rows ``ota_settle_rise`` and ``ota_settle_fall`` (at most
-       1.9 µs, every corner, extracted OTA). The integrator's own feedback
-       factor and load are checked by its step benches (pending).
+     - The tail is sized for slew, and the bench steps a follower by
+       0.3 V both ways.
+     - ``ota_settle_rise`` and ``ota_settle_fall`` at every corner.
    * - T3
      - The telescopic comparison rests on a probe deck that is not in the
-       repository, and it compared gain only.
+       repository.
      - low
-     - None in this issue: the study now says plainly that the table cannot
-       be rerun and covers gain and output range only.
-     - Not covered; a listed miss of the OTA issue.
+     - None: the study says that its table cannot be rerun and covers
+       gain and range only.
+     - Not covered (OTA on SKY130, Choice of topology).
    * - T4
-     - At the lowest input common mode of the settling step the tail has
-       little headroom at the slow corner.
+     - The tail had little headroom at the lowest common mode at slow.
      - medium
-     - The tail and reference mirrors work at gm/ID 18 instead of 12. The
-       slow falling step settles in 1.87 µs after extraction. At ss,
-       1.62 V, -40 °C, outside the specification's corners, it takes
-       2.97 µs.
-     - Rows ``ota_settle_fall`` at the three corners; the cold crossing is
-       recorded in the OTA study and is left to the integrator benches,
-       whose input stays at vref.
+     - The tail and reference mirrors work at gm/ID 18.
+     - ``ota_settle_fall``; the cold crossing is listed (OTA on SKY130,
+       Crossings outside the specification corners).
    * - T5
-     - Several figures in the OTA study did not match the committed design
-       (folding-node swing, currents, Cp).
+     - Figures in the study did not match the committed design.
      - low
-     - The study was rewritten from the sizing run and the sign-off run of
-       the committed design, each named with its date.
-     - The OTA study, Performance and After extraction.
+     - The study was rewritten from named runs.
+     - OTA on SKY130, Performance and After extraction.
 
 Review of the reconstruction
 ----------------------------
 
-The reconstructed circuits, the charge model and the integrator sizing
-were reviewed by a reviewer with no part in them, who reran the cases with
-an own time-domain model of the accepted circuit.
-
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 27 25
+   :widths: 5 30 8 28 29
 
    * - Id
-     - Finding
+     - Failing case
      - Severity
-     - Fix
+     - Fix, or why none
      - Covered by
    * - V1
-     - The x switch's charge was added to x when the switch opened but
-       never drawn when it closed, which made the charge on x scale with A
-       (-1.96·A·Cq/Ch). With the closing charge drawn from the joined node
-       the charge on x costs only about 2·Cq_x/Ch, and the term that
-       scales with A comes from the charge left on the op-amp side.
+     - The model added the x switch's charge when it opened but never
+       drew it when it closed, so the charge on x scaled with A.
      - high
-     - The model draws the channel charge at the start of e and splits it
-       at the start of o; the sizing budgets a split of 30/70 to 70/30
-       with the half-size dummy.
+     - The charge is drawn at the start of e and split at the start of o.
      - test_offset_ratio_with_cp_and_switch_charge,
-       test_offset_limits_by_hand; Reconstruction of the integrator, Op-amp
-       input capacitance and switch charge.
+       test_offset_limits_by_hand (Reconstruction of the integrator,
+       Op-amp input capacitance and switch charge).
    * - V2
-     - The Cp and switch terms were written per Ch, but most of the Cp
-       term scales with the unit of C1, so a larger Ch does not shrink it
-       as the notes said, and it raises the finite-gain error.
+     - Most of the Cp term scales with the unit of C1, so a larger Ch
+       does not shrink it.
      - medium
-     - The model takes Ch in units; the notes give the split of the Cp
-       coefficient and drop the larger Ch as a remedy.
-     - test_cp_term_with_a_larger_ch; Integrator sizing.
+     - The model takes Ch in units, and the larger Ch is no longer named
+       as a remedy.
+     - test_cp_term_with_a_larger_ch (Integrator sizing).
    * - V3
-     - The delays of equations (1) and (3) follow from the labelling
-       convention, so they cannot confirm the clock reading by
-       themselves.
+     - The delays of equations (1) and (3) follow from the labelling, so
+       they cannot confirm the clock reading.
      - low
-     - The clock reading rests on equation (5) and the error terms with
-       each order; the notes say so.
-     - test_clock_reading_e_before_o; Reconstruction of the integrator,
-       Clock reading.
+     - The reading rests on equation (5) and the error terms.
+     - test_clock_reading_e_before_o (Reconstruction of the integrator,
+       Clock reading).
 
 Review of the x switch
 ----------------------
 
-The x switch departs from the plan: 0.63 µm with no dummy instead of the
-smallest NMOS that settles in time with a half-size antiphase dummy (see
-Integrator sizing, Offset). The change was reviewed by a reviewer with no
-part in it, first against a 0.42 µm switch, with own ngspice runs of the
-schematic at corners, crossings and mismatch seeds on 2026-12-25. Its
-findings and what became of them:
+The x switch is a 0.63 µm NMOS with no dummy instead of the smallest
+switch with a half-size dummy (Integrator sizing, Design of the x switch).
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 27 25
+   :widths: 5 30 8 28 29
 
    * - Id
-     - Finding
+     - Failing case
      - Severity
-     - Fix
+     - Fix, or why none
      - Covered by
    * - X1
-     - A 0.42 µm switch does not settle at ss, 1.62 V and low
-       temperature (5.62 MΩ at mid-rail). The step error reached +5.3 % at
-       -40 °C, -1.12 % at 0 °C and -8.4 % in one mismatch seed at 27 °C.
-       x is 0.56 to 0.82 V from the op-amp input when e closes, since the
-       op-amp runs open loop in the gap before e, so x does not move
-       little.
+     - A 0.42 µm switch hardly conducts at ss, 1.62 V, -40 °C, and the
+       step error reached +5.3 % there.
      - high
-     - The switch is 0.63 µm (1.5 kit minimum widths), which gives
-       -0.053 % at -40 °C and -0.105 % at 0 °C. It still breaks the
-       engine's settling rule by 4.2 times (674 kΩ), and its width is a
-       constant set from the bench runs, not a rule.
-     - The crossings in Integrator sizing. The settling rule for x and
-       a crossing row at ss, 1.62 V, -40 °C and 0 °C are not built
-       (pending).
+     - The switch is 0.63 µm, set from bench runs and not by the
+       settling rule.
+     - The row ``step_error_cold`` (slow at -40 °C); test_x_switch_need_not_settle
+       on the ideal model, which holds to 1 MΩ and misses at 200 MΩ
+       (listed) (Integrator sizing, Settling of the x switch).
    * - X2
-     - The offset ratio leaves the window in mismatch samples at tt
-       (1.64 in one seed with an OTA offset of 34 mV, whichever gain is
-       used).
+     - The offset ratio left the window in mismatch samples, with an OTA
+       offset of 34 mV.
      - high
-     - None yet; it needs a lower OTA offset (longer mirror devices) or
-       a cancellation of the term that grows with it.
-     - ``offset_factor_samples/schematic`` listed as a miss with 1.682
-       in one of 20 samples (pending).
+     - The OTA's pair is larger and its mirror and folding sources 4 µm
+       long, for an input-referred offset sigma of 3.3 mV by the engine's
+       estimate against the OTA target of 5 mV. The fast samples still
+       miss (case O4).
+     - The row ``ota_offset`` (sigma over 20 samples) and
+       ``offset_factor_samples`` at tt, slow and fast (OTA on SKY130,
+       Matching; Integrator sizing, Offset).
    * - X3
-     - Each way of taking A has a fault: the follower mixes in the
-       common-mode offset change and has not settled at the slow-cold
-       crossing; a second OTA has its own mismatch; the chord of the
-       integrator's own op-amp spans only 0.4 to 4 mV, gives 308 and 154
-       in the two runs at the slow-cold crossing, and divides by zero in
-       one seed with Vos of 10 mV.
+     - Each way of taking A failed somewhere: the follower mixes in the
+       common-mode offset, a second OTA has its own mismatch, and the
+       chord of a few millivolts divides by zero in one seed.
      - medium
-     - The bench keeps the chord at Vos = 50 mV, and its comment gives
-       the real span. A gain taken at a fixed input common mode with a
-       controlled output step and a check that the points have settled
-       is not built.
-     - Pending (unbuilt:check:offset_gain).
+     - A is taken across a 0.75 V step of vin at a fixed vcm, from two
+       settled points at the ends of o, or else of e; a run whose points
+       neither settled nor moved is void.
+     - test_int_offset against a second OTA at the bench's levels, and
+       the gain block run on given chords (Integrator sizing, Gain against
+       a second OTA).
    * - X4
-     - The engine's band does not hold the transistor figures: the ratio
-       at fast grows with the switch's width, which the op-amp-side term
-       (it can only lower the ratio) does not model, and the sizes file
-       printed only one end of the band. The fast figure, 1.332, is
-       0.332 from 1, over the design budget of 0.3.
+     - The engine's band (1.07 to 1.16) does not hold the bench at fast,
+       where the ratio grows with the switch's width.
      - medium
-     - The notes give the band (1.07 to 1.16) and say that at fast the
-       engine is a guide and the bench decides.
-     - Integrator sizing, Offset; pending (unbuilt:check:offset_engine_band).
+     - None yet: the settled-charge model lacks the term, and the bench
+       decides at fast.
+     - Pending (``unbuilt:check:offset_engine_band``) with the fast
+       figure (Integrator sizing, Design of the x switch).
    * - X5
-     - At ss, 1.62 V, -40 °C the reset does not clear C2 when vout starts
-       high (0.29 V left across it with the 0.63 µm switch). This was so
-       before the change.
+     - At ss, 1.62 V, -40 °C the reset left 0.29 V across C2 when vout
+       started high.
      - low
-     - None yet.
-     - Pending (unbuilt:crossing:reset_ss_1v62_m40c).
+     - The reset is a transmission gate with its own inverter, sized at
+       that crossing to clear C2 from either rail.
+     - The rows ``reset_residue`` and ``reset_residue_cold``; the charge
+       left as the reset opens is not held by a row (pending) (Integrator
+       sizing, Reset).
    * - X6
-     - The notes and the sizes file did not match the tree, and the
-       departure from the plan was not recorded.
+     - The notes and the sizes file did not match the tree.
      - low
-     - The notes were brought to the 0.63 µm switch and record the
-       decision here and in Integrator sizing.
-     - This table; Integrator sizing, Offset.
+     - The notes follow the 0.63 µm switch.
+     - Integrator sizing, Offset.
 
-The reviewer found sound: the channel charge scaled by width (within 2 % of
-the kit's AC probe at the worst corner), clock feedthrough that depends on
-the op-amp input level (0.02 of the ratio at fast), the offset ratio at the
-crossings with a 0.42 µm switch, the sample times and the sign of γ, the
-numerical floor (1.1 % of the ratio at fast, under 0.1 % at tt), mismatch
-kept across the two runs, and the netlist writer's and sizes reader's
-handling of the dummy.
+The reviewer found sound the channel charge scaled by width, the
+feedthrough that depends on the op-amp input level, the offset ratio at
+the crossings with a 0.42 µm switch, the sample times, the sign of γ, the
+numerical floor, and mismatch kept across the two runs.
 
 Review of the clock generator
 -----------------------------
 
-The clock generator departs from the plan in two ways: it has a reset pin,
-which the plan's pin table does not list, and the step bench takes the
-generator's current from a deck of its own instead of a short run inside
-the step deck (see Clock generator on SKY130). The generator and both
-changes were reviewed by a reviewer with no part in them, with own runs of
-``clk_gap``, ``clk_drives_integrator`` and ``int_offset`` on copies, the
-two fault patches and a made-up waveform, on 2026-12-25. Its findings and
-what became of them:
+The generator has a reset pin that the plan's pin table lacks, and the
+step bench takes its current from a deck of its own (Clock generator on
+SKY130).
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 27 25
+   :widths: 5 30 8 28 29
 
    * - Id
-     - Finding
+     - Failing case
      - Severity
-     - Fix
+     - Fix, or why none
      - Covered by
    * - G1
-     - The reset held the masters at 1 and the outputs at 0. Released
-       with ``clk`` high, both flops jumped from 00 to 11 at once, 1e was
-       skipped and the first quarter was 1o (10 quarters out of order).
+     - Released with ``clk`` high, both flops jumped from 00 to 11, and
+       the first quarter was 1o.
      - high
-     - The reset holds master and output at 0, and a flop on the fall of
-       ``clk`` ends the reset only at a fall of ``clk``.
-     - test_reset_released_at_any_time: released with ``clk`` high, and
-       0.2 ns before and after a rise, every case starts with 1e.
+     - The reset holds master and output at 0 and ends only at a fall of
+       ``clk``.
+     - test_reset_released_at_any_time.
    * - G2
-     - ``rst`` is not in the plan's pin table, and nothing says what
-       drives it or when it may be released.
+     - ``rst`` and its release rule were written nowhere.
      - medium
-     - The pin and its rule (released at any time, 1e starts at the first
-       rise of ``clk`` after the next fall) are recorded in the clock
-       generator notes and here.
+     - Both are recorded.
      - Clock generator on SKY130, Ports and Operation.
    * - G3
-     - ``clk_gap`` took steps of up to 2 ns, so the gated edges were
-       placed to about 2 ns and the gaps read up to 2 ns low.
+     - ``clk_gap`` took steps of up to 2 ns and read the gaps up to 2 ns
+       low; at 0.5 ns the counter skipped 2e.
      - medium
-     - The bench takes steps of at most 0.2 ns. While the step sizes were
-       probed, a run at 0.5 ns showed the counter skipping 2e: at a rise
-       of ``clk`` a slave opened while its own feedback still drove it,
-       and the new state ran back into the master. The latches now keep
-       their state through long-channel keepers, each counter flop takes
-       its data through a hold delay, and the clock buffer is stronger.
-     - The sequence is right at steps of 2, 0.5 and 0.2 ns at fast, and at
-       0.2 ns at tt and slow (runs of 2026-12-25, Clock generator on
-       SKY130, Results).
+     - Steps of at most 0.2 ns; latches with keepers and a hold delay.
+     - Clock generator on SKY130, Results and Load and time step of
+       ``clk_gap``.
    * - G4
-     - The e-order rule looked only from each fall of 1a or 2a to the
-       nearest rise of e, so a stray pulse of e 25 ns before the fall
-       passed.
+     - A stray pulse of e 25 ns before the fall of 1a passed the e-order
+       rule.
      - medium
-     - The rule also looks from every rise of e to the nearest fall of 1a
-       or 2a.
-     - test_stray_e_before_the_fall_of_1a_or_2a (-25.8 ns).
+     - The rule looks from both edges.
+     - test_stray_e_before_the_fall_of_1a_or_2a.
    * - G5
-     - ``e_early`` also removes the o interlock, so ``clk_gap`` fails
-       through the e/o overlap even if the e-order measurement were
-       broken, and e leads by 0.41 ns at tt, not 2 ns.
+     - ``e_early`` also broke the o interlock, so ``clk_gap`` failed
+       through the overlap instead.
      - medium
-     - A row ``clk_e_order`` holds the e-order part alone, and the fault
-       aims at it. On the generator e cannot be put 2 ns ahead while o and
-       the outgoing advanced phase fall together from the counter; the
-       2 ns lead is on the ideal phases, where the offset row fails.
-     - The fault ``e_early`` on ``clk_e_order`` and ``e_early_offset`` on
-       ``offset_factor`` in every sign-off run.
+     - A row ``clk_e_order`` holds the e order alone.
+     - The faults ``e_early`` and ``e_early_offset``.
    * - G6
-     - The 1 % slope tolerance of ``clk_drives_integrator`` was set from
-       the data and tied to no budget; the bench's numerical floor and the
-       cause of the shift (edge rates or the longer advance) were not
-       taken.
+     - The slope tolerance of ``clk_drives_integrator`` followed the data,
+       and its floor and cause were not taken.
      - medium
-     - The increment tolerance is tied to the charge-injection share of
-       the step-error budget; the slope tolerance is stated in
-       input-referred terms with the note that it followed the first run.
-     - Floor and cause not taken (pending, unbuilt:check:clk_drives_floor).
+     - The increment tolerance is tied to the budget; the floor and the
+       cause are not taken.
+     - Pending (``unbuilt:check:clk_drives_floor``).
    * - G7
-     - The separate deck of the generator's current is not recorded as a
-       departure, and the layout half of ``supply_current`` would never
-       see an extracted generator.
+     - The generator's separate current deck was not recorded, and the
+       layout half of ``supply_current`` would never see it extracted.
      - medium
-     - Recorded here, under R4 and in the notes. The step bench is a deck
-       bench that instantiates the integrator and the generator, and its
-       post script runs the generator's deck on the run folder's netlist,
-       extracted once the layout exists.
-     - The post script refuses a cell from outside the run folder
-       (test_step_bench); the extracted run waits for the generator's
-       layout.
+     - The step bench is a deck bench on both cells, and its post script
+       runs the generator's deck on the run folder's netlist.
+     - test_step_bench; the extracted run waits for the layout.
 
-The reviewer found sound: the decode of the Johnson counter (one literal
-per counter bit in every gate), the interlocks, which all sense the output
-nets, the drivers (10-90 % edges of at most 0.47 ns at slow), the load
-capacitors of ``clk_supply.sp``, which a unit test holds to the integrator
-netlist, the cost argument for the separate deck (135 s against 30 s a
-step run), and the ideal-phase half of ``e_early`` (γ/(k/A) of 13.7 at
-tt). It noted that the gaps rest on the margin of the 5 µm delay lines
-(about 10 ns at fast against 5 ns) with no mismatch run, and that no bench
-holds the wiring between the generator and the switches (pending,
-unbuilt:check:clk_mismatch_wiring).
+The reviewer found sound the decode of the Johnson counter, the
+interlocks, the drivers' edges, the load capacitors of the current deck
+and the ideal-phase half of ``e_early``. The gaps rest on the margin of
+the delay lines with no mismatch run, and no bench holds the wiring
+between the generator and the switches (pending,
+``unbuilt:check:clk_mismatch_wiring``).
+
+Cases of the offset work
+------------------------
+
+A random fault draw on the integrator schematic (seed 20261226) and the
+sampled offset runs gave these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - O1
+     - With the x switch removed, ``int_step`` stopped on a singular
+       matrix, but ``offset_factor`` still read 1.069, 1.240 and 0.971 at
+       tt, slow and fast.
+     - high
+     - The gain across a controlled output step (X3): the chord of the
+       open-loop op-amp no longer cancels the fault's large γ.
+     - The fault ``x_switch_removed`` on ``offset_factor_tt`` (Integrator
+       sizing, Gain against a second OTA).
+   * - O2
+     - With the trim bit 2's pull-down to vref removed (``xsto2n``), that
+       trim capacitor floats at code 8, and no row sees it.
+     - low
+     - None: the floating capacitor only takes 1/8 unit off the load of
+       x, -0.032 % against -0.030 % at tt.
+     - Listed as a survivor (pending, ``unbuilt:survivor:xsto2n_removed``).
+   * - O3
+     - At fast a mismatch sample stopped with "argument out of range for
+       divide" in the gain chord.
+     - medium
+     - The gain no longer divides by a chord of a few millivolts (X3).
+     - ``offset_factor_samples`` at fast; the gain block's test with a
+       flat inverting input.
+   * - O4
+     - With the OTA sized for matching, 5 of 20 samples at fast still lie
+       over 1.5 (up to 1.82). They move with the switches of Ch's bottom
+       plate.
+     - high
+     - None that holds: narrower switches of Ch pass the samples but
+       break the slow-cold step limit under mismatch (review S1).
+     - ``offset_factor_samples`` at tt, slow and fast, listed as a miss at
+       fast (Integrator sizing, Switches of Ch).
+
+Review of the switches of Ch
+----------------------------
+
+To mend case O4, the switches of Ch's bottom plate were given a role of
+their own at two kit minimum widths, 0.84 µm, against 1.49 µm from the
+settling rule. A reviewer with no part in the change ran the slow-cold
+crossing over samples and the mixed widths on 2026-12-25. The change was
+withdrawn, and the switches keep the vref switch's 2.39 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - S1
+     - At 0.84 µm, 7 of 20 samples at ss, 1.62 V, -40 °C break the 1 %
+       step limit (up to 42.5 %); 2.39 µm gives 0.964 % at worst.
+     - high
+     - The change is withdrawn.
+     - The run in Integrator sizing, Switches of Ch.
+   * - S2
+     - The design itself has one slow-cold sample at 0.964 %, and no row
+       runs samples there.
+     - medium
+     - None yet: a sampled crossing row costs about 460 core seconds.
+     - Pending (``unbuilt:crossing:step_error_cold_samples``).
+   * - S3
+     - The notes blamed the switch from hb to x; narrowing it alone
+       changes nothing, so the switch from hb to vref carries the effect.
+     - medium
+     - The notes say so, and that the mechanism is not found.
+     - Integrator sizing, Switches of Ch.
+   * - S4
+     - The thin margins at 0.84 µm would not survive the 10 fF of wiring
+       on the op-amp input (about +0.085 at fast).
+     - medium
+     - Withdrawn with S1.
+     - None.
+   * - S5
+     - The notes mixed figures of both widths.
+     - medium
+     - The notes give the design's figures and the attempts apart.
+     - Integrator sizing, Offset and Switches of Ch.
+   * - S6
+     - On SG13G2 the rule of two minimum widths gave 0.3 µm against the
+       rule's 1.42 µm, untested.
+     - low
+     - Withdrawn with S1.
+     - None.
+   * - S7
+     - The test pinned the width and made breaking the settling rule a
+       requirement.
+     - low
+     - Withdrawn with S1.
+     - None.
+   * - S8
+     - The change also resized the generator's e and o drivers with no
+       clock run.
+     - low
+     - Withdrawn with S1; the drivers are as before.
+     - ``clk_gap`` in every sign-off run.
+
+The reviewer found sound the netlist writer, the role list and the sizes
+reader of the change, and one unit as the settling load of these switches.

@@ -78,9 +78,6 @@ so far; the SG13G2 figures are the sizing's.
    * - vref switch
      - NMOS 2.39/0.15 µm, 86.3 kΩ at worst
      - NMOS 2.185/0.13 µm, 70.3 kΩ at worst
-   * - Ch switches (hold)
-     - NMOS 0.84/0.15 µm (the settling rule alone gives 1.49 µm)
-     - NMOS 0.3/0.13 µm
    * - x switch
      - NMOS 0.63/0.15 µm, no dummy, channel charge 0.475 fF per volt (the
        settling rule alone gives 1.56 µm and 160 kΩ at worst)
@@ -168,11 +165,11 @@ subcell and nothing but the kit's devices. Every capacitor is a
    * - Ch to vref
      - hb, vref
      - e
-     - NMOS (hold), 0.84 µm (see Switches of Ch)
+     - NMOS (vref)
    * - Ch to x
      - hb, x
      - o
-     - NMOS (hold), 0.84 µm
+     - NMOS (vref)
    * - x
      - x, inn
      - e
@@ -583,8 +580,13 @@ second OTA at their levels. All runs are of 2026-12-25 on the schematic.
      - 221.18 / 221.35
      - 1.319
 
-The largest difference, 0.17 % in the −50 mV run at the crossing, is far
-inside the 5 % of the test. The two runs differ by a factor of 1.7 at
+The table's runs came before the OTA was sized for matching and before the
+reset gate. With both, at the crossing, the bench gave 222.54 and 147.61
+(mean 185.07) against 222.57 and 147.80 (mean 185.18) from the second OTA,
+0.13 % at most (the bench from ``signoff run signoff/nundrift_sky130.toml``
+and the second OTA by ``chord_gain`` at its levels, 2026-12-25); test_int_offset
+holds tt in every CI run. The largest difference of the table, 0.17 % in
+the −50 mV run at the crossing, is far inside the 5 % of the test. The two runs differ by a factor of 1.7 at
 the crossing, where the output of the +50 mV run sits near 1.0 V and that
 of the −50 mV run near 0.81 V (vref is 0.81 V), and the second OTA shows
 the same split at those levels.
@@ -651,11 +653,11 @@ a transmission gate and a lower OTA gain were not tried, since the
 smaller switch alone met the row at every corner and crossing.
 
 With the chosen switch the engine takes 0 to 10 % of the channel charge on
-the op-amp side and predicts γ/(k/A) from 1.07 to 1.16 (Cp 0.158, x side
-0.003, op-amp side 0 to -0.090 at A = 237, with 10 fF of wiring in Cp).
-That band does not hold the transistor figure at the fast corner (1.285,
-1.332 with the former OTA sizes),
-which grows with the switch's width (1.22 at 0.42 µm, 1.97 at 1.56 µm
+the op-amp side and predicted γ/(k/A) from 1.07 to 1.16 (Cp 0.158, x side
+0.003, op-amp side 0 to -0.090 at A = 237, with 10 fF of wiring in Cp);
+with the OTA sized for matching the band is 1.094 to 1.198 (Figures).
+That band does not hold the transistor figure at the fast corner (1.300,
+1.332 with the former OTA sizes), which grows with the switch's width (1.22 at 0.42 µm, 1.97 at 1.56 µm
 without a dummy), a dependence the settled-charge model lacks; there the
 engine is a guide and the bench decides. The first figure of that range,
 with none of the charge on the op-amp side, is the engine's prediction of
@@ -672,9 +674,11 @@ deck at reltol = 10⁻⁶: 1.0296 against 1.0289 at tt and 0.869 against
 tenth of k/A that the bench must resolve (runs of 2026-12-25 with the
 kit's corner libraries).
 
-Figures of the chosen design with the OTA sized for matching (OTA study,
-section Matching), from ``signoff sim signoff/nundrift_sky130.toml
-int_offset --schematic`` on 2026-12-25:
+Figures of the design with the OTA sized for matching (OTA study, section
+Matching), the gain across a vin step and the reset gate, from ``signoff
+sim signoff/nundrift_sky130.toml int_offset --schematic --samples 0`` for
+the corners and ``signoff run signoff/nundrift_sky130.toml`` for the
+samples, both of 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -683,17 +687,26 @@ int_offset --schematic`` on 2026-12-25:
      - γ/(k/A)
      - A of the integrator's op-amp
    * - tt
-     - 0.982
-     - 248.4
+     - 0.985
+     - 248.0
    * - slow
-     - 0.878
-     - 273.5
+     - 0.871
+     - 271.2
    * - fast
-     - 1.285
-     - 239.9
+     - 1.300
+     - 241.7
+   * - ss, 1.62 V, -40 °C (``offset_factor_cold``)
+     - 1.054
+     - 185.1
    * - tt, 20 mismatch samples
-     - 0.839 to 1.217, mean 1.00, sigma 0.11
-     - 186 to 353
+     - 0.837 to 1.235
+     - 186 to 345, the corner included
+   * - slow, 20 mismatch samples
+     - 0.772 to 0.993
+     - 208 to 366, the corner included
+   * - fast, 20 mismatch samples
+     - 0.959 to 1.822, 5 outside (see Switches of Ch)
+     - 182 to 339, the corner included
 
 With the former OTA sizes (``signoff run signoff/nundrift_sky130.toml`` of
 2026-12-25) the figures were 1.027, 0.915 and 1.332 at tt, slow and fast,
@@ -702,32 +715,30 @@ sample outside the window, 1.682, had the lowest op-amp gain (101) and
 the largest offset (about 80 mV), since the OTA's offset sigma was then
 about 37 mV, mostly from its 1/0.15 µm mirror. The OTA's offset sigma is
 now 4.1 mV over the same samples, its input capacitance 13.1 to 13.6 fF
-against 8.8 to 9.1 fF, and every sample lies in the window.
+against 8.8 to 9.1 fF, and every sample at tt and slow lies in the window.
+The fast samples do not follow the op-amp's gain or offset (Switches of
+Ch).
 
 Switches of Ch
 ~~~~~~~~~~~~~~
 
-With the OTA sized for matching, the offset ratio held over 20 samples at
-tt and slow but not at fast, where 5 of 20 samples lay over 1.5 (0.959 to
-1.822). The fast samples do not follow the op-amp's gain or offset. They
-follow the two switches of Ch's bottom plate (hb to vref in e, hb to x in
-o), which then had the vref switch's size, 2.39 µm. Their channel charge
-follows x, and so Vos, and what of it stays on hb reaches the op-amp input
-through Ch at full strength and counts A times against k/A, like the
-x switch's charge on the op-amp side. Its share moves with each sample's
-thresholds, and at fast the term is largest.
+With the OTA sized for matching, the offset ratio holds over 20 samples at
+tt and slow but not at fast, where 5 of 20 samples lie over 1.5 (0.959 to
+1.822). The fast samples follow neither the op-amp's gain nor its offset.
+They move with the two switches of Ch's bottom plate (hb to vref in e and
+hb to x in o, both at the vref switch's 2.39 µm): narrower switches lower
+the ratio at every corner and narrow its spread at fast. Narrowing only
+the switch from hb to x changes nothing (0.937 to 1.816, 5 outside), so
+the switch from hb to vref carries the effect, although both of its ends
+sit near vref. Its mechanism is not found.
 
-The sizing now gives these two switches a role of their own, ``hold``.
-The settling rule of the other switches, with Ch's one unit as the load,
-gives 1.49 µm. The width is set, like the x switch's, in kit minimum
-widths from the runs below: two, 0.84 µm, which breaks the rule by about
-1.8 times in resistance. The step row at the slow-cold crossing holds the
-switches there. Each row of the table is one ``signoff sim
+The attempts are in the table. Each row is one ``signoff sim
 signoff/nundrift_sky130.toml int_offset int_step --schematic`` on a copy
-of the committed schematic with the two widths changed, on 2026-12-25,
-with the OTA sized for matching (only the fast corner where a row says
-so). The x switch and Ch rows are other attempts on the same samples at
-fast, with the switches of Ch at 2.39 µm.
+of the committed schematic with the widths changed, on 2026-12-25, with
+the OTA sized for matching (only the fast corner where a row says so).
+The last column is the step error at ss, 1.62 V, -40 °C at the corner,
+and over 20 samples there where it was run
+(``--corner slow --at temp=-40 --samples 20``).
 
 .. list-table:: γ/(k/A) over 20 samples, least to greatest, and the slow-cold step error
    :header-rows: 1
@@ -737,12 +748,12 @@ fast, with the switches of Ch at 2.39 µm.
      - slow
      - fast
      - Step error at ss, 1.62 V, -40 °C
-   * - switches of Ch 2.39 µm (the vref size)
+   * - none, switches of Ch at 2.39 µm (the design)
      - 0.837 to 1.235
      - 0.772 to 0.993
      - 0.959 to 1.822, 5 outside
-     - 0.165 %
-   * - 1.49 µm (the settling rule)
+     - 0.165 %; 0.094 % to 0.964 % over 20 samples
+   * - 1.49 µm (the settling rule for one unit)
      - not run
      - not run
      - 0.910 to 1.660, 4 outside
@@ -752,11 +763,11 @@ fast, with the switches of Ch at 2.39 µm.
      - 0.698 to 0.901
      - 0.889 to 1.579, 3 outside
      - 0.171 %
-   * - 0.84 µm (chosen)
+   * - 0.84 µm
      - 0.678 to 0.980
      - 0.681 to 0.879
      - 0.848 to 1.444
-     - 0.153 %
+     - 0.153 %; 0.090 % to 42.5 % over 20 samples, 7 outside
    * - 0.6 µm
      - 0.645 to 0.937 in 22 runs (the samples, tt, and tt at -40 °C),
        2 outside
@@ -767,6 +778,11 @@ fast, with the switches of Ch at 2.39 µm.
      - not run
      - 0.648 to 1.725, 2 outside
      - 0.769 to 1.248
+     - not run
+   * - hb to x alone at 0.84 µm
+     - not run
+     - not run
+     - 0.937 to 1.816, 5 outside
      - not run
    * - x switch 0.42 µm
      - not run
@@ -784,13 +800,18 @@ fast, with the switches of Ch at 2.39 µm.
      - 0.883 to 2.165, 1 outside
      - not run
 
-A narrower switch of Ch lowers the ratio at every corner and narrows its
-spread at fast, so the window closes from below at tt and slow and from
-above at fast. At 0.84 µm every sample of the three corners lies inside,
-with 0.011 to spare at tt and 0.056 at fast. Below it the step error at the
-slow-cold crossing rises steeply (1.525 % at 0.6 µm), and one slow sample
-at 0.42 µm read 1.725. The engine's charge model has no term for these
-switches, so it predicts none of this (pending, with the engine's band).
+0.84 µm first looked right: every sample of the three corners lay inside,
+with 0.011 to spare at tt and 0.056 at fast, and the slow-cold corner run
+gave 0.153 %. Its review found that 7 of 20 samples at the slow-cold
+crossing then break the 1 % step limit (up to 42.5 %, in the run with vin
+under vref), where the design's 2.39 µm gives 0.964 % at worst. It also
+found that the margins would not survive the 10 fF of wiring that the
+sizing keeps on the op-amp input (about +0.085 at fast). The switches of
+Ch therefore keep the vref switch's size, and the fast samples stay a
+listed miss. The design's slow-cold step error over samples, 0.964 % in
+one sample, has no row (pending). A transmission gate for the switch from
+hb to vref and a larger Ch with the switches of Ch sized for it are not
+tried.
 
 Trim and calibration
 --------------------

@@ -69,10 +69,6 @@ def test_switch_kinds_and_phases():
     assert devices["xsxn"][1:4] == ["x", "pe", "inn"]
     assert "w=0.63 l=0.15 nf=1" in " ".join(devices["xsxn"])
     assert "xsxd" not in devices and "xsxp" not in devices
-    # Ch's bottom plate through two kit minimum widths, not the vref switch's size
-    assert devices["xshrn"][1:4] == ["hb", "pe", "vref"] and devices["xshxn"][1:4] == ["hb", "po", "x"]
-    assert "w=0.84 l=0.15 nf=1" in " ".join(devices["xshrn"]) and "w=0.84 l=0.15 nf=1" in " ".join(devices["xshxn"])
-    assert "w=2.39" in " ".join(devices["xsc3rn"])
     # the reset is a gate with its own inverter from rst
     assert devices["xsrstn"][1:5] == ["x", "rst", "vout", "vss"]
     assert devices["xsrstp"][1:5] == ["x", "rst_b", "vout", "vdd"]
@@ -91,8 +87,6 @@ def test_reset_gate_has_its_own_inverter():
 @pytest.mark.parametrize("old, new, message", [
     ("[switch.x]", "[unused_x]", "no \\[switch.x\\] table"),
     ("[switch.trim]", "[unused_trim]", "no \\[switch.trim\\] table"),
-    ("[switch.hold]", "[unused_hold]", "no \\[switch.hold\\] table"),
-    ('[switch.hold]\nkind = "n"', '[switch.hold]\nkind = "tg"', "switch hold must be of kind n"),
     ("unit_side_um = ", "unit_side_mm = ", "no integrator unit_side_um"),
     ("trim_bits_units = ", "trim_steps = ", "no integrator trim_bits_units"),
     ('[switch.x]\nkind = "n"', '[switch.x]\nkind = "tg"', "switch x must be of kind n"),

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import pytest
 
@@ -194,14 +193,3 @@ def test_bad_integrator_sizes(tmp_path, text, words):
 def test_missing_sizes_file(tmp_path):
     with pytest.raises(sizes.SizesError, match="no sizes file"):
         sizes.read_integrator(tmp_path / "none.toml")
-
-
-@pytest.mark.parametrize("kit, minimum", [("sky130", 0.42), ("sg13g2", 0.15)])
-def test_hold_switches_are_two_minimum_widths(kit, minimum):
-    root = Path(__file__).resolve().parents[1]
-    _, switches = sizes.read_integrator(root / "design" / kit / "sizes.toml")
-    hold = switches["hold"]
-    assert (hold["kind"], hold["w"], hold["nf"]) == ("n", pytest.approx(2 * minimum), 1)
-    # the settling rule alone would take more
-    assert hold["settling_w"] > hold["w"]
-    assert switches["vref"]["w"] > hold["w"]

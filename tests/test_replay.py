@@ -273,3 +273,11 @@ def test_command_line_errors(tmp_path):
         done = subprocess.run([sys.executable, "-m", "nundrift.replay", *arguments], cwd=ROOT, env=environment,
                               capture_output=True, text=True)
         assert done.returncode == 2 and message in done.stderr and not done.stdout
+
+
+def test_times_go_on_the_picosecond_grid():
+    points = [(0.0, 0.0), (1.0000004e-9, 0.1), (1.0000006e-9, 0.2), (2.4e-9, 0.3), (7.8125e-6, 0.0)]
+    assert replay.on_grid(points) == [(0.0, 0.0), (pytest.approx(1e-9, abs=1e-21), 0.1),
+                                      (pytest.approx(2.4e-9, abs=1e-21), 0.3), (7.8125e-6, 0.0)]
+    # the end of the period keeps its time, and a point just before it gives way
+    assert replay.on_grid([(0.0, 0.0), (7.8124998e-6, 0.5), (7.8125e-6, 0.0)]) == [(0.0, 0.0), (7.8125e-6, 0.0)]

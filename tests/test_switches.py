@@ -112,7 +112,6 @@ def test_sg13g2_switches_settle_and_report(sg13g2_sizes):
         assert switch.charge > 0
     assert found["signal"].load == pytest.approx(2 * UNITS["sg13g2"])
     assert found["x"].load == pytest.approx(UNITS["sg13g2"] + 30e-15)
-    assert found["hold"].kind == "n" and found["hold"].load == pytest.approx(UNITS["sg13g2"])
     assert found["x"].dummy_width == pytest.approx(found["x"].width / 2, abs=0.005)
     assert figures["x_cq_ff"] == pytest.approx(found["x"].charge * 1e15, abs=1e-3)
 

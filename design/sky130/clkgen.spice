@@ -201,11 +201,11 @@ xpeip pe_y pe_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 xpebn pe_b pe_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 xpebp pe_b pe_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 xpetn pe pe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-xpetp pe pe_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.93 l=0.15 nf=1
+xpetp pe pe_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.995 l=0.15 nf=1
 xpoin po_y po_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 xpoip po_y po_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 xpobn po_b po_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 xpobp po_b po_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 xpotn po po_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-xpotp po po_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.905 l=0.15 nf=1
+xpotp po po_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.97 l=0.15 nf=1
 .ends clkgen

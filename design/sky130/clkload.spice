@@ -5,5 +5,5 @@ cload_p1_b p1_b 0 23.14f
 cload_p1a p1a 0 3.125f
 cload_p2 p2 0 3.125f
 cload_p2a p2a 0 3.125f
-cload_pe pe 0 1.922f
-cload_po po 0 1.098f
+cload_pe pe 0 3.949f
+cload_po po 0 3.125f

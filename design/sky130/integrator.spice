@@ -9,8 +9,8 @@ xcc3_0 c3t vout sky130_fd_pr__cap_mim_m3_1 w=13.405 l=13.405
 xsc3rn c3t p1a vref vss sky130_fd_pr__nfet_01v8 w=2.39 l=0.15 nf=1
 xsc3xn c3t p2a x vss sky130_fd_pr__nfet_01v8 w=2.39 l=0.15 nf=1
 xcch_0 inn hb sky130_fd_pr__cap_mim_m3_1 w=13.405 l=13.405
-xshrn hb pe vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-xshxn hb po x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
+xshrn hb pe vref vss sky130_fd_pr__nfet_01v8 w=2.39 l=0.15 nf=1
+xshxn hb po x vss sky130_fd_pr__nfet_01v8 w=2.39 l=0.15 nf=1
 xsxn x pe inn vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1
 xcc2_0 x vout sky130_fd_pr__cap_mim_m3_1 w=13.405 l=13.405
 xcc2_1 x vout sky130_fd_pr__cap_mim_m3_1 w=13.405 l=13.405

@@ -193,8 +193,8 @@ def integrator_subckt(kit, table, switches):
 
     # holding capacitor, top plate on the op-amp input
     lines += units("cch", "inn", "hb", 1)
-    lines += switch_lines(kit, "shr", switches["hold"], "hb", "vref", "pe", "pe_b")
-    lines += switch_lines(kit, "shx", switches["hold"], "hb", "x", "po", "po_b")
+    lines += switch_lines(kit, "shr", switches["vref"], "hb", "vref", "pe", "pe_b")
+    lines += switch_lines(kit, "shx", switches["vref"], "hb", "x", "po", "po_b")
 
     # x to the op-amp input in e, and its antiphase dummy on the op-amp side where it has one
     x = switches["x"]

@@ -16,6 +16,10 @@ PHASES = ("p1", "p1_b", "p1a", "p1a_b", "p2", "p2_b", "p2a", "p2a_b", "pe", "pe_
 # largest error of the compressed waveforms, and largest difference between the two ends of the
 # recorded period
 TOLERANCE = 1e-4
+# The points of the twelve sources, from one record, fall within a fraction of a picosecond of
+# each other at the edges, and ngspice cut its step to 1e-20 s there on the SKY130 OTA sized for
+# matching at fast. Times go on a 1 ps grid, far under the edges of about 0.5 ns.
+TIME_GRID = 1e-12
 STEADY = 0.01
 SLOPES = ("rise_slope", "fall_slope")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -229,12 +233,27 @@ def compress(points, tolerance=TOLERANCE):
     return kept
 
 
+def on_grid(points, grid=TIME_GRID):
+    """The points with their times on the grid, the later of two that meet dropped; the last point
+    keeps its own time."""
+    snapped = []
+    for index, (time, value) in enumerate(points):
+        if index < len(points) - 1:
+            time = round(time / grid) * grid
+        if snapped and time - snapped[-1][0] < grid / 2:
+            if index < len(points) - 1:
+                continue
+            snapped.pop()
+        snapped.append((time, value))
+    return snapped
+
+
 def pwl_lines(rotated, tolerance=TOLERANCE):
     """PWL sources of the phases that repeat their period from time zero, and their points."""
     lines = []
     count = 0
     for name in PHASES:
-        points = compress(rotated[name], tolerance)
+        points = on_grid(compress(rotated[name], tolerance))
         count += len(points)
         pairs = [f"{time:.12g} {value:.6g}" for time, value in points]
         lines.append(f"v{name} {name} 0 pwl(")

@@ -489,12 +489,6 @@ X_SPLIT = (0.0, 0.1)
 # x switch width in kit minimum widths: at 1 the step error reached +5.3 % at ss, 1.62 V,
 # -40 C, and at 2 the offset ratio reached 1.44 at the fast corner
 X_WIDTH_MINIMA = 1.5
-# Switches of Ch's bottom plate in kit minimum widths. The channel charge that they leave on Ch
-# follows Vos and counts A times against k/A, and its mismatch spread the offset ratio over the
-# samples at the fast corner (up to 1.82 at the settling rule's 2.39 um, 1.58 at 1.195 um). At 2
-# every sample held at every corner and the slow-cold step error was 0.15 %, while at about 1.4
-# that step error reached 1.5 %.
-HOLD_WIDTH_MINIMA = 2.0
 
 
 def k_for(time_constant, fs):
@@ -693,10 +687,6 @@ def size_integrator(kit, folder, ota_figures, time_constant=TIME_CONSTANT, fs=PA
     # smallest gate.
     switch_table["x"] = {"kind": "n", "w": x_width, "w_pmos": 0.0, "nf": 1, "l": kit.L_MIN, "w_dummy": 0.0,
                          "settling_w": settled.width, "settling_ron_ohm": settled.ron}
-    hold = found["hold"]
-    hold_width = round(round(HOLD_WIDTH_MINIMA * kit.W_MIN / kit.GRID) * kit.GRID, 6)
-    switch_table["hold"] = {"kind": "n", "w": hold_width, "w_pmos": 0.0, "nf": 1, "l": kit.L_MIN, "w_dummy": 0.0,
-                            "settling_w": hold.width, "settling_ron_ohm": hold.ron}
     c2 = (trim["fixed"] + sum(trim["bits"])) * unit.capacitance
     switch_table["reset"] = switches.size_reset(kit, c2, Path(folder) / "reset", found["vref"].width, period=1 / fs)
     pmos = round(kit.W_MIN * switches.PMOS_RATIOS[kit.NAME] / kit.GRID) * kit.GRID

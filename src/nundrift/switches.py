@@ -36,7 +36,7 @@ ROUNDS = 8
 NEIGHBOURS = 3
 SPREAD = (-0.04, -0.015, 0.015, 0.04)
 
-ROLES = {"signal": ("tg",), "vref": ("n", "p", "tg"), "hold": ("n",), "x": ("n",)}
+ROLES = {"signal": ("tg",), "vref": ("n", "p", "tg"), "x": ("n",)}
 DEVICE_DATA = ("NAME", "NMOS", "PMOS", "CORNERS", "model_lines")
 
 
@@ -520,9 +520,8 @@ def size_switches(kit, unit_capacitance, folder, swing=None, signal_load=None, x
     spread = tuple(round(swing * (number / steps - 1), 9) for number in range(2 * steps + 1)) if steps else (0.0,)
     check_offsets(kit, spread, corners)
     grid = Grid(kit, length, minimum, pmos_ratio, finger_max)
-    # the switches of Ch's bottom plate carry Ch alone, and what they leave on it follows Vos
-    loads = {"signal": signal_load, "vref": signal_load, "hold": unit, "x": x_load}
-    offsets = {"signal": spread, "vref": (0.0,), "hold": (0.0,), "x": (0.0,)}
+    loads = {"signal": signal_load, "vref": signal_load, "x": x_load}
+    offsets = {"signal": spread, "vref": (0.0,), "x": (0.0,)}
 
     searches = [Search(role, kind, offsets[role], ron_limit(loads[role], time, share),
                        grid.ladder(kind, role, width_max))
