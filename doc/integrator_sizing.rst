@@ -428,6 +428,47 @@ slow --at temp=-40`` and the same for ``int_offset`` gave 0.076 % and
 1.255 on 2026-12-25 (the one-off runs above, with the NMOS reset, gave
 -0.053 % and 1.366). The two runs take about 21 and 17 core seconds.
 
+The crossings ran again once the OTA was sized for matching, with the reset
+gate and the gain across a vin step, on 2026-12-25: the slow-cold crossing
+as the two rows, ff, 1.62 V, 125 °C by ``signoff sim
+signoff/nundrift_sky130.toml int_step int_offset --schematic --corner fast
+--samples 0 --at vdd=1.62 --at temp=125``, and the crossings of passives
+against transistors from the run folders of the slow and fast corners of
+the same command without ``--corner``, with the res and cap parameter files
+of the deck's header swapped (``parameters_res_high`` and
+``parameters_cap_high`` for low at slow, and the reverse at fast), the
+offset deck run by ngspice and the step bench's post script run on the
+folder. The step errors are magnitudes, and the supply current is that of
+``supply_current``, the generator's included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step error
+     - Supply current
+     - γ/(k/A)
+   * - ss, 1.62 V, -40 °C (high R and C)
+     - 0.165 %
+     - 20.63 µA
+     - 1.054
+   * - ff, 1.62 V, 125 °C (low R and C)
+     - 0.054 %
+     - 25.74 µA
+     - 1.138
+   * - ss, 1.62 V, 125 °C, low R and C
+     - 0.003 %
+     - 22.61 µA
+     - 0.834
+   * - ff, 1.98 V, -40 °C, high R and C
+     - 0.024 %
+     - 23.05 µA
+     - 1.234
+
+Every crossing meets the step and offset limits at the corner. Over 20
+mismatch samples at ss, 1.62 V, -40 °C the step error reaches 0.964 %
+(review of the switches of Ch), which no row holds (pending).
+
 Settling of the x switch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
