@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from nundrift import ideal, kits, spice, transistor
+from nundrift import ideal, kits, sizes, spice, transistor
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = kits.load("sky130")
@@ -56,9 +56,11 @@ def test_step_error_sign_at_the_ota_gain(typical, tmp_path):
 
 
 def test_supply_against_the_ota_alone(typical):
-    # the OTA draws 20 uA at tt and the reference 2 uA, the switches' share is their leakage,
-    # and the clock generator adds about 0.2 uA
-    assert typical["supply_ua"] == pytest.approx(22.2, abs=0.2)
+    # the OTA bench's current at tt and the reference's 2 uA; the switches' share is their
+    # leakage, and the clock generator adds about 0.2 uA
+    _, data = sizes.load(ROOT / "design" / "sky130" / "sizes.toml")
+    ota = data["figures"]["supply_ua_tt"]
+    assert typical["supply_ua"] == pytest.approx(ota + 2.0 + 0.2, abs=0.2)
 
 
 def test_unknown_corner_fails():
