@@ -4,11 +4,12 @@ PYTHON ?= python3
 # one worker a core that this process may run on, which taskset and containers narrow
 JOBS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 
-# cells whose schematics each kit commits, the ideal phases of its integrator benches and the
-# gate loads of its clock bench
+# cells whose schematics each kit commits, the input levels of its integrator benches and the
+# gate loads of its clock bench; the ideal phases are the same on every kit and have one copy
 CELLS_sky130 = ota integrator clkgen
-CELLS_sg13g2 = ota
-VIEWS_sky130 = phases clkload
+CELLS_sg13g2 = ota integrator
+VIEWS_sky130 = bench clkload
+VIEWS_sg13g2 = bench
 
 # this tree's sources come first, ahead of an editable install made from another clone
 export PYTHONPATH := $(CURDIR)/src
@@ -33,6 +34,7 @@ build: $(INSTALLED)
 
 design: build
 	cp $(foreach cell,$(CELLS_$(KIT)) $(VIEWS_$(KIT)),build/$(KIT)/spice/$(cell).spice) design/$(KIT)/
+	cp build/$(KIT)/spice/phases.spice design/
 
 signoff: build
 	signoff run signoff/nundrift_$(KIT).toml; status=$$?; \

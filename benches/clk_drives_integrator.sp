@@ -1,12 +1,13 @@
 clk_drives_integrator: the clock generator from its reset into the integrator, phases of one steady period
 .param vref={vdd/2}
-.param vs=0.7
+* vs, the swing of vin about vref, is the kit's (its bench settings, which sign-off loads ahead
+* of the deck)
 
 * bin the fet models on the width of one finger
 .option wnflag=1
 
 * as tight as the step bench, into which the phases are replayed
-.options method=gear reltol=1e-5 chgtol=1e-18 vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-13
 
 * supplies and the rising step's input
 vdd vdd 0 {vdd}

@@ -1,14 +1,15 @@
 int_offset: offset factor of the integrator by two slopes, with the gain of its own op-amp
 .param vref={vdd/2}
-.param vos=0.05
-.param vstep=0.75
+* vos and the vin step vstep are the kit's (its bench settings, which sign-off and the project's
+* runs load ahead of the deck); polarity sets their sign, plus in the first run
+.param polarity=1
 
 * bin the fet models on the width of one finger
 .option wnflag=1
 
 * The offset slope is about 20 uV per period and must hold to a fraction of a microvolt, so
 * the charge is kept far tighter than ngspice's default chgtol of 10 fC.
-.options method=gear reltol=1e-5 chgtol=1e-18 vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-13
 
 * supplies; the reference current comes from its own source
 vdd vdd 0 {vdd}
@@ -17,12 +18,12 @@ vref_src ref_supply 0 {vdd}
 ibias ref_supply ibias 2u
 vvref vref 0 {vref}
 * vin steps in the gap before period 12, while no input switch is closed
-vvin vin 0 pwl(0 {vref} 93.748u {vref} 93.752u {vref+vstep})
-vvcm vcm 0 {vref+vos}
+vvin vin 0 pwl(0 {vref} 93.748u {vref} 93.752u {vref+polarity*vstep})
+vvcm vcm 0 {vref+polarity*vos}
 
 * ideal phases: 5 ns gaps, 1a and 2a 5 ns early, e and o two edges inside 1 and 2, so
 * that e rises 17 ns after 1a or 2a starts to fall
-.include $ROOT/design/sky130/phases.spice
+.include $ROOT/design/phases.spice
 
 * reset through the first period, trim at code 8
 vrst rst 0 pwl(0 {vdd} 7.8125u {vdd} 7.8135u 0)
@@ -45,6 +46,8 @@ set num_threads=1
 tran 2n 97.65u 0 10n
 meas tran rise_first find v(vout) at=31.241u
 meas tran rise_last find v(vout) at=93.741u
+meas tran vcm_plus find v(vcm) at=93.741u
+meas tran vref_plus find v(vref) at=93.741u
 let in_gap = v(vcm) - v(xint.inn)
 meas tran vin_held_plus find v(vin) at=93.738u
 meas tran vin_stepped_plus find v(vin) at=97.64425u
@@ -80,6 +83,8 @@ let in_drift_e_plus = (in_drift_e_plus + abs(gap_stepped_e_plus - gap_early_step
 let rise = (rise_last - rise_first)/8
 * results pass from one analysis to the next as variables
 set rise = $&rise
+let vos_plus = vcm_plus - vref_plus
+set vos_plus = $&vos_plus
 set vin_chord_plus = $&vin_chord_plus
 set out_chord_o_plus = $&out_chord_o_plus
 set in_chord_o_plus = $&in_chord_o_plus
@@ -90,12 +95,13 @@ set in_chord_e_plus = $&in_chord_e_plus
 set out_drift_e_plus = $&out_drift_e_plus
 set in_drift_e_plus = $&in_drift_e_plus
 
-alterparam vos=-0.05
-alterparam vstep=-0.75
+alterparam polarity=-1
 reset
 tran 2n 97.65u 0 10n
 meas tran fall_first find v(vout) at=31.241u
 meas tran fall_last find v(vout) at=93.741u
+meas tran vcm_minus find v(vcm) at=93.741u
+meas tran vref_minus find v(vref) at=93.741u
 let in_gap = v(vcm) - v(xint.inn)
 meas tran vin_held_minus find v(vin) at=93.738u
 meas tran vin_stepped_minus find v(vin) at=97.64425u
@@ -189,7 +195,8 @@ else
   let ota_gain = (gain_plus + gain_minus)/2
 end
 
-let gamma = ($rise - fall)/(2*0.05)
+* gamma: the slopes' difference over the difference of the two runs' vcm - vref
+let gamma = ($rise - fall)/($vos_plus - (vcm_minus - vref_minus))
 * k = 1/25
 let offset_ratio = gamma/(0.04/ota_gain)
 print gain_plus gain_minus ota_gain gamma offset_ratio

@@ -4,7 +4,7 @@ int_reset: charge left on C2 by one reset period, from either end of the output 
 
 * bin the fet models on the width of one finger
 .option wnflag=1
-.options method=gear reltol=1e-5 chgtol=1e-18 vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-13
 
 * supplies; the reference current comes from its own source
 vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ vvin vin 0 {vref}
 vvcm vcm 0 {vref}
 
 * ideal phases: 5 ns gaps, 1a and 2a 5 ns early, e and o two edges inside 1 and 2
-.include $ROOT/design/sky130/phases.spice
+.include $ROOT/design/phases.spice
 
 * reset through the first period, trim at code 8
 vrst rst 0 pwl(0 {vdd} 7.8125u {vdd} 7.8135u 0)

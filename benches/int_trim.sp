@@ -1,6 +1,8 @@
 int_trim: step response at code 8, the calibration's code from it, and the step error at that code
 .param vref={vdd/2}
-.param vs=0.7
+* vs, the swing of vin about vref, is the kit's (its bench settings, which sign-off and the
+* project's runs load ahead of the deck); polarity puts vin above vref, then below it
+.param polarity=1
 * the trim starts at code 8 (25 units of C2); the control script sets the calibrated code
 .param trim3=1 trim2=0 trim1=0 trim0=0
 
@@ -8,7 +10,7 @@ int_trim: step response at code 8, the calibration's code from it, and the step 
 .option wnflag=1
 
 * the step bench's solver settings: the slopes must hold to a microvolt
-.options method=gear reltol=1e-5 chgtol=1e-18 vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-13
 
 * supplies; the reference current comes from its own source
 vdd vdd 0 {vdd}
@@ -17,10 +19,10 @@ vref_src ref_supply 0 {vdd}
 ibias ref_supply ibias 2u
 vvref vref 0 {vref}
 vvcm vcm 0 {vref}
-vvin vin 0 {vref+vs}
+vvin vin 0 {vref+polarity*vs}
 
 * the step bench's ideal phases
-.include $ROOT/design/sky130/phases.spice
+.include $ROOT/design/phases.spice
 
 * reset through the first period; static trim bits
 vrst rst 0 pwl(0 {vdd} 7.8125u {vdd} 7.8135u 0)
@@ -38,19 +40,28 @@ set num_threads=1
 tran 2n 93.75u 0 10n
 meas tran rise_first find v(vout) at=31.241u
 meas tran rise_last find v(vout) at=93.741u
+meas tran vin_rise find v(vin) at=93.741u
+meas tran vref_rise find v(vref) at=93.741u
 let rise = (rise_last - rise_first)/8
+let swing_rise = vin_rise - vref_rise
 set rise = $&rise
-alterparam vs=-0.7
+set swing_rise = $&swing_rise
+alterparam polarity=-1
 reset
 tran 2n 93.75u 0 10n
 meas tran fall_first find v(vout) at=31.241u
 meas tran fall_last find v(vout) at=93.741u
+meas tran vin_fall find v(vin) at=93.741u
+meas tran vref_fall find v(vref) at=93.741u
 let fall = (fall_last - fall_first)/8
+* the difference of the two runs' vin - vref, the same at every code
+let swing = $swing_rise - (vin_fall - vref_fall)
+set swing = $&swing
 let code8_rise_slope = $rise
 let code8_fall_slope = fall
 
 * k = 1/25: ideal increment k^2/(1+k) a period and volt
-let increment = abs($rise - fall)/(2*0.7)
+let increment = abs($rise - fall)/swing
 let error = increment/(0.04*0.04/1.04) - 1
 let code8_error_pct = 100*error
 print code8_rise_slope code8_fall_slope code8_error_pct
@@ -107,20 +118,20 @@ alterparam trim0 = $bit0
 if trim_code eq 8
   let trimmed_increment = increment
 else
-  alterparam vs=0.7
+  alterparam polarity=1
   reset
   tran 2n 93.75u 0 10n
   meas tran trim_rise_first find v(vout) at=31.241u
   meas tran trim_rise_last find v(vout) at=93.741u
   let trim_rise = (trim_rise_last - trim_rise_first)/8
   set trim_rise = $&trim_rise
-  alterparam vs=-0.7
+  alterparam polarity=-1
   reset
   tran 2n 93.75u 0 10n
   meas tran trim_fall_first find v(vout) at=31.241u
   meas tran trim_fall_last find v(vout) at=93.741u
   let trim_fall = (trim_fall_last - trim_fall_first)/8
-  let trimmed_increment = abs($trim_rise - trim_fall)/(2*0.7)
+  let trimmed_increment = abs($trim_rise - trim_fall)/$swing
 end
 let trimmed_error_signed_pct = (trimmed_increment/(0.04*0.04/1.04) - 1)*100
 let trimmed_error_pct = abs(trimmed_error_signed_pct)

@@ -13,7 +13,7 @@ PLAN = calibrate.read_plan(ROOT / "design" / "sky130" / "sizes.toml")
 DRIFT = 1.0e-4
 
 
-def response(error, drift=DRIFT, swing=calibrate.SWING):
+def response(error, drift=DRIFT, swing=KIT.STEP_SWING):
     # an inverting integrator: +swing drives the output down
     increment = PLAN.ideal_increment() * (1 + error)
     return f"rise_slope = {-increment * swing + drift:.9e}\nfall_slope = {increment * swing + drift:.9e}\n"
@@ -27,7 +27,7 @@ def error_for_code(fractional):
 
 def pick(text):
     rise, fall = calibrate.read_response(text)
-    return calibrate.choose(calibrate.gain_error(rise, fall, PLAN), PLAN)
+    return calibrate.choose(calibrate.gain_error(rise, fall, PLAN, KIT.STEP_SWING), PLAN)
 
 
 def test_plan_of_the_design():
@@ -38,7 +38,7 @@ def test_plan_of_the_design():
 
 def test_error_read_back_from_the_slopes():
     rise, fall = calibrate.read_response(response(0.0123))
-    assert calibrate.gain_error(rise, fall, PLAN) == pytest.approx(0.0123, abs=1e-8)
+    assert calibrate.gain_error(rise, fall, PLAN, KIT.STEP_SWING) == pytest.approx(0.0123, abs=1e-8)
 
 
 @pytest.mark.parametrize("change, code", [(0.006, 3), (-0.005, 12), (0.002, 6), (-0.003, 10)])
@@ -96,7 +96,7 @@ def test_garbled_response_fails(text, message):
 @pytest.mark.parametrize("rise, fall", [(1.0e-3, 1.1e-3), (-1.0e-3, -1.1e-3), (0.0, 1.0e-3), (-1.0e-3, 0.0)])
 def test_slopes_that_are_no_step_response_fail(rise, fall):
     with pytest.raises(calibrate.CalibrationError, match="opposite senses"):
-        calibrate.gain_error(rise, fall, PLAN)
+        calibrate.gain_error(rise, fall, PLAN, KIT.STEP_SWING)
 
 
 def test_plan_without_centre_fails(tmp_path):

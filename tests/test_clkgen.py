@@ -44,8 +44,9 @@ def patched_copy(tmp_path, patch):
     environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
     subprocess.run([sys.executable, "-m", "nundrift.cli", "build", "--kit", "sky130", "--root", str(copy)],
                    check=True, capture_output=True, env=environment)
-    for name in ("clkgen", "phases", "clkload"):
+    for name in ("clkgen", "clkload"):
         shutil.copy(copy / "build" / "sky130" / "spice" / f"{name}.spice", copy / "design" / "sky130")
+    shutil.copy(copy / "build" / "sky130" / "spice" / "phases.spice", copy / "design")
     return copy
 
 
@@ -137,7 +138,7 @@ def pulse_edges(text):
 
 
 def test_ideal_phases_have_the_design_clock():
-    found = pulse_edges((DESIGN / "phases.spice").read_text())
+    found = pulse_edges((ROOT / "design" / "phases.spice").read_text())
     assert len(found) == 12
     for name, (rise, fall, repeat) in netlist.Clock().pulses().items():
         assert found[name][:2] == ("0", "{vdd}") and found[f"{name}_b"][:2] == ("{vdd}", "0")
@@ -252,7 +253,7 @@ def test_early_e_fails_the_e_order_part(tmp_path):
     assert timing.e_order_ns < 5
 
     # the same fault's ideal phases: e rises 2 ns before 1a or 2a starts to fall, 8 ns after o ends
-    found = pulse_edges((copy / "design" / "sky130" / "phases.spice").read_text())
+    found = pulse_edges((copy / "design" / "phases.spice").read_text())
     e_rise = found["pe"][2]
     assert e_rise == pytest.approx(found["p1a"][3] - 2e-9, abs=1e-12)
     assert e_rise - found["po"][3] - netlist.Clock().edge == pytest.approx(8e-9, abs=1e-12)

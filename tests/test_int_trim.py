@@ -25,7 +25,7 @@ def test_calibration_picks_the_sweeps_best_code(case, tmp_path):
     errors = calibrate.code_errors(outputs, tmp_path / "sweep")
 
     text = outputs[plan.centre]
-    choice = calibrate.choose(calibrate.gain_error(*calibrate.read_response(text), plan), plan)
+    choice = calibrate.choose(calibrate.gain_error(*calibrate.read_response(text), plan, KIT.STEP_SWING), plan)
     best = calibrate.best_code(errors)
     shown = ", ".join(f"{code}: {100 * error:+.4f} %" for code, error in errors.items())
     print(f"{case}: {choice.describe(plan)}; sweep {shown}")
@@ -83,7 +83,7 @@ def test_trim_bench_follows_the_routine(tmp_path):
     found = spice.run(deck, tmp_path / "trim", name="int_trim", timeout=1800, kit=KIT).figures(TRIM_FIGURES)
 
     plan = calibrate.read_plan(root / "design" / KIT.NAME / "sizes.toml")
-    error = calibrate.gain_error(found["code8_rise_slope"], found["code8_fall_slope"], plan)
+    error = calibrate.gain_error(found["code8_rise_slope"], found["code8_fall_slope"], plan, KIT.STEP_SWING)
     choice = calibrate.choose(error, plan)
     confirmed = calibrate.confirm(KIT, root, tmp_path / "confirm", choice.code)
     print(f"bench code {found['trim_code']:g}, {found['trimmed_error_signed_pct']:+.4f} %; "

@@ -134,10 +134,10 @@ def pulses_of(deck):
 def test_bench_has_the_ideal_clock(bench):
     # the benches take their phases from the generator's writer, and carry none of their own
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    assert ".include $ROOT/design/sky130/phases.spice" in text.splitlines()
+    assert ".include $ROOT/design/phases.spice" in text.splitlines()
     clock = netlist.Clock()
     assert not set(pulses_of(text)) & {net for name in clock.pulses() for net in (name, f"{name}_b")}
-    found = pulses_of((ROOT / "design" / "sky130" / "phases.spice").read_text())
+    found = pulses_of((ROOT / "design" / "phases.spice").read_text())
     for name, (rise, fall, repeat) in clock.pulses().items():
         for net in (name, f"{name}_b"):
             assert found[net] == pytest.approx((rise, fall, repeat), abs=1e-13), net
@@ -207,7 +207,8 @@ def test_offset_bench_reads_its_gain_before_the_phase_edges():
                 assert float(early.group(1)) * 1e-6 == pytest.approx(edge - 52e-9, abs=1e-13)
 
     # vin steps after 2 has opened and before 1 closes again, after the last slope read
-    step = re.search(r"^vvin vin 0 pwl\(0 \{vref\} (\S+)u \{vref\} (\S+)u \{vref\+vstep\}\)$", deck, re.MULTILINE)
+    step = re.search(r"^vvin vin 0 pwl\(0 \{vref\} (\S+)u \{vref\} (\S+)u \{vref\+polarity\*vstep\}\)$", deck,
+                     re.MULTILINE)
     assert step
     begin, done = (float(one) * 1e-6 for one in step.groups())
     assert last * period + pulses["p2"][1] + 1e-9 < begin < done < (last + 1) * period + pulses["p1"][0]

@@ -20,7 +20,7 @@ NS = 1e-9
 
 
 def decks(where, record=None):
-    return replay.decks(ROOT, where, MODELS, record or where / "clk_phases.txt")
+    return replay.decks(ROOT, where, MODELS, record or where / "clk_phases.txt", own=[replay_cases.settings(KIT)])
 
 
 # the step bench's own timing
@@ -28,7 +28,7 @@ def decks(where, record=None):
 def test_period_read_and_end_of_2o_come_from_the_step_bench():
     header = ["* run"]
     deck = run_folder.compose(ROOT, "int_step", header, ["/x/cells.spice"])
-    pulses = replay.ideal_pulses(ROOT / "design" / "sky130" / "phases.spice", 1.8)
+    pulses = replay.ideal_pulses(ROOT / "design" / "phases.spice", 1.8)
     assert replay.period_of(pulses) == pytest.approx(PERIOD, abs=1e-15)
     assert replay.read_instant(deck, PERIOD) == pytest.approx(PERIOD - 9 * NS, abs=1e-13)
     assert replay.ideal_end_of_2o(pulses, PERIOD) == pytest.approx(PERIOD - 6.5 * NS, abs=1e-13)
@@ -59,7 +59,7 @@ def test_numbers_with_suffixes():
 def test_replay_deck_from_the_run_folder(tmp_path):
     where = replay_cases.folder(tmp_path, KIT, lag=3 * NS)
     ideal, replayed, taken = decks(where)
-    header = run_folder.read_header(where, MODELS)
+    header = run_folder.read_header(where, MODELS, own=[replay_cases.settings(KIT)])
     assert ideal == run_folder.compose(ROOT, "int_step", header, [(where / "cells.spice").resolve()])
     assert "phases.spice" in ideal and "phases.spice" not in replayed
     lines = replayed.splitlines()
@@ -119,7 +119,7 @@ def test_cell_missing_from_the_run_folder_is_refused(tmp_path):
 
 def test_netlist_from_outside_the_run_folder_is_refused(tmp_path):
     where = replay_cases.folder(tmp_path, KIT)
-    header = run_folder.read_header(where, MODELS)
+    header = run_folder.read_header(where, MODELS, own=[replay_cases.settings(KIT)])
     ideal, replayed, _ = decks(where)
     for deck in (ideal, replayed):
         for outside in (replay_cases.HERE / "netlist.spice", ROOT / "design" / "sky130" / "integrator.spice"):

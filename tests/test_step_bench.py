@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,10 +14,12 @@ KIT = kits.load("sky130")
 CELLS = ("ota", "integrator", "clkgen")
 
 
-def signoff_folder(tmp_path, corner="tt", cells=CELLS, seed=""):
-    """A run folder as sign-off leaves it after benches/int_step_cells.sp."""
+def signoff_folder(tmp_path, corner="tt", cells=CELLS, seed="", root=ROOT):
+    """A run folder as sign-off leaves it after benches/int_step_cells.sp, run from `root`."""
     process, supply, temperature = KIT.CORNERS[corner]
-    header = [*KIT.model_lines(process), f".temp {temperature:g}", f".param vdd={supply:g}"]
+    # the configuration's [spice] include follows the supply, as in sign-off's run.sp
+    header = [*KIT.model_lines(process), f".temp {temperature:g}", f".param vdd={supply:g}",
+              f'.include "{step_bench.settings(KIT, root).resolve()}"']
     body = (ROOT / "benches" / "int_step_cells.sp").read_text().partition("\n")[2]
     (tmp_path / "run.sp").write_text("\n".join([f"* run at {corner}", *header, ".include cells.spice", body]))
     netlist = tmp_path / "cells.spice"
@@ -56,8 +59,15 @@ def test_missing_signoff_files(tmp_path):
         step_bench.signoff_decks(KIT, ROOT, {**environment, "SIGNOFF_DIR": ""})
     with pytest.raises(step_bench.StepBenchError, match="SIGNOFF_NETLIST .* is not the run folder's cells.spice"):
         step_bench.signoff_decks(KIT, ROOT, {**environment, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
-    with pytest.raises(step_bench.StepBenchError, match="no bench at"):
+    # the input levels of another project
+    with pytest.raises(step_bench.StepBenchError, match="bench.spice, which is not in the kit's model folder"):
         step_bench.signoff_decks(KIT, tmp_path, environment)
+    project = tmp_path / "project"
+    (project / "design" / "sky130").mkdir(parents=True)
+    shutil.copy(step_bench.settings(KIT, ROOT), project / "design" / "sky130")
+    (tmp_path / "run").mkdir()
+    with pytest.raises(step_bench.StepBenchError, match="no bench at"):
+        step_bench.signoff_decks(KIT, project, signoff_folder(tmp_path / "run", root=project))
     (tmp_path / "run.sp").unlink()
     with pytest.raises(step_bench.StepBenchError, match="no run.sp in the run folder"):
         step_bench.signoff_decks(KIT, ROOT, environment)

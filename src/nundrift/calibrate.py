@@ -8,7 +8,6 @@ from pathlib import Path
 
 from . import capacitors, sizes, sizing, spice, transistor
 
-SWING = 0.7
 RESPONSE_NAMES = ("rise_slope", "fall_slope")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -77,7 +76,7 @@ def read_response(text, where="the step response"):
     return found["rise_slope"], found["fall_slope"]
 
 
-def gain_error(rise, fall, plan, swing=SWING):
+def gain_error(rise, fall, plan, swing):
     """Relative error of the step increment against C1 C3/(C2 (C2 + C3)) at the centre code."""
     for name, value in (("rise", rise), ("fall", fall), ("swing", swing)):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
@@ -138,7 +137,8 @@ def calibrate(kit, root, folder, corner="tt", response=None):
             raise CalibrationError(f"no step response at {response}")
         text, where = response.read_text(errors="replace"), response
     rise, fall = read_response(text, where)
-    choice = choose(gain_error(rise, fall, plan), plan)
+    # the step bench swings vin by the kit's STEP_SWING either side of vref
+    choice = choose(gain_error(rise, fall, plan, kit.STEP_SWING), plan)
     confirmed = confirm(kit, root, folder / f"code{choice.code}_confirm", choice.code, corner)
     return plan, (rise, fall), choice, confirmed
 

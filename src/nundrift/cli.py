@@ -57,6 +57,9 @@ def size(kit, root):
         print(f"  not met: {line}")
 
 
+PHASES_COMMAND = "nundrift build, with any --kit (the ideal phases are the same on every kit)"
+
+
 def build(kit, root):
     named, found = sizes.read_ota(committed_sizes(root, kit))
     if named != kit.NAME:
@@ -70,11 +73,14 @@ def build(kit, root):
     folder = root / "build" / kit.NAME
     spice = netlist.write_ota(kit, found, folder / "spice" / "ota.spice", command)
     integrator = netlist.write_integrator(kit, table, switch_sizes, folder / "spice" / "integrator.spice", command)
+    settings = netlist.write_bench_settings(kit, folder / "spice" / "bench.spice", command)
+    # the ideal phases have the architecture's timing on every kit, and one committed copy
+    phases = clkgen.write_phases(folder / "spice" / "phases.spice", PHASES_COMMAND)
+    print(f"wrote {settings.relative_to(root)} and {phases.relative_to(root)}")
     if hasattr(kit, "CLOCK_DELAY"):
         clock = clkgen.write_clkgen(kit, integrator, folder / "spice" / "clkgen.spice", command)
-        phases = clkgen.write_phases(folder / "spice" / "phases.spice", command)
         loads = clkgen.write_loads(kit, integrator, folder / "spice" / "clkload.spice", command)
-        print(f"wrote {clock.relative_to(root)}, {phases.relative_to(root)} and {loads.relative_to(root)}")
+        print(f"wrote {clock.relative_to(root)} and {loads.relative_to(root)}")
     if not getattr(kit, "LAYOUT", False):
         print(f"wrote {spice.relative_to(root)} and {integrator.relative_to(root)}; "
               f"kit {kit.NAME} has no layout generator yet, so no GDS")
@@ -91,7 +97,7 @@ def calibrate(kit, root, corner, response, swept):
     folder = root / "build" / kit.NAME / "calibrate" / corner
     plan, (rise, fall), choice, confirmed = calibration.calibrate(kit, root, folder, corner, response)
     print(f"step response at code {plan.centre} ({corner}): slopes {1e3 * rise:+.6f} and {1e3 * fall:+.6f} mV "
-          f"a period at +-{calibration.SWING:g} V")
+          f"a period at +-{kit.STEP_SWING:g} V")
     print(choice.describe(plan))
     print(f"confirmed at code {choice.code}: step error {100 * confirmed:+.4f} %")
     if swept:

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import kits, run_folder, spice
+from . import kits, run_folder, spice, step_bench
 
 BENCH = "int_step"
 PHASES = ("p1", "p1_b", "p1a", "p1a_b", "p2", "p2_b", "p2a", "p2a_b", "pe", "pe_b", "po", "po_b")
@@ -282,9 +282,10 @@ def phase_include(deck, header, folder):
     return found[0]
 
 
-def decks(root, folder, models, record):
-    """The ideal-phase step deck and the replay, from the run folder, and what the replay took."""
-    header = run_folder.read_header(folder, models)
+def decks(root, folder, models, record, own=()):
+    """The ideal-phase step deck and the replay, from the run folder, and what the replay took;
+    `own` are the project's files that the header may load besides the kit's models."""
+    header = run_folder.read_header(folder, models, own)
     vdd = run_folder.supply(header, Path(folder) / run_folder.RUN)
     cells = (Path(folder) / run_folder.CELLS).resolve()
     ideal = run_folder.compose(root, BENCH, header, [cells])
@@ -350,7 +351,8 @@ def main(argv=None):
     try:
         kit = kits.load(args.kit)
         folder = run_folder.folder_from(os.environ)
-        ideal, replay, taken = decks(Path.cwd(), folder, kit.model_library().parent, Path(args.record))
+        ideal, replay, taken = decks(Path.cwd(), folder, kit.model_folder(), Path(args.record),
+                                     own=[step_bench.settings(kit, Path.cwd())])
         figures = run(ideal, replay, folder)
     except (kits.UnknownKit, FileNotFoundError, run_folder.RunFolderError, ReplayError,
             spice.SpiceError) as error:

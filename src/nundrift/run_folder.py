@@ -45,9 +45,10 @@ def include_path(line, folder):
     return path if path.is_absolute() else Path(folder) / path
 
 
-def read_header(folder, models):
+def read_header(folder, models, own=()):
     """The lines of run.sp between its first line and `.include cells.spice`; every file they
-    load must lie in the kit's model folder `models`."""
+    load must lie in the kit's model folder `models` or be one of the project's files `own` (the
+    configuration's [spice] include)."""
     path = Path(folder) / RUN
     if not path.is_file():
         raise RunFolderError(f"no {RUN} in the run folder {folder}")
@@ -59,12 +60,14 @@ def read_header(folder, models):
     header = lines[1:marks[0]]
 
     loaded = [include_path(line, folder) for line in header if INCLUDE.match(line)]
-    if not loaded:
-        raise RunFolderError(f"the header of {path} loads no model file")
     models = Path(models).resolve()
+    own = {Path(one).resolve() for one in own}
+    if not any(models in one.resolve().parents for one in loaded):
+        raise RunFolderError(f"the header of {path} loads no model file")
     for one in loaded:
-        if models not in one.resolve().parents:
-            raise RunFolderError(f"the header of {path} loads {one}, which is not in the kit's model folder {models}")
+        if models not in one.resolve().parents and one.resolve() not in own:
+            raise RunFolderError(f"the header of {path} loads {one}, which is not in the kit's model folder {models}"
+                                 f"{' or one of ' + ', '.join(sorted(map(str, own))) if own else ''}")
     supply(header, path)
     return header
 

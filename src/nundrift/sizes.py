@@ -108,7 +108,7 @@ def read_integrator(path):
     return table, switches
 
 
-SWITCH_ROLES = {"signal": ("tg",), "vref": ("n", "tg"), "x": ("n",), "reset": ("n", "tg"), "trim": ("tg",)}
+SWITCH_ROLES = {"signal": ("tg",), "vref": ("n", "tg"), "x": ("n", "tg"), "reset": ("n", "tg"), "trim": ("tg",)}
 
 
 @dataclass(frozen=True)

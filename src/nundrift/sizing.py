@@ -633,7 +633,12 @@ def size_integrator(kit, folder, ota_figures, time_constant=TIME_CONSTANT, fs=PA
     # the x switch, whose channel charge scales from the settled size
     settled = found["x"]
     x_width = round(round(X_WIDTH_MINIMA * kit.W_MIN / kit.GRID) * kit.GRID, 6)
-    x_channel = settled.charge * x_width / settled.width
+    x_kind = getattr(kit, "X_SWITCH_KIND", "n")
+    if x_kind not in ("n", "tg"):
+        raise SizingError(f"kit '{kit.NAME}' gives the x switch as '{x_kind}', and it must be 'n' or 'tg'")
+    x_pmos = x_width if x_kind == "tg" else 0.0
+    # a gate's two channels both count, as if their charges did not cancel
+    x_channel = settled.charge * (x_width + x_pmos) / settled.width
     offset = offset_limits(k, unit.capacitance, ota["cp"], x_channel, ota["gain_max"], split=X_SPLIT, dummy=False)
 
     result = {
@@ -685,7 +690,7 @@ def size_integrator(kit, folder, ota_figures, time_constant=TIME_CONSTANT, fs=PA
 
     # The trim switches are static and in series with at most a quarter unit, so they are the
     # smallest gate.
-    switch_table["x"] = {"kind": "n", "w": x_width, "w_pmos": 0.0, "nf": 1, "l": kit.L_MIN, "w_dummy": 0.0,
+    switch_table["x"] = {"kind": x_kind, "w": x_width, "w_pmos": x_pmos, "nf": 1, "l": kit.L_MIN, "w_dummy": 0.0,
                          "settling_w": settled.width, "settling_ron_ohm": settled.ron}
     c2 = (trim["fixed"] + sum(trim["bits"])) * unit.capacitance
     switch_table["reset"] = switches.size_reset(kit, c2, Path(folder) / "reset", found["vref"].width, period=1 / fs)

@@ -24,7 +24,9 @@ def run(step_deck, clock_deck, folder, timeout=1800, spiceinit=True, kit=None):
     current as the sum of the two."""
     step = spice.run(step_deck, Path(folder) / STEP, name=STEP, timeout=timeout, spiceinit=spiceinit,
                      kit=kit)
-    lines = [line.strip() for line in step.stdout.splitlines() if spice.FIGURE.match(line)]
+    # the step deck's own supply_ua is the integrator's alone; the sum below takes its place
+    lines = [line.strip() for line in step.stdout.splitlines()
+             if spice.FIGURE.match(line) and spice.FIGURE.match(line).group(1) != "supply_ua"]
     if clock_deck is None:
         return lines, step.figures(["step_error_pct"])
     clock = spice.run(clock_deck, Path(folder) / CLOCK, name=CLOCK, timeout=timeout, spiceinit=spiceinit,
@@ -35,12 +37,17 @@ def run(step_deck, clock_deck, folder, timeout=1800, spiceinit=True, kit=None):
     return lines, parts
 
 
+def settings(kit, root):
+    """The kit's input levels, which the configuration's [spice] include puts in every run."""
+    return Path(root) / "design" / kit.NAME / "bench.spice"
+
+
 def signoff_decks(kit, root, environment):
     """Both decks from the run folder's header and cells; no generator run in a mismatch sample
     (SIGNOFF_SEED set), since the supply row holds the corners only."""
     try:
         folder = run_folder.folder_from(environment)
-        header = run_folder.read_header(folder, kit.model_library().parent)
+        header = run_folder.read_header(folder, kit.model_folder(), own=[settings(kit, root)])
         cells = (folder / run_folder.CELLS).resolve()
         step_deck = run_folder.compose(root, STEP, header, [cells])
         run_folder.check_cells(step_deck, header, folder)

@@ -81,6 +81,11 @@ def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=No
         body = body.replace("\n.control\n", "\n".join(("", *extra, ".control", *control, "")), 1)
 
     lines = [title, *kit.model_lines(process), f".temp {temperature:g}", f".param vdd={supply:g}"]
+    # the kit's bench settings, which sign-off loads through the configuration's [spice] include
+    settings = Path(root) / "design" / kit.NAME / "bench.spice"
+    if not settings.is_file():
+        raise BenchError(f"no bench settings of kit '{kit.NAME}' at {settings}")
+    lines.append(f".include {settings.resolve()}")
     for cell in cells:
         netlist = Path(root) / "design" / kit.NAME / f"{cell}.spice"
         if not netlist.is_file():

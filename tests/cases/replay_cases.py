@@ -8,11 +8,18 @@ import clock_waves
 from nundrift import netlist
 
 HERE = Path(__file__).resolve().parent / "replay"
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def settings(kit):
+    return (ROOT / "design" / kit.NAME / "bench.spice").resolve()
 
 
 def run_sp(kit, body=(".option wnflag=1",), header=None, vdd=1.8):
+    # sign-off puts the configuration's [spice] include after the supply
     lines = ["* run at tt, 1.8 V, 27 C", *(kit.model_lines("tt") if header is None else header),
-             ".option seed=1", ".temp 27", f".param vdd={vdd:g}", ".include cells.spice", *body, ".end"]
+             ".option seed=1", ".temp 27", f".param vdd={vdd:g}", f'.include "{settings(kit)}"',
+             ".include cells.spice", *body, ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -17,6 +17,17 @@ CORNERS = {
 # capacitor corner that signoff pairs with each process
 CAP_CORNERS = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
+# input levels of the integrator benches, with the margins of SKY130's at the low supply: the
+# step bench's swing keeps vin 0.11 V inside the rails at 1.08 V, and the offset bench's vin
+# step 0.09 V
+STEP_SWING = 0.43
+GAIN_STEP = 0.45
+OFFSET_VOS = 0.05
+# The PSP models leave up to 16 uV a period of error in the output's slope at reltol = 1e-5,
+# frozen into the charge of the floating op-amp input at the end of e; 1e-6 holds the offset
+# ratio within 0.004 of runs at 5e-7 and 3e-7.
+BENCH_RELTOL = 1e-6
+
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 MIM = "cap_cmim"
@@ -100,6 +111,10 @@ OP_COLUMNS = {"id": "ids"}
 # Some candidates of the sizing ring under trapezoidal integration with the PSP models, and
 # their step transient then takes minutes at the slow corner; gear takes seconds.
 SIZING_OPTIONS = (".options method=gear",)
+
+# The x switch is a gate of two devices of 1.5 times the minimum width. An NMOS alone conducts
+# too little at mid-rail of 1.2 V, and its offset factor reached 1.60 at slow and 1.64 at fast.
+X_SWITCH_KIND = "tg"
 
 # OTA sizing: the folded cascode at 1.2 V leaves about 0.2 V across each source and mirror
 OTA_SIZING = True

@@ -16,6 +16,13 @@ CORNERS = {
     "fast": ("ff", 1.98, -40),
 }
 
+# input levels of the integrator benches: the step bench's swing about vref keeps vin 0.11 V
+# inside the rails at 1.62 V; the offset bench's vin step moves the output by about k times it
+STEP_SWING = 0.7
+GAIN_STEP = 0.75
+OFFSET_VOS = 0.05
+BENCH_RELTOL = 1e-5
+
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -60,6 +67,10 @@ def model_library():
     if not path.is_file():
         raise FileNotFoundError(f"no model library at {path}")
     return path
+
+
+def model_folder():
+    return model_library().parent
 
 
 def model_lines(process):

@@ -1,4 +1,4 @@
-* written by: nundrift build --kit sky130
+* written by: nundrift build, with any --kit (the ideal phases are the same on every kit)
 * ideal phases of the integrator benches, with the clock generator's gaps
 vp1 p1 0 pulse(0 {vdd} 5n 1n 1n 3895.25n 7812.5n)
 vp1_b p1_b 0 pulse({vdd} 0 5n 1n 1n 3895.25n 7812.5n)
