@@ -71,8 +71,15 @@ let fall_slope = fall
 print rise_slope fall_slope
 
 * k = 1/25: ideal increment k^2/(1+k) per period and volt
-* the slopes' difference over the difference of the two runs' vin - vref
-let increment = abs($rise - fall)/($swing_rise - (vin_fall - vref_fall))
+* the slopes' difference over the difference of the two runs' vin - vref; the integrator inverts,
+* so the output must fall faster in the run with vin over vref, and a reversed response voids
+* the run through a measure outside it
+let increment = (fall - $rise)/($swing_rise - (vin_fall - vref_fall))
+if increment le 0
+  echo "Error: int_step: the output did not move against vin (slopes $rise and $&fall V a period)"
+  meas tran increment_void find v(vout) at=1
+  let increment = increment_void
+end
 let step_error_signed_pct = (increment/(0.04*0.04/1.04) - 1)*100
 let step_error_pct = abs(step_error_signed_pct)
 print increment step_error_signed_pct step_error_pct
