@@ -143,13 +143,16 @@ def test_two_processes_at_once_make_one_run(tmp_path, counted, monkeypatch):
     assert (tmp_path / "a" / "deck.out").read_text() == (tmp_path / "b" / "deck.out").read_text()
 
 
-def test_fixture_decks_are_the_same_in_every_worker(tmp_path, monkeypatch):
+# sky130's step runs run the clock generator's deck as well
+@pytest.mark.parametrize("kit_name, runs", [("sky130", 5), ("sg13g2", 3)])
+def test_fixture_decks_are_the_same_in_every_worker(kit_name, runs, tmp_path, monkeypatch):
     # the integrator tests' module fixtures run once a session only if no worker's run folder
     # shows in the deck text
     root = Path(__file__).resolve().parents[1]
-    kit = kits.load("sky130")
+    kit = kits.load(kit_name)
     output = "".join(f"{name} = 1\n" for name in ("ota_gain", "increment", "step_error_signed_pct", "integrator_ua",
-                                                   "clkgen_ua", "gamma", "offset_ratio", *transistor.GAIN_POINTS))
+                                                   "clkgen_ua", "supply_ua", "gamma", "offset_ratio",
+                                                   *transistor.GAIN_POINTS))
     decks = []
 
     def run(deck, folder, **options):
@@ -161,5 +164,5 @@ def test_fixture_decks_are_the_same_in_every_worker(tmp_path, monkeypatch):
         transistor.step_run(kit, root, tmp_path / worker / "int_step")
         transistor.step_run(kit, root, tmp_path / worker / "int_step_loaded", extra=("rload vout vref 1meg",))
         transistor.offset_run(kit, root, tmp_path / worker / "int_offset")
-    assert len(decks) == 10 and decks[:5] == decks[5:]
+    assert len(decks) == 2 * runs and decks[:runs] == decks[runs:]
     assert not any(str(tmp_path) in deck for deck, _ in decks)

@@ -95,9 +95,14 @@ def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=No
 
 
 def step_run(kit, root, folder, corner="tt", options=None, extra=(), timeout=900):
-    """Figures of the step bench on the committed schematic, with the op-amp gain of the same run."""
+    """Figures of the step bench on the committed schematic, with the op-amp gain of the same run.
+    The supply is that of the integrator and the clock generator, as in sign-off, or the
+    integrator's alone on a kit without a generator."""
     deck = bench_deck(kit, root, "int_step", corner, options=options, extra=(*GAIN_LINES, *extra),
                       control=GAIN_CONTROL)
+    if not hasattr(kit, "CLOCK_DELAY"):
+        step = spice.run(deck, Path(folder) / step_bench.STEP, name=step_bench.STEP, timeout=timeout, kit=kit)
+        return step.figures(STEP_FIGURES)
     clock = bench_deck(kit, root, "clk_supply", corner, cells=("clkgen",))
     lines, _ = step_bench.run(deck, clock, Path(folder), timeout=timeout, kit=kit)
     return spice.parse_figures("\n".join(lines), STEP_FIGURES, folder)
