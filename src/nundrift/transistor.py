@@ -140,7 +140,9 @@ def offset_run(kit, root, folder, corner="tt", options=None, timeout=900):
 # A second OTA in the OTA bench's deck, its non-inverting input at a given common mode and its
 # output held at a given level by a servo at its inverting input. The servo acts through an
 # inductor that is open from far below 1 Hz, so that the bench's own AC and transient runs see
-# the OTA open-loop at its last operating point.
+# the OTA open-loop at its last operating point. The servo's drive is limited to 1 V about the
+# common mode: unlimited, it let the SG13G2 OTA's operating point settle with its output at
+# ground and its inverting input 600 V below it.
 CHORD_LINES = (
     "vcvdd cvdd 0 {vdd}",
     "vcref_src cref_supply 0 {vdd}",
@@ -148,7 +150,7 @@ CHORD_LINES = (
     "vccm ccm 0 {vdd/2}",
     "vclevel clevel 0 {vdd/2}",
     "xchord ccm cinn cout cbias cvdd vss ota",
-    "ecservo cservo ccm cout clevel 1000",
+    "bcservo cservo ccm v=tanh(1000*(v(cout)-v(clevel)))",
     "lcservo cservo cinn 1e15",
     "ccinn cinn 0 1u",
     "ccl cout 0 1p",
