@@ -20,12 +20,15 @@ def typical(typical_folder):
     return transistor.offset_run(KIT, ROOT, typical_folder)
 
 
-def test_offset_ratio_against_the_engine_and_the_ideal_bench(typical, tmp_path):
+def offset_predictions(gain, folder, kit=KIT, unit_ff=UNIT_FF, cp_ff=8.8):
     # at the gain the run measures, with the OTA's Cp at inn and none of the x switch's charge
     # on the op-amp side, as the offset bench found for the x switch without a dummy
-    case = ideal.Case("compensated", 1 / 25, typical["ota_gain"], cp=8.8 / UNIT_FF)
-    engine = ideal.engine(case)[1]
-    bench = ideal.offset_bench(case, tmp_path / "ideal")
+    case = ideal.Case("compensated", 1 / 25, gain, cp=cp_ff / unit_ff)
+    return ideal.engine(case)[1], ideal.offset_bench(case, folder, offset=kit.OFFSET_VOS)
+
+
+def test_offset_ratio_against_the_engine_and_the_ideal_bench(typical, tmp_path):
+    engine, bench = offset_predictions(typical["ota_gain"], tmp_path / "ideal")
     print(f"A {typical['ota_gain']:.1f}: transistor {typical['offset_ratio']:.4f}, engine {engine:.4f}, "
           f"ideal bench {bench:.4f}")
     assert typical["offset_ratio"] == pytest.approx(engine, rel=0.25)
@@ -37,20 +40,24 @@ def test_gain_at_the_offset_common_mode(typical):
     assert 150 < typical["ota_gain"] < 330
 
 
-def test_gain_against_a_second_op_amp(typical, typical_folder, tmp_path):
+def against_a_second_op_amp(kit, run, run_folder, folder):
     # a second OTA held at the bench's two output levels of each run, at that run's common mode;
     # at tt both runs take their gain from the ends of o
-    assert "the gain comes from the ends of e" not in (typical_folder / "int_offset.out").read_text()
-    vref = KIT.CORNERS["tt"][1] / 2
-    chords = {"second_plus": (vref + 0.05, typical["out_held_o_plus"], typical["out_stepped_o_plus"]),
-              "second_minus": (vref - 0.05, typical["out_held_o_minus"], typical["out_stepped_o_minus"])}
-    second = transistor.chord_gain(KIT, ROOT, tmp_path, chords)
+    assert "the gain comes from the ends of e" not in (run_folder / "int_offset.out").read_text()
+    vref = kit.CORNERS["tt"][1] / 2
+    chords = {"second_plus": (vref + kit.OFFSET_VOS, run["out_held_o_plus"], run["out_stepped_o_plus"]),
+              "second_minus": (vref - kit.OFFSET_VOS, run["out_held_o_minus"], run["out_stepped_o_minus"])}
+    second = transistor.chord_gain(kit, ROOT, folder, chords)
     mean = (second["second_plus"] + second["second_minus"]) / 2
-    print(f"own op-amp {typical['gain_plus']:.2f}, {typical['gain_minus']:.2f}, mean {typical['ota_gain']:.2f}; "
+    print(f"own op-amp {run['gain_plus']:.2f}, {run['gain_minus']:.2f}, mean {run['ota_gain']:.2f}; "
           f"second op-amp {second['second_plus']:.2f}, {second['second_minus']:.2f}, mean {mean:.2f}")
-    assert typical["gain_plus"] == pytest.approx(second["second_plus"], rel=0.05)
-    assert typical["gain_minus"] == pytest.approx(second["second_minus"], rel=0.05)
-    assert typical["ota_gain"] == pytest.approx(mean, rel=0.05)
+    assert run["gain_plus"] == pytest.approx(second["second_plus"], rel=0.05)
+    assert run["gain_minus"] == pytest.approx(second["second_minus"], rel=0.05)
+    assert run["ota_gain"] == pytest.approx(mean, rel=0.05)
+
+
+def test_gain_against_a_second_op_amp(typical, typical_folder, tmp_path):
+    against_a_second_op_amp(KIT, typical, typical_folder, tmp_path)
 
 
 @pytest.mark.parametrize("chords, message", [

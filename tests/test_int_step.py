@@ -29,10 +29,11 @@ def loaded(tmp_path_factory):
 WINDOW = (2, 10)
 
 
-def predictions(gain, folder):
-    # the engine and the ideal bench at the gain that the same run measures, with the OTA's Cp at inn
-    case = ideal.Case("compensated", 1 / 25, gain, cp=8.8 / UNIT_FF)
-    return ideal.engine(case, WINDOW)[0], ideal.step_bench(case, folder, swing=0.7, window=WINDOW)
+def predictions(gain, folder, kit=KIT, unit_ff=UNIT_FF, cp_ff=8.8):
+    # the engine and the ideal bench at the gain that the same run measures, with the OTA's Cp at
+    # inn and the kit's swing
+    case = ideal.Case("compensated", 1 / 25, gain, cp=cp_ff / unit_ff)
+    return ideal.engine(case, WINDOW)[0], ideal.step_bench(case, folder, swing=kit.STEP_SWING, window=WINDOW)
 
 
 def test_loaded_step_error_against_the_engine_and_the_ideal_bench(loaded, tmp_path):
@@ -63,6 +64,29 @@ def test_supply_against_the_ota_alone(typical):
     assert typical["supply_ua"] == pytest.approx(ota + 2.0 + 0.2, abs=0.2)
 
 
+def fake_runs(monkeypatch, outputs):
+    """Deck runs that print the given lines of each deck, by name; the names in the order run."""
+    names = []
+
+    def run(deck, folder, name="deck", **options):
+        names.append(name)
+        return spice.Result(folder, outputs[name], "")
+
+    monkeypatch.setattr(spice, "run", run)
+    return names
+
+
+STEP_OUTPUT = "ota_gain = 224\nincrement = 0.00153\nstep_error_signed_pct = -0.04\nintegrator_ua = 24.4\n" \
+    "supply_ua = 24.4\n"
+
+
+def test_step_run_adds_the_clock_generator(tmp_path, monkeypatch):
+    names = fake_runs(monkeypatch, {"int_step": STEP_OUTPUT, "clk_supply": "clkgen_ua = 0.25\n"})
+    found = transistor.step_run(KIT, ROOT, tmp_path)
+    assert names == ["int_step", "clk_supply"]
+    assert found["supply_ua"] == pytest.approx(24.65)
+
+
 def test_unknown_corner_fails():
     with pytest.raises(transistor.BenchError, match="nokit_corner"):
         transistor.bench_deck(KIT, ROOT, "int_step", "nokit_corner")
@@ -73,9 +97,18 @@ def test_missing_bench_fails(tmp_path):
         transistor.bench_deck(KIT, tmp_path, "int_step", "tt")
 
 
+def test_missing_bench_settings_fail(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "int_step.sp").write_text((ROOT / "benches" / "int_step.sp").read_text())
+    with pytest.raises(transistor.BenchError, match="no bench settings of kit 'sky130'"):
+        transistor.bench_deck(KIT, tmp_path, "int_step", "tt")
+
+
 def test_missing_schematic_fails(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "int_step.sp").write_text((ROOT / "benches" / "int_step.sp").read_text())
+    (tmp_path / "design" / "sky130").mkdir(parents=True)
+    (tmp_path / "design" / "sky130" / "bench.spice").write_text((ROOT / "design" / "sky130" / "bench.spice").read_text())
     with pytest.raises(transistor.BenchError, match="no schematic of ota"):
         transistor.bench_deck(KIT, tmp_path, "int_step", "tt")
 
