@@ -95,9 +95,14 @@ def bench_deck(kit, root, bench, corner, cells=("ota", "integrator"), options=No
 
 
 def step_run(kit, root, folder, corner="tt", options=None, extra=(), timeout=900):
-    """Figures of the step bench on the committed schematic, with the op-amp gain of the same run."""
+    """Figures of the step bench on the committed schematic, with the op-amp gain of the same run.
+    The supply is that of the integrator and the clock generator, as in sign-off, or the
+    integrator's alone on a kit without a generator."""
     deck = bench_deck(kit, root, "int_step", corner, options=options, extra=(*GAIN_LINES, *extra),
                       control=GAIN_CONTROL)
+    if not hasattr(kit, "CLOCK_DELAY"):
+        step = spice.run(deck, Path(folder) / step_bench.STEP, name=step_bench.STEP, timeout=timeout, kit=kit)
+        return step.figures(STEP_FIGURES)
     clock = bench_deck(kit, root, "clk_supply", corner, cells=("clkgen",))
     lines, _ = step_bench.run(deck, clock, Path(folder), timeout=timeout, kit=kit)
     return spice.parse_figures("\n".join(lines), STEP_FIGURES, folder)
@@ -135,7 +140,9 @@ def offset_run(kit, root, folder, corner="tt", options=None, timeout=900):
 # A second OTA in the OTA bench's deck, its non-inverting input at a given common mode and its
 # output held at a given level by a servo at its inverting input. The servo acts through an
 # inductor that is open from far below 1 Hz, so that the bench's own AC and transient runs see
-# the OTA open-loop at its last operating point.
+# the OTA open-loop at its last operating point. The servo's drive is limited to 1 V about the
+# common mode: unlimited, it let the SG13G2 OTA's operating point settle with its output at
+# ground and its inverting input 600 V below it.
 CHORD_LINES = (
     "vcvdd cvdd 0 {vdd}",
     "vcref_src cref_supply 0 {vdd}",
@@ -143,7 +150,7 @@ CHORD_LINES = (
     "vccm ccm 0 {vdd/2}",
     "vclevel clevel 0 {vdd/2}",
     "xchord ccm cinn cout cbias cvdd vss ota",
-    "ecservo cservo ccm cout clevel 1000",
+    "bcservo cservo ccm v=tanh(1000*(v(cout)-v(clevel)))",
     "lcservo cservo cinn 1e15",
     "ccinn cinn 0 1u",
     "ccl cout 0 1p",
