@@ -34,6 +34,11 @@ BENCHES = {
     "int_step": ("step_error_signed_pct", "supply_ua"),
     "int_offset": ("offset_ratio", "ota_gain"),
 }
+# further figures of each run, kept in the record
+DETAILS = {
+    "int_step": ("rise_slope", "fall_slope", "increment"),
+    "int_offset": ("gain_plus", "gain_minus", "gamma"),
+}
 
 # limit rows of the specification and the figure each holds
 LIMIT_ROWS = {
@@ -83,6 +88,7 @@ class Run:
     figures: dict = field(default_factory=dict)
     error: str = ""
     header: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
     core_seconds: float = 0.0
     wall_seconds: float = 0.0
 
@@ -165,7 +171,8 @@ def simulate(crossing, bench):
         deck = crossing_deck(crossing, bench)
         run.header = header_lines(deck)
         result = spice.run(deck, folder, name=bench, timeout=TIMEOUT, kit=KIT)
-        run.figures = result.figures(BENCHES[bench])
+        run.notes = [line.strip() for line in result.stdout.splitlines() if line.startswith(f"{bench},")]
+        run.figures = result.figures(BENCHES[bench] + DETAILS[bench])
     except (spice.SpiceError, transistor.BenchError, CrossingError, FileNotFoundError) as error:
         run.error = str(error)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -275,6 +282,9 @@ def record(runs, limits, day, version):
             lines.append(f"{crossing.name} {bench}: {run.core_seconds:.1f} core s, {run.wall_seconds:.1f} s wall, "
                          f"folder {(BUILD / crossing.name / bench).relative_to(ROOT)}")
             lines += [f"  {line}" for line in run.header] or ["  no deck was built"]
+            if run.figures:
+                lines.append("  " + ", ".join(f"{name} {value:.6g}" for name, value in run.figures.items()))
+            lines += [f"  note: {line}" for line in run.notes]
             if run.error:
                 lines.append(f"  error: {run.error}")
     return lines
