@@ -7,7 +7,7 @@ clk_drives_integrator: the clock generator from its reset into the integrator, p
 .option wnflag=1
 
 * as tight as the step bench, into which the phases are replayed
-.options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol={bench_chgtol} trtol={bench_trtol} vntol=1e-9 abstol=1e-13
 
 * supplies and the rising step's input
 vdd vdd 0 {vdd}

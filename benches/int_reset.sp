@@ -4,7 +4,7 @@ int_reset: charge left on C2 by one reset period, from either end of the output 
 
 * bin the fet models on the width of one finger
 .option wnflag=1
-.options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol={bench_chgtol} trtol={bench_trtol} vntol=1e-9 abstol=1e-13
 
 * supplies; the reference current comes from its own source
 vdd vdd 0 {vdd}

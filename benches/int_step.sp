@@ -11,7 +11,7 @@ int_step: step increment of the integrator by two slopes, and its supply current
 
 * The increment is about 1 mV per period and the slopes must hold to a microvolt, so the
 * charge is kept far tighter than ngspice's default chgtol of 10 fC.
-.options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol={bench_chgtol} trtol={bench_trtol} vntol=1e-9 abstol=1e-13
 
 * supplies; the reference current comes from its own source
 vdd vdd 0 {vdd}

@@ -10,7 +10,7 @@ int_trim: step response at code 8, the calibration's code from it, and the step 
 .option wnflag=1
 
 * the step bench's solver settings: the slopes must hold to a microvolt
-.options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol={bench_chgtol} trtol={bench_trtol} vntol=1e-9 abstol=1e-13
 
 * supplies; the reference current comes from its own source
 vdd vdd 0 {vdd}

@@ -6,9 +6,9 @@ the four-phase clock of the integrator. It is drawn at transistor level from
 own static gates (inverters, NAND, NOR and transmission gates of
 ``nfet_01v8`` and ``pfet_01v8``, 208 devices) and is written by
 ``nundrift build --kit sky130`` to ``design/sky130/clkgen.spice``. The same
-build writes ``design/sky130/phases.spice``, the ideal phase sources that
-the integrator benches use, so that both views of the clock come from one
-writer.
+build writes ``design/phases.spice``, the ideal phase sources that the
+integrator benches of both kits use, so that both views of the clock come
+from one writer.
 
 Ports
 -----

@@ -21,7 +21,8 @@ def typical(tmp_path_factory):
 # The loaded run stops at 89.84 us (timestep too small at the second OTA's supply) with the
 # bench's abstol of 0.1 pA, so it runs at 1 pA; at the OTA's own gain that moves the step
 # error by 0.003 %.
-LOADED_OPTIONS = ".options method=gear reltol={bench_reltol} chgtol=1e-18 vntol=1e-9 abstol=1e-12"
+LOADED_OPTIONS = (".options method=gear reltol={bench_reltol} chgtol={bench_chgtol} trtol={bench_trtol} "
+                  "vntol=1e-9 abstol=1e-12")
 
 
 @pytest.fixture(scope="module")

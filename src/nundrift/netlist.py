@@ -234,9 +234,12 @@ def write_integrator(kit, table, switches, path, command):
 
 
 # the integrator benches' settings on each kit: the step bench's swing about vref, the offset
-# bench's vin step and its Vos, and the solver's relative tolerance; sign-off's [spice] include and
+# bench's vin step and its Vos, and the solver's tolerances; sign-off's [spice] include and
 # the project's own bench decks load them ahead of the deck
 LEVELS = (("vs", "STEP_SWING"), ("vstep", "GAIN_STEP"), ("vos", "OFFSET_VOS"))
+# the solver's relative, charge and truncation tolerances, each with the loosest value taken
+TOLERANCES = (("bench_reltol", "BENCH_RELTOL", 1e-3), ("bench_chgtol", "BENCH_CHGTOL", 1e-14),
+              ("bench_trtol", "BENCH_TRTOL", 100))
 
 
 def bench_setting_lines(kit):
@@ -247,18 +250,19 @@ def bench_setting_lines(kit):
             raise NetlistError(f"kit '{kit.NAME}' gives {constant} as {value!r}, and a level between 0 and "
                                f"VDD/2 ({kit.VDD / 2:g} V) is needed")
         values.append(f"{name}={value:g}")
-    tolerance = getattr(kit, "BENCH_RELTOL", None)
-    if isinstance(tolerance, bool) or not isinstance(tolerance, (int, float)) or not 0 < tolerance <= 1e-3:
-        raise NetlistError(f"kit '{kit.NAME}' gives BENCH_RELTOL as {tolerance!r}, and a tolerance over 0 and "
-                           f"at most 1e-3 is needed")
-    values.append(f"bench_reltol={tolerance:g}")
+    for name, constant, largest in TOLERANCES:
+        value = getattr(kit, constant, None)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= largest:
+            raise NetlistError(f"kit '{kit.NAME}' gives {constant} as {value!r}, and a value over 0 and "
+                               f"at most {largest:g} is needed")
+        values.append(f"{name}={value:g}")
     return [f".param {' '.join(values)}"]
 
 
 def write_bench_settings(kit, path, command):
     text = [f"* written by: {command}",
             "* integrator bench settings of this kit: the step bench's swing vs about vref, the offset",
-            "* bench's vin step vstep and its Vos vos, and the solver's relative tolerance",
+            "* bench's vin step vstep and its Vos vos, and the solver's tolerances",
             *bench_setting_lines(kit), ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(text))

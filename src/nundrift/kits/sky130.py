@@ -22,6 +22,8 @@ STEP_SWING = 0.7
 GAIN_STEP = 0.75
 OFFSET_VOS = 0.05
 BENCH_RELTOL = 1e-5
+BENCH_CHGTOL = 1e-18
+BENCH_TRTOL = 7
 
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
