@@ -74,8 +74,10 @@ print rise_slope fall_slope
 * the slopes' difference over the difference of the two runs' vin - vref; the integrator inverts,
 * so the output must fall faster in the run with vin over vref, and a reversed response voids
 * the run through a measure outside it
-let increment = (fall - $rise)/($swing_rise - (vin_fall - vref_fall))
-if increment le 0
+let signed_increment = (fall - $rise)/($swing_rise - (vin_fall - vref_fall))
+if signed_increment gt 0
+  let increment = signed_increment
+else
   echo "Error: int_step: the output did not move against vin (slopes $rise and $&fall V a period)"
   meas tran increment_void find v(vout) at=1
   let increment = increment_void

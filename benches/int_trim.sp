@@ -61,7 +61,16 @@ let code8_rise_slope = $rise
 let code8_fall_slope = fall
 
 * k = 1/25: ideal increment k^2/(1+k) a period and volt
-let increment = abs($rise - fall)/swing
+* the integrator inverts, so a response whose output does not fall faster with vin over vref
+* voids the run through a measure outside it
+let signed_increment = (fall - $rise)/swing
+if signed_increment gt 0
+  let increment = signed_increment
+else
+  echo "Error: int_trim: at code 8 the output did not move against vin"
+  meas tran increment_void find v(vout) at=1
+  let increment = increment_void
+end
 let error = increment/(0.04*0.04/1.04) - 1
 let code8_error_pct = 100*error
 print code8_rise_slope code8_fall_slope code8_error_pct
@@ -131,7 +140,14 @@ else
   meas tran trim_fall_first find v(vout) at=31.241u
   meas tran trim_fall_last find v(vout) at=93.741u
   let trim_fall = (trim_fall_last - trim_fall_first)/8
-  let trimmed_increment = abs($trim_rise - trim_fall)/$swing
+  let signed_trimmed = (trim_fall - $trim_rise)/$swing
+  if signed_trimmed gt 0
+    let trimmed_increment = signed_trimmed
+  else
+    echo "Error: int_trim: at the calibrated code the output did not move against vin"
+    meas tran trimmed_void find v(vout) at=1
+    let trimmed_increment = trimmed_void
+  end
 end
 let trimmed_error_signed_pct = (trimmed_increment/(0.04*0.04/1.04) - 1)*100
 let trimmed_error_pct = abs(trimmed_error_signed_pct)

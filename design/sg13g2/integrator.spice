@@ -66,4 +66,5 @@ xsrstn x rst vout vss sg13_lv_nmos w=2.3u l=0.13u ng=1
 xsrstp x rst_b vout vdd sg13_lv_pmos w=2.3u l=0.13u ng=1
 xirstn rst_b rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xirstp rst_b rst vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xccl_0 vout vss cap_cmim w=17.305u l=17.305u
 .ends integrator

@@ -222,6 +222,13 @@ def integrator_subckt(kit, table, switches):
     if reset.kind == "tg":
         lines.append(instance_line(kit, "irstn", "n", "rst_b", "rst", "vss", "vss", trim.w, trim.l, trim.nf))
         lines.append(instance_line(kit, "irstp", "p", "rst_b", "rst", "vdd", "vdd", trim.w_pmos, trim.l, trim.nf))
+
+    # load on vout where the kit's op-amp needs one to stay stable in 2o
+    load = getattr(kit, "OUTPUT_LOAD_UNITS", 0)
+    if isinstance(load, bool) or not isinstance(load, int) or load < 0:
+        raise NetlistError(f"kit '{kit.NAME}' gives OUTPUT_LOAD_UNITS as {load!r}, and a whole number of units "
+                           f"from 0 is needed")
+    lines += units("ccl", "vout", "vss", load)
     lines.append(".ends integrator")
     return lines
 

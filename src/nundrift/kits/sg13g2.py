@@ -119,6 +119,11 @@ SIZING_OPTIONS = (".options method=gear",)
 # too little at mid-rail of 1.2 V, and its offset factor reached 1.60 at slow and 1.64 at fast.
 X_SWITCH_KIND = "tg"
 
+# One unit from vout to vss. In 2o, C1's bottom plate hangs on a near-threshold NMOS at ss,
+# 1.08 V, -40 C, vout then carries only tens of fF, and the op-amp oscillated at about 75 MHz
+# (phase margin 38 degrees at 0.3 pF and 55 at 0.5 pF).
+OUTPUT_LOAD_UNITS = 1
+
 # OTA sizing: the folded cascode at 1.2 V leaves about 0.2 V across each source and mirror
 OTA_SIZING = True
 OTA_SETTINGS = {
