@@ -1,4 +1,5 @@
 import re
+import types
 from pathlib import Path
 
 import pytest
@@ -89,7 +90,8 @@ def test_reset_gate_has_its_own_inverter():
     ("[switch.trim]", "[unused_trim]", "no \\[switch.trim\\] table"),
     ("unit_side_um = ", "unit_side_mm = ", "no integrator unit_side_um"),
     ("trim_bits_units = ", "trim_steps = ", "no integrator trim_bits_units"),
-    ('[switch.x]\nkind = "n"', '[switch.x]\nkind = "tg"', "switch x must be of kind n"),
+    ('[switch.x]\nkind = "n"', '[switch.x]\nkind = "p"', "switch x must be of kind n or tg, not 'p'"),
+    ('[switch.x]\nkind = "n"', '[switch.x]\nkind = "tg"', "switch x of kind tg has a PMOS width of 0"),
     ('[switch.vref]\nkind = "n"\nw = 2.39\nw_pmos = 0.0\nnf = 1\nl = 0.15\nw_dummy = 0.0',
      '[switch.vref]\nkind = "n"\nw = 2.39\nw_pmos = 0.0\nnf = 1\nl = 0.15\nw_dummy = 1.0', "only the x switch"),
     ("[switch.signal]\nkind = \"tg\"\nw = 11.79", "[switch.signal]\nkind = \"tg\"\nw = \"wide\"", "bad size"),
@@ -103,6 +105,19 @@ def test_missing_or_garbled_sizes_fail(tmp_path, old, new, message):
     with pytest.raises(sizes.SizesError, match=message):
         table, switches = sizes.read_integrator(path)
         sizes.read_switches(path, switches)
+
+
+def test_x_switch_as_a_gate_is_read_and_written(tmp_path):
+    path = tmp_path / "sizes.toml"
+    old = '[switch.x]\nkind = "n"\nw = 0.63\nw_pmos = 0.0'
+    assert old in COMMITTED.read_text()
+    path.write_text(COMMITTED.read_text().replace(old, '[switch.x]\nkind = "tg"\nw = 0.63\nw_pmos = 0.63', 1))
+    _, switches = sizes.read_integrator(path)
+    assert sizes.read_switches(path, switches)["x"] == sizes.SwitchSize("tg", 0.63, 0.15, 1, 0.63, 0.0)
+    lines, _ = written(path)
+    assert [line for line in lines if line.startswith("xsx")] == [
+        "xsxn x pe inn vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1",
+        "xsxp x pe_b inn vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1"]
 
 
 def test_trim_bit_under_the_smallest_capacitor_fails():
@@ -223,3 +238,59 @@ def test_x_dummy_is_written_when_the_sizes_give_one(tmp_path):
     lines, _ = written(path)
     assert [line for line in lines if line.startswith("xsxd ")] == [
         "xsxd inn pe_b inn vss sky130_fd_pr__nfet_01v8 w=0.315 l=0.15 nf=1"]
+
+
+# the integrator benches' settings of each kit
+
+def nokit(**changes):
+    values = {"NAME": "nokit", "VDD": 1.8, "STEP_SWING": 0.7, "GAIN_STEP": 0.75, "OFFSET_VOS": 0.05,
+              "BENCH_RELTOL": 1e-5}
+    values.update(changes)
+    return types.SimpleNamespace(**{name: value for name, value in values.items() if value is not None})
+
+
+@pytest.mark.parametrize("kit_name, line", [
+    ("sky130", ".param vs=0.7 vstep=0.75 vos=0.05 bench_reltol=1e-05"),
+    ("sg13g2", ".param vs=0.43 vstep=0.45 vos=0.05 bench_reltol=1e-06"),
+])
+def test_bench_settings_of_each_kit(kit_name, line, tmp_path):
+    kit = kits.load(kit_name)
+    assert netlist.bench_setting_lines(kit) == [line]
+    written_path = netlist.write_bench_settings(kit, tmp_path / "spice" / "bench.spice", "test")
+    text = written_path.read_text()
+    assert text.splitlines()[0] == "* written by: test" and text.splitlines()[-1] == line
+    assert (ROOT / "design" / kit_name / "bench.spice").read_text().splitlines()[-1] == line
+
+
+def test_bench_settings_carry_the_kit_constants_exactly():
+    for kit_name in ("sky130", "sg13g2"):
+        kit = kits.load(kit_name)
+        found = dict(one.split("=") for one in netlist.bench_setting_lines(kit)[0].split()[1:])
+        assert {name: float(value) for name, value in found.items()} == {
+            "vs": kit.STEP_SWING, "vstep": kit.GAIN_STEP, "vos": kit.OFFSET_VOS, "bench_reltol": kit.BENCH_RELTOL}
+
+
+@pytest.mark.parametrize("value", [None, True, "0.7", 0, -0.7, 0.9])
+@pytest.mark.parametrize("constant", ["STEP_SWING", "GAIN_STEP", "OFFSET_VOS"])
+def test_bench_level_outside_0_to_half_the_supply_fails(constant, value, tmp_path):
+    with pytest.raises(netlist.NetlistError, match=f"kit 'nokit' gives {constant} as .*between 0 and VDD/2"):
+        netlist.bench_setting_lines(nokit(**{constant: value}))
+    with pytest.raises(netlist.NetlistError, match=constant):
+        netlist.write_bench_settings(nokit(**{constant: value}), tmp_path / "bench.spice", "test")
+    assert not (tmp_path / "bench.spice").exists()
+
+
+def test_bench_level_just_under_half_the_supply_passes():
+    assert netlist.bench_setting_lines(nokit(STEP_SWING=0.8999)) == [
+        ".param vs=0.8999 vstep=0.75 vos=0.05 bench_reltol=1e-05"]
+
+
+@pytest.mark.parametrize("value", [None, True, "1e-5", 0, -1e-5, 1.0001e-3])
+def test_bench_tolerance_outside_0_to_1e3_fails(value):
+    with pytest.raises(netlist.NetlistError, match="kit 'nokit' gives BENCH_RELTOL as .*at most 1e-3"):
+        netlist.bench_setting_lines(nokit(BENCH_RELTOL=value))
+
+
+def test_bench_tolerance_of_1e3_passes():
+    assert netlist.bench_setting_lines(nokit(BENCH_RELTOL=1e-3)) == [
+        ".param vs=0.7 vstep=0.75 vos=0.05 bench_reltol=0.001"]
