@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -177,6 +178,33 @@ def test_missing_or_garbled_run_sp(tmp_path):
             (where / "run.sp").write_text(text)
         with pytest.raises(run_folder.RunFolderError, match=message):
             decks(where)
+
+
+def test_header_loads_the_models_and_the_projects_own_files(tmp_path):
+    where = replay_cases.folder(tmp_path, KIT)
+    own = replay_cases.settings(KIT)
+    header = run_folder.read_header(where, MODELS, own=[own])
+    assert header[-1] == f'.include "{own}"' and header[0] == KIT.model_lines("tt")[0]
+
+    # the same file, not named as the project's own
+    with pytest.raises(run_folder.RunFolderError, match=re.escape(f"loads {own}, which is not in the kit's model folder")):
+        run_folder.read_header(where, MODELS)
+
+    # a project file that is not among the own ones
+    other = (ROOT / "design" / "sg13g2" / "bench.spice").resolve()
+    (where / "run.sp").write_text((where / "run.sp").read_text().replace(str(own), str(other)))
+    message = f"loads {other}, which is not in the kit's model folder {MODELS.resolve()} or one of {own}"
+    with pytest.raises(run_folder.RunFolderError, match=re.escape(message)):
+        run_folder.read_header(where, MODELS, own=[own])
+
+
+def test_header_of_own_files_alone_loads_no_model_file(tmp_path):
+    where = replay_cases.folder(tmp_path, KIT)
+    own = replay_cases.settings(KIT)
+    (where / "run.sp").write_text(replay_cases.run_sp(KIT, header=[]))
+    assert str(own) in (where / "run.sp").read_text()
+    with pytest.raises(run_folder.RunFolderError, match="loads no model file"):
+        run_folder.read_header(where, MODELS, own=[own])
 
 
 def test_missing_or_garbled_record(tmp_path):
