@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nundrift import cli, kits, sizes, sizing
+from nundrift import cli, kits, sizes, sizing, switches
 
 ROOT = sizing.BENCH.parents[1]
 COMMITTED = ROOT / "design" / "sky130" / "sizes.toml"
@@ -132,6 +132,20 @@ def test_sizing_rebuilds_the_committed_file(tmp_path):
     assert built.read_text() == COMMITTED.read_text()
     assert not sizing.unmet({corner: {name: figures[f"{name}_{corner}"] for name in sizing.BENCH_FIGURES}
                              for corner in sizing.CORNER_NAMES})
+
+
+def test_x_switch_of_another_kind_fails(tmp_path, monkeypatch):
+    # a stand-in of SKY130's constants whose x switch is a PMOS alone; the switch sizing is
+    # replaced, since the kind is checked on its result
+    sky130 = kits.load("sky130")
+    nokit = types.SimpleNamespace(**{name: getattr(sky130, name) for name in dir(sky130) if not name.startswith("__")})
+    nokit.NAME, nokit.X_SWITCH_KIND = "nokit", "p"
+    monkeypatch.setitem(sizing.RANDOM_SHARE, "nokit", sizing.RANDOM_SHARE["sky130"])
+    settled = types.SimpleNamespace(width=0.84, charge=2e-15, ron=2e3)
+    monkeypatch.setattr(switches, "size_switches", lambda *args, **keywords: ({"x": settled}, {}))
+    figures = sizes.load(COMMITTED)[1]["figures"]
+    with pytest.raises(sizing.SizingError, match="kit 'nokit' gives the x switch as 'p', and it must be 'n' or 'tg'"):
+        sizing.size_integrator(nokit, tmp_path / "sizing", figures)
 
 
 @pytest.mark.parametrize("kit_name, patch", [("sky130", "ota_pair_shrunk.patch"),
