@@ -163,3 +163,55 @@ def test_garbled_offset_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: shortened)
     with pytest.raises(spice.SpiceError):
         transistor.offset_run(KIT, ROOT, tmp_path, timeout=120)
+
+
+# the deck's gamma and offset ratio, cut from the offset bench and run on given slopes and levels
+
+GAMMA_LINES = re.compile(r"^(?:let|set) (?:rise|vos_plus|fall|gamma|offset_ratio) = .*$", re.MULTILINE)
+
+
+def deck_gamma(folder, rise, fall, offsets, gain=250.0, vref=0.9):
+    """gamma and the offset ratio from output slopes a period and the vcm - vref of the plus and
+    the minus run."""
+    text = (ROOT / "benches" / "int_offset.sp").read_text()
+    lines = GAMMA_LINES.findall(text)
+    assert [line.split()[1] for line in lines] == ["rise", "rise", "vos_plus", "vos_plus", "fall", "gamma",
+                                                  "offset_ratio"], "the offset bench's gamma lines have changed"
+    given = {"rise_first": 0.5, "rise_last": 0.5 + 8 * rise, "fall_first": 1.3, "fall_last": 1.3 + 8 * fall,
+             "vcm_plus": vref + offsets[0], "vref_plus": vref, "vcm_minus": vref + offsets[1], "vref_minus": vref,
+             "ota_gain": gain}
+    lets = [f"let {name} = {value!r}" for name, value in given.items()]
+    deck = ["gamma lines", "vout vout 0 0.9", "rout vout 0 1k", ".control", "tran 1n 10n", *lets, *lines,
+            "print gamma offset_ratio", ".endc", ".end"]
+    return spice.run(deck, folder, name="gamma", kit=KIT).figures(("gamma", "offset_ratio"))
+
+
+@pytest.mark.parametrize("offsets", [(0.05, -0.04), (0.04, -0.05)])
+def test_deck_gamma_divides_by_the_measured_offsets(offsets, tmp_path):
+    # gamma 1.1 times k/A at A = 250, with a drift common to both runs; slopes of few digits, since
+    # the plus run's passes to the minus run as a string of six
+    gamma = 1.76e-4
+    rise, fall = round(gamma * offsets[0] + 1e-6, 12), round(gamma * offsets[1] + 1e-6, 12)
+    found = deck_gamma(tmp_path, rise, fall, offsets)
+    assert found["gamma"] == pytest.approx(gamma, rel=1e-9)
+    assert found["offset_ratio"] == pytest.approx(1.1, rel=1e-9)
+
+
+# The deck passes the plus run's vcm - vref on as a string of six digits and subtracts the
+# minus run's from it unrounded, so equal levels can leave a difference of about 1e-17.
+ROUNDED_LEVEL = pytest.mark.xfail(strict=True, reason=(
+    "int_offset prints gamma (about 2e11) when both runs put vcm on the same side of vref: the rounded "
+    "plus offset minus the unrounded minus one is about 1e-17, not zero, and the deck has no check"))
+
+
+@pytest.mark.parametrize("signs, vref, offset", [
+    pytest.param((0, 0), 0.9, 0.05, id="no_offset-sky130_levels"),
+    pytest.param((0, 0), 0.6, 0.05, id="no_offset-sg13g2_levels"),
+    pytest.param((1, 1), 0.9, 0.05, id="same_side-sky130_levels", marks=ROUNDED_LEVEL),
+    pytest.param((1, 1), 0.6, 0.05, id="same_side-sg13g2_levels", marks=ROUNDED_LEVEL),
+])
+def test_deck_gamma_without_an_offset_between_its_runs_fails(signs, vref, offset, tmp_path):
+    offsets = (signs[0] * offset, signs[1] * offset)
+    with pytest.raises(spice.SpiceError, match="out of range for divide"):
+        deck_gamma(tmp_path, 9.8e-6, -6.04e-6, offsets, vref=vref)
+    assert "gamma = " not in (tmp_path / "gamma.out").read_text()

@@ -1,3 +1,5 @@
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -73,9 +75,30 @@ def test_missing_bench_fails(tmp_path):
         transistor.bench_deck(KIT, tmp_path, "int_step", "tt")
 
 
+def test_missing_bench_settings_fail(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "int_step.sp").write_text((ROOT / "benches" / "int_step.sp").read_text())
+    shutil.copytree(ROOT / "design" / "sky130", tmp_path / "design" / "sky130",
+                    ignore=shutil.ignore_patterns("bench.spice"))
+    settings = tmp_path / "design" / "sky130" / "bench.spice"
+    with pytest.raises(transistor.BenchError, match=re.escape(f"no bench settings of kit 'sky130' at {settings}")):
+        transistor.bench_deck(KIT, tmp_path, "int_step", "tt")
+
+
+def test_bench_settings_follow_the_supply_ahead_of_the_cells():
+    deck = transistor.bench_deck(KIT, ROOT, "int_step", "tt").splitlines()
+    settings = f".include {(ROOT / 'design' / 'sky130' / 'bench.spice').resolve()}"
+    assert deck.count(settings) == 1
+    assert deck.index(".param vdd=1.8") < deck.index(settings) < deck.index(
+        f".include {(ROOT / 'design' / 'sky130' / 'ota.spice').resolve()}")
+
+
 def test_missing_schematic_fails(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "int_step.sp").write_text((ROOT / "benches" / "int_step.sp").read_text())
+    # the kit's bench settings are there, so the schematic is the first file missing
+    (tmp_path / "design" / "sky130").mkdir(parents=True)
+    shutil.copy(ROOT / "design" / "sky130" / "bench.spice", tmp_path / "design" / "sky130")
     with pytest.raises(transistor.BenchError, match="no schematic of ota"):
         transistor.bench_deck(KIT, tmp_path, "int_step", "tt")
 
@@ -99,3 +122,66 @@ def test_garbled_bench_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(transistor, "bench_deck", lambda *args, **keywords: deck.replace("tran 2n 93.75u", "tran 2n 20u"))
     with pytest.raises(spice.SpiceError):
         transistor.step_run(KIT, ROOT, tmp_path, options=None, timeout=120)
+
+
+# the deck's arithmetic after its two runs, cut from the step bench and run on given figures
+
+MEASURE = re.compile(r"^meas tran (\w+) ")
+INCREMENT = 0.04 * 0.04 / 1.04
+DRIFT = 2e-6
+
+
+def deck_increment(folder, rise, fall, swings, vref=0.9):
+    """The bench's figures from output slopes a period and the vin - vref of the rising and the
+    falling run; its measures are given, and its runs left out."""
+    text = (ROOT / "benches" / "int_step.sp").read_text()
+    control = text.partition("\n.control\n")[2].partition("\n.endc\n")[0]
+    given = {"rise_first": 0.5, "rise_last": 0.5 + 8 * rise, "fall_first": 1.3, "fall_last": 1.3 + 8 * fall,
+             "vin_rise": vref + swings[0], "vref_rise": vref, "vin_fall": vref + swings[1], "vref_fall": vref,
+             "ivdd": -20e-6, "iref": -2e-6}
+    lines = []
+    for line in control.splitlines():
+        measure = MEASURE.match(line)
+        if measure:
+            lines.append(f"let {measure.group(1)} = {given.pop(measure.group(1))!r}")
+        elif not line.startswith(("tran ", "reset", "alterparam ", "set num_threads")):
+            lines.append(line)
+    assert not given, f"the step bench no longer measures {sorted(given)}"
+    deck = ["step arithmetic", "vout vout 0 0.9", "rout vout 0 1k", ".control", "tran 1n 10n", *lines, ".endc",
+            ".end"]
+    return spice.run(deck, folder, name="arithmetic", kit=KIT).figures(
+        ("rise_slope", "fall_slope", "increment", "step_error_signed_pct"))
+
+
+@pytest.mark.parametrize("swings", [(0.7, -0.6), (0.6, -0.7)])
+def test_deck_divides_by_the_measured_swings(swings, tmp_path):
+    # An inverting integrator 0.1 % over the ideal increment, with a drift common to both runs.
+    # The slopes have few digits, since the rising run's passes to the second run as a string of six.
+    increment = 1.54e-3
+    rise, fall = round(-increment * swings[0] + DRIFT, 9), round(-increment * swings[1] + DRIFT, 9)
+    found = deck_increment(tmp_path, rise, fall, swings)
+    assert found["rise_slope"] == pytest.approx(rise, rel=1e-9)
+    assert found["fall_slope"] == pytest.approx(fall, rel=1e-9)
+    assert found["increment"] == pytest.approx(increment, rel=1e-9)
+    assert found["step_error_signed_pct"] == pytest.approx((increment / INCREMENT - 1) * 100, abs=1e-7)
+    assert found["step_error_signed_pct"] == pytest.approx(0.1, abs=1e-7)
+
+
+# The deck passes the first run's vin - vref on as a string of six digits and subtracts the
+# second run's from it unrounded, so equal levels can leave a difference of about 1e-16.
+ROUNDED_LEVEL = pytest.mark.xfail(strict=True, reason=(
+    "int_step prints an increment when both runs put vin on the same side of vref: the rounded "
+    "first swing minus the unrounded second one is about 1e-16, not zero, and the deck has no check"))
+
+
+@pytest.mark.parametrize("signs, vref, swing", [
+    pytest.param((0, 0), 0.9, 0.7, id="no_swing-sky130_levels"),
+    pytest.param((0, 0), 0.6, 0.43, id="no_swing-sg13g2_levels"),
+    pytest.param((1, 1), 0.9, 0.7, id="same_side-sky130_levels"),
+    pytest.param((1, 1), 0.6, 0.43, id="same_side-sg13g2_levels", marks=ROUNDED_LEVEL),
+])
+def test_deck_without_a_swing_between_its_runs_fails(signs, vref, swing, tmp_path):
+    swings = (signs[0] * swing, signs[1] * swing)
+    with pytest.raises(spice.SpiceError, match="out of range for divide"):
+        deck_increment(tmp_path, -INCREMENT * 0.7, INCREMENT * 0.7, swings, vref=vref)
+    assert "increment = " not in (tmp_path / "arithmetic.out").read_text()
