@@ -214,7 +214,9 @@ def bench_copy(folder, change=None):
         shutil.copytree(ROOT / name, folder / name)
     if change:
         path = folder / "benches" / "int_step.sp"
-        path.write_text(change(path.read_text()))
+        text = path.read_text()
+        assert change(text) != text, "the change finds nothing in the step bench"
+        path.write_text(change(text))
     return folder
 
 
@@ -226,10 +228,11 @@ def test_sweep_deck_repeats_the_benchs_control_section():
     assert deck.split("\n.control\n")[0] == bench.split("\n.control\n")[0]
     codes = re.findall(r"^echo trim_sweep_code = (\d+)$", deck, re.MULTILINE)
     assert codes == [str(code) for code in PLAN.codes]
-    # code 5 sets its bits, the step back to +0.7 V, then resets
+    # code 5 sets its bits, vin back above vref, then resets
     at = deck.index("echo trim_sweep_code = 5\n")
     assert deck[at:].split("\nreset\n")[0].splitlines()[1:] == [
-        "alterparam trim0=1", "alterparam trim1=0", "alterparam trim2=1", "alterparam trim3=0", "alterparam vs=0.7"]
+        "alterparam trim0=1", "alterparam trim1=0", "alterparam trim2=1", "alterparam trim3=0",
+        "alterparam polarity=1"]
 
 
 def test_sweep_deck_follows_the_bench(tmp_path):
@@ -239,8 +242,8 @@ def test_sweep_deck_follows_the_bench(tmp_path):
 
 
 def test_sweep_deck_needs_the_altered_parameters(tmp_path):
-    root = bench_copy(tmp_path, lambda text: text.replace(".param vs=0.7\n", "vvs vs 0 0.7\n"))
-    with pytest.raises(calibrate.CalibrationError, match="alters 'vs', and has 0 .param values"):
+    root = bench_copy(tmp_path, lambda text: text.replace(".param polarity=1\n", "vpolarity polarity 0 1\n"))
+    with pytest.raises(calibrate.CalibrationError, match="alters 'polarity', and has 0 .param values"):
         calibrate.sweep_deck(KIT, root, PLAN)
 
 
