@@ -46,6 +46,7 @@ def untrimmed_root(folder):
     shutil.copytree(ROOT / "benches", folder / "benches")
     design = folder / "design" / KIT.NAME
     shutil.copytree(ROOT / "design" / KIT.NAME, design)
+    shutil.copy(ROOT / "design" / "phases.spice", folder / "design")
     text = (design / "integrator.spice").read_text()
     unit = re.search(r"^xcc2_0 \S+ \S+ \S+ w=(\S+) ", text, re.MULTILINE).group(1)
     text, count = re.subn(r"^xcc2f (\S+) (\S+) (\S+) w=\S+ l=\S+$", rf"xcc2f \1 \2 \3 w={unit} l={unit}", text,

@@ -31,6 +31,8 @@ def planted_root(root, folder, kit, change):
     shutil.copytree(root / "benches", folder / "benches")
     design = folder / "design" / kit.NAME
     shutil.copytree(root / "design" / kit.NAME, design)
+    # the ideal phases, which every kit shares
+    shutil.copy(root / "design" / "phases.spice", folder / "design")
 
     text = (design / "integrator.spice").read_text()
     found = FRACTION.findall(text)
