@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from nundrift import kits
@@ -127,3 +129,14 @@ def test_sg13g2_missing_model_file_is_an_error(monkeypatch, tmp_path):
 def test_unknown_kit_lists_both_kits():
     with pytest.raises(kits.UnknownKit, match="sky130, sg13g2"):
         kits.load("nokit")
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_model_lines_load_from_the_model_folder(name):
+    # run_folder.read_header accepts a run.sp's model lines only from this folder
+    kit = kits.load(name)
+    folder = kit.model_folder().resolve()
+    for process in {process for process, _, _ in kit.CORNERS.values()}:
+        for line in kit.model_lines(process):
+            path = line.split()[1].strip("\"'")
+            assert folder in Path(path).resolve().parents, line
