@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nundrift import capacitors, cli, kits, netlist, sizes
+from nundrift import capacitors, cli, clkgen, kits, netlist, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "sky130" / "sizes.toml"
@@ -256,10 +256,15 @@ def nokit(**changes):
 def test_bench_settings_of_each_kit(kit_name, line, tmp_path):
     kit = kits.load(kit_name)
     assert netlist.bench_setting_lines(kit) == [line]
-    written_path = netlist.write_bench_settings(kit, tmp_path / "spice" / "bench.spice", "test")
-    text = written_path.read_text()
-    assert text.splitlines()[0] == "* written by: test" and text.splitlines()[-1] == line
-    assert (ROOT / "design" / kit_name / "bench.spice").read_text().splitlines()[-1] == line
+    command = f"nundrift build --kit {kit_name}"
+    written_path = netlist.write_bench_settings(kit, tmp_path / "spice" / "bench.spice", command)
+    assert written_path.read_text().splitlines()[-1] == line
+    assert written_path.read_text() == (ROOT / "design" / kit_name / "bench.spice").read_text()
+
+
+def test_ideal_phases_are_rebuilt_by_either_kit(tmp_path):
+    written_path = clkgen.write_phases(tmp_path / "phases.spice", cli.PHASES_COMMAND)
+    assert written_path.read_text() == (ROOT / "design" / "phases.spice").read_text()
 
 
 def test_bench_settings_carry_the_kit_constants_exactly():

@@ -187,7 +187,8 @@ def test_header_loads_the_models_and_the_projects_own_files(tmp_path):
     assert header[-1] == f'.include "{own}"' and header[0] == KIT.model_lines("tt")[0]
 
     # the same file, not named as the project's own
-    with pytest.raises(run_folder.RunFolderError, match=re.escape(f"loads {own}, which is not in the kit's model folder")):
+    message = f"loads {own}, which is not in the kit's model folder"
+    with pytest.raises(run_folder.RunFolderError, match=re.escape(message)):
         run_folder.read_header(where, MODELS)
 
     # a project file that is not among the own ones
