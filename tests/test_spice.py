@@ -34,8 +34,11 @@ def test_missing_ngspice(tmp_path, monkeypatch):
 
 
 def test_time_out(tmp_path):
+    # A billion time steps outlast the limit however late the runner starts its clock. The plain
+    # divider takes about 6 ms, and on a loaded machine it could end before the clock started.
+    deck = (CASES / "divider.sp").read_text().replace("op\n", "tran 1n 1 0 1n\nop\n")
     with pytest.raises(spice.SpiceError, match="timed out"):
-        spice.run((CASES / "divider.sp").read_text(), tmp_path, timeout=0.001)
+        spice.run(deck, tmp_path, timeout=0.5)
 
 
 def test_figures_from_text():
