@@ -251,7 +251,7 @@ def nokit(**changes):
 
 @pytest.mark.parametrize("kit_name, line", [
     ("sky130", ".param vs=0.7 vstep=0.75 vos=0.05 bench_reltol=1e-05 bench_chgtol=1e-18 bench_trtol=7"),
-    ("sg13g2", ".param vs=0.43 vstep=0.45 vos=0.05 bench_reltol=1e-06 bench_chgtol=1e-16 bench_trtol=20"),
+    ("sg13g2", ".param vs=0.43 vstep=0.45 vos=0.05 bench_reltol=1e-06 bench_chgtol=1e-15 bench_trtol=50"),
 ])
 def test_bench_settings_of_each_kit(kit_name, line, tmp_path):
     kit = kits.load(kit_name)

@@ -53,18 +53,12 @@ def test_loaded_gain(loaded):
     assert 30 < loaded["ota_gain"] < 100
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the transistor level gives -0.116 % at A = 64.2 against -0.184 % from the engine "
-                          "and the ideal bench, 37 % less")
 def test_loaded_step_error_against_the_engine_and_the_ideal_bench(loaded, tmp_path):
     measured, engine, bench = step_figures(loaded, tmp_path / "ideal")
     assert measured == pytest.approx(engine, rel=0.25)
     assert measured == pytest.approx(bench, rel=0.25)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the transistor level gives +0.035 % at A = 306 against -0.029 % from the engine "
-                          "and the ideal bench")
 def test_step_error_sign_at_the_ota_gain(typical, tmp_path):
     measured, engine, bench = step_figures(typical, tmp_path / "ideal")
     assert engine < 0 and bench < 0
@@ -73,8 +67,8 @@ def test_step_error_sign_at_the_ota_gain(typical, tmp_path):
 
 
 def test_finite_gain_term_between_the_two_gains(typical, loaded, tmp_path):
-    # Both runs lie about 0.065 % above the engine, so their difference holds the finite-gain
-    # term without that error. The loaded run's abstol moves it by about 0.003 %.
+    # the difference of the two runs holds the finite-gain term without any error common to both;
+    # the loaded run's abstol moves it by about 0.003 %
     own, own_engine, _ = step_figures(typical, tmp_path / "own")
     low, low_engine, _ = step_figures(loaded, tmp_path / "loaded")
     print(f"difference: transistor {100 * (low - own):.4f} %, engine {100 * (low_engine - own_engine):.4f} %")

@@ -26,10 +26,12 @@ OFFSET_VOS = 0.05
 # The PSP models leave up to 16 uV a period of error in the output's slope at reltol = 1e-5,
 # frozen into the charge of the floating op-amp input at the end of e; 1e-6 holds the offset
 # ratio within 0.004 of runs at 5e-7 and 3e-7. The looser charge and truncation tolerances take
-# 35 % fewer time points and move the figures by at most 0.013 % and 0.004.
+# about half the run time of 1e-18 C and trtol = 7. At tt, slow and fast they move the figures by
+# at most 0.002 % and 0.004 from 1e-16 C and trtol = 20, which lie within 0.013 % and 0.004 of
+# 1e-18 C and trtol = 7. 1e-14 C and trtol = 100 moved the step error at tt by 0.037 %.
 BENCH_RELTOL = 1e-6
-BENCH_CHGTOL = 1e-16
-BENCH_TRTOL = 20
+BENCH_CHGTOL = 1e-15
+BENCH_TRTOL = 50
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
