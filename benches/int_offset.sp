@@ -9,7 +9,7 @@ int_offset: offset factor of the integrator by two slopes, with the gain of its 
 
 * The offset slope is about 20 uV per period and must hold to a fraction of a microvolt, so
 * the charge is kept far tighter than ngspice's default chgtol of 10 fC.
-.options method=gear reltol={bench_reltol} chgtol={bench_chgtol} trtol={bench_trtol} vntol=1e-9 abstol=1e-13
+.options method=gear reltol={bench_reltol} chgtol={offset_chgtol} trtol={offset_trtol} vntol=1e-9 abstol=1e-13
 
 * supplies; the reference current comes from its own source
 vdd vdd 0 {vdd}

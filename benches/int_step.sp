@@ -79,7 +79,7 @@ if signed_increment gt 0
   let increment = signed_increment
 else
   echo "Error: int_step: the output did not move against vin (slopes $rise and $&fall V a period)"
-  meas tran increment_void find v(vout) at=1
+  meas tran increment_void find v(vin) at=1
   let increment = increment_void
 end
 let step_error_signed_pct = (increment/(0.04*0.04/1.04) - 1)*100

@@ -68,7 +68,7 @@ if signed_increment gt 0
   let increment = signed_increment
 else
   echo "Error: int_trim: at code 8 the output did not move against vin"
-  meas tran increment_void find v(vout) at=1
+  meas tran increment_void find v(vin) at=1
   let increment = increment_void
 end
 let error = increment/(0.04*0.04/1.04) - 1
@@ -145,7 +145,7 @@ else
     let trimmed_increment = signed_trimmed
   else
     echo "Error: int_trim: at the calibrated code the output did not move against vin"
-    meas tran trimmed_void find v(vout) at=1
+    meas tran trimmed_void find v(vin) at=1
     let trimmed_increment = trimmed_void
   end
 end

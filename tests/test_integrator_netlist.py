@@ -244,14 +244,17 @@ def test_x_dummy_is_written_when_the_sizes_give_one(tmp_path):
 
 def nokit(**changes):
     values = {"NAME": "nokit", "VDD": 1.8, "STEP_SWING": 0.7, "GAIN_STEP": 0.75, "OFFSET_VOS": 0.05,
-              "BENCH_RELTOL": 1e-5, "BENCH_CHGTOL": 1e-18, "BENCH_TRTOL": 7}
+              "BENCH_RELTOL": 1e-5, "BENCH_CHGTOL": 1e-18, "BENCH_TRTOL": 7, "OFFSET_CHGTOL": 1e-18,
+              "OFFSET_TRTOL": 7}
     values.update(changes)
     return types.SimpleNamespace(**{name: value for name, value in values.items() if value is not None})
 
 
 @pytest.mark.parametrize("kit_name, line", [
-    ("sky130", ".param vs=0.7 vstep=0.75 vos=0.05 bench_reltol=1e-05 bench_chgtol=1e-18 bench_trtol=7"),
-    ("sg13g2", ".param vs=0.43 vstep=0.45 vos=0.05 bench_reltol=1e-06 bench_chgtol=1e-15 bench_trtol=50"),
+    ("sky130", ".param vs=0.7 vstep=0.75 vos=0.05 bench_reltol=1e-05 bench_chgtol=1e-18 bench_trtol=7 "
+               "offset_chgtol=1e-18 offset_trtol=7"),
+    ("sg13g2", ".param vs=0.43 vstep=0.45 vos=0.05 bench_reltol=1e-06 bench_chgtol=1e-15 bench_trtol=50 "
+               "offset_chgtol=1e-14 offset_trtol=100"),
 ])
 def test_bench_settings_of_each_kit(kit_name, line, tmp_path):
     kit = kits.load(kit_name)
@@ -273,7 +276,8 @@ def test_bench_settings_carry_the_kit_constants_exactly():
         found = dict(one.split("=") for one in netlist.bench_setting_lines(kit)[0].split()[1:])
         assert {name: float(value) for name, value in found.items()} == {
             "vs": kit.STEP_SWING, "vstep": kit.GAIN_STEP, "vos": kit.OFFSET_VOS, "bench_reltol": kit.BENCH_RELTOL,
-            "bench_chgtol": kit.BENCH_CHGTOL, "bench_trtol": kit.BENCH_TRTOL}
+            "bench_chgtol": kit.BENCH_CHGTOL, "bench_trtol": kit.BENCH_TRTOL, "offset_chgtol": kit.OFFSET_CHGTOL,
+            "offset_trtol": kit.OFFSET_TRTOL}
 
 
 @pytest.mark.parametrize("value", [None, True, "0.7", 0, -0.7, 0.9])
@@ -288,10 +292,12 @@ def test_bench_level_outside_0_to_half_the_supply_fails(constant, value, tmp_pat
 
 def test_bench_level_just_under_half_the_supply_passes():
     assert netlist.bench_setting_lines(nokit(STEP_SWING=0.8999)) == [
-        ".param vs=0.8999 vstep=0.75 vos=0.05 bench_reltol=1e-05 bench_chgtol=1e-18 bench_trtol=7"]
+        ".param vs=0.8999 vstep=0.75 vos=0.05 bench_reltol=1e-05 bench_chgtol=1e-18 bench_trtol=7 "
+        "offset_chgtol=1e-18 offset_trtol=7"]
 
 
-TOLERANCES = [("BENCH_RELTOL", 1e-3, "0.001"), ("BENCH_CHGTOL", 1e-14, "1e-14"), ("BENCH_TRTOL", 100, "100")]
+TOLERANCES = [("BENCH_RELTOL", 1e-3, "0.001"), ("BENCH_CHGTOL", 1e-14, "1e-14"), ("BENCH_TRTOL", 100, "100"),
+              ("OFFSET_CHGTOL", 1e-14, "1e-14"), ("OFFSET_TRTOL", 100, "100")]
 
 
 @pytest.mark.parametrize("constant, largest, shown", TOLERANCES)

@@ -86,7 +86,9 @@ def test_failed_run_is_an_error(tmp_path):
     environment = signoff_folder(tmp_path)
     step_deck, clock_deck, folder = step_bench.signoff_decks(KIT, ROOT, environment)
     garbled = clock_deck.replace("print clkgen_ua", "print iclk")
-    short = re.sub(r"at=\S+", "at=7.8u", re.sub(r"to=\S+", "to=7.9u", re.sub(r"tran 2n \S+", "tran 2n 8u", step_deck)))
+    # three periods, so that the step run itself passes: the output moves in periods 2 and 3
+    short = re.sub(r"to=\S+", "to=23.4u", re.sub(r"tran 2n \S+", "tran 2n 23.5u", step_deck))
+    short = short.replace("at=31.241u", "at=15.616u").replace("at=93.741u", "at=23.428u")
     with pytest.raises(spice.SpiceError, match="clkgen_ua"):
         step_bench.run(short, garbled, folder)
 

@@ -244,9 +244,11 @@ def write_integrator(kit, table, switches, path, command):
 # bench's vin step and its Vos, and the solver's tolerances; sign-off's [spice] include and
 # the project's own bench decks load them ahead of the deck
 LEVELS = (("vs", "STEP_SWING"), ("vstep", "GAIN_STEP"), ("vos", "OFFSET_VOS"))
-# the solver's relative, charge and truncation tolerances, each with the loosest value taken
+# the solver's relative, charge and truncation tolerances, each with the loosest value taken; the
+# offset bench has charge and truncation tolerances of its own
 TOLERANCES = (("bench_reltol", "BENCH_RELTOL", 1e-3), ("bench_chgtol", "BENCH_CHGTOL", 1e-14),
-              ("bench_trtol", "BENCH_TRTOL", 100))
+              ("bench_trtol", "BENCH_TRTOL", 100), ("offset_chgtol", "OFFSET_CHGTOL", 1e-14),
+              ("offset_trtol", "OFFSET_TRTOL", 100))
 
 
 def bench_setting_lines(kit):

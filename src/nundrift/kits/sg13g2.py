@@ -32,6 +32,10 @@ OFFSET_VOS = 0.05
 BENCH_RELTOL = 1e-6
 BENCH_CHGTOL = 1e-15
 BENCH_TRTOL = 50
+# The offset bench takes 1e-14 C and trtol = 100, a third less time, within 0.021 of 1e-16 C and
+# trtol = 20 at tt, slow and fast; its window is 0.83 wide.
+OFFSET_CHGTOL = 1e-14
+OFFSET_TRTOL = 100
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"

@@ -24,6 +24,8 @@ OFFSET_VOS = 0.05
 BENCH_RELTOL = 1e-5
 BENCH_CHGTOL = 1e-18
 BENCH_TRTOL = 7
+OFFSET_CHGTOL = 1e-18
+OFFSET_TRTOL = 7
 
 NMOS = "sky130_fd_pr__nfet_01v8"
 PMOS = "sky130_fd_pr__pfet_01v8"
