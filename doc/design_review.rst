@@ -510,3 +510,75 @@ withdrawn, and the switches keep the vref switch's 2.39 µm.
 
 The reviewer found sound the netlist writer, the role list and the sizes
 reader of the change, and one unit as the settling load of these switches.
+
+Review of the SG13G2 integrator
+-------------------------------
+
+The SG13G2 integrator departs from the plan in its x switch, a
+transmission gate of two 0.225 µm devices where the plan has a minimal
+NMOS, and its benches take the kit's input levels and solver tolerances
+from a settings file of the kit. A reviewer with no part in the work read
+the change, the probes and the crossing record and ran own probes on
+2026-12-26. The table gives the findings and what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - T20-1
+     - At ss, 1.08 V, -40 °C the op-amp oscillated in 2o at about 75 MHz
+       with 0.24 V peak to peak on x, since C1's bottom plate hangs on a
+       near-threshold NMOS and vout carries tens of fF. The listed
+       attempts had sampled the oscillation, not ranked the switches.
+     - high
+     - One unit from vout to vss; the crossing then gives -0.541 % and
+       1.160.
+     - The rows ``step_error_cold`` and ``offset_factor_cold`` (Integrator
+       sizing, SG13G2 integrator, Output load).
+   * - T20-2
+     - The failing crossings were neither rows nor listed, and the
+       pending list still called the integrator unbuilt.
+     - medium
+     - The slow-cold crossing became two rows, the fast-hot miss is
+       listed, and the pending reasons follow the design.
+     - The pending list.
+   * - T20-3
+     - The gate fails the offset at ff, 1.08 V, 125 °C (2.106) where the
+       NMOS alone gives 1.309, so the choice rested on the corners alone.
+     - medium
+     - None that holds: the NMOS fails the slow and fast corners (1.59,
+       1.65). The gate is recorded as a departure and the crossing is
+       listed.
+     - Pending (``unbuilt:crossing:sg13g2:offset_ff_1v08_125c``).
+   * - T20-4
+     - The step bench's void of a reversed run still printed its figures,
+       since the increment kept its value.
+     - medium
+     - The increment is left undefined in a reversed run.
+     - test_int_step, the deck's arithmetic on reversed slopes.
+   * - T20-5
+     - The trim bench took the magnitude of the increments, so a reversed
+       integrator read at full size.
+     - low
+     - The same rule as the step bench, at code 8 and at the calibrated
+       code.
+     - No test of the trim deck's rule yet.
+   * - T20-6
+     - The slope reads lie at the end of 2a's falling edge, where vout is
+       11 to 20 mV off its settled value on SG13G2.
+     - low
+     - None yet: reads 3 ns earlier left the SG13G2 offset samples
+       unchanged, and the decks are shared with SKY130, whose figures
+       would move.
+     - Pending (``unbuilt:check:slope_read_instant``).
+
+The reviewer found sound the gate's netlist and charge count, the bench
+settings and their checks, the tolerances at the fast-hot crossing, the
+op-amp's operating point at the slow-cold crossing, the shared ideal
+phases, the offset bench's gain points and the division by the measured
+levels.

@@ -209,3 +209,19 @@ def test_deck_without_a_swing_between_its_runs_fails(signs, vref, swing, tmp_pat
     with pytest.raises(spice.SpiceError, match="out of range for divide"):
         deck_increment(tmp_path, -INCREMENT * 0.7, INCREMENT * 0.7, swings, vref=vref)
     assert "increment = " not in (tmp_path / "arithmetic.out").read_text()
+
+
+@pytest.mark.parametrize("swings", [(0.7, -0.6), (0.6, -0.7)])
+def test_deck_voids_a_reversed_response(swings, tmp_path):
+    # the output rises with vin over vref, as a non-inverting integrator's would
+    rise, fall = round(1.54e-3 * swings[0], 9), round(1.54e-3 * swings[1], 9)
+    with pytest.raises(spice.SpiceError, match="the output did not move against vin"):
+        deck_increment(tmp_path, rise, fall, swings)
+    shown = (tmp_path / "arithmetic.out").read_text()
+    assert "step_error_pct = " not in shown and "increment = " not in shown
+
+
+def test_deck_takes_a_small_increment_of_the_right_sense(tmp_path):
+    # just past zero in the inverting sense, the figure is printed
+    found = deck_increment(tmp_path, -1e-9, 1e-9, (0.7, -0.7))
+    assert found["increment"] == pytest.approx(2e-9 / 1.4, rel=1e-6)
