@@ -63,8 +63,43 @@ left out.
      -
      - about 4,580, 2,050
 
-The SG13G2 sign-off run has only ``ota_ac`` (about 1 core second a run,
-6 runs) so far.
+SG13G2 integrator
+-----------------
+
+The SG13G2 integrator runs ``int_step`` and ``int_offset`` on the
+schematic with the kit's bench settings (Integrator sizing, SG13G2
+integrator). At reltol 10⁻⁶ and the SKY130 charge and truncation
+tolerances a run took 50 to 65 core seconds, and at ss, 1.08 V, -40 °C,
+while the op-amp still oscillated in 2o, 560 to 640. The looser
+tolerances of the kit halve the step run and cut the offset run to about
+a third. Core seconds of one run are from the crossing study's record of
+2026-12-26, and the sum from ``/usr/bin/time`` of ``signoff run
+signoff/nundrift_sg13g2.toml`` on six cores the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (SG13G2, schematic)
+     - Runs in one sign-off run
+     - Core seconds a run
+   * - ``ota_ac``
+     - 3 corners, 3 for ``ota_pair_shrunk``
+     - about 1
+   * - ``int_step``
+     - 20 samples, 3 corners, 1 at ss, 1.08 V, -40 °C, 1 for
+       ``c2_extra_unit``: 25
+     - 24 to 28
+   * - ``int_offset``
+     - 60 samples, 3 corners, 1 at ss, 1.08 V, -40 °C, 1 for
+       ``ch_shorted``: 65
+     - 16 to 18
+   * - the whole sign-off run of the kit
+     -
+     - 1,741 (324 s on six cores)
+
+The unit tests add about 225 core seconds of SG13G2 runs
+(test_integrator_sg13g2: a step run, a step run with loaded outputs and
+an offset run at tt), measured with the former tolerances.
 
 The offset work of 2026-12-25 added these runs to a SKY130 sign-off run.
 The core seconds are those that the runs' logs or ``/usr/bin/time`` gave

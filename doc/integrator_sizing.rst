@@ -81,20 +81,21 @@ so far; the SG13G2 figures are the sizing's.
    * - x switch
      - NMOS 0.63/0.15 µm, no dummy, channel charge 0.475 fF per volt (the
        settling rule alone gives 1.56 µm and 160 kΩ at worst)
-     - NMOS 0.225/0.13 µm, no dummy, 0.173 fF per volt (the settling rule
+     - transmission gate of 0.225/0.13 µm devices, 0.347 fF per volt with
+       both channels counted (the settling rule for an NMOS
        alone gives 1.48 µm and 131 kΩ at worst)
    * - Cp with wiring, Cq_x, Cq_op
      - 23.6 fF, 0.475 fF, 0.048 fF
-     - 24.0 fF, 0.173 fF, 0.017 fF
+     - 24.0 fF, 0.347 fF, 0.035 fF
    * - offset terms
      - Cp 0.195, x side 0.003, op-amp side -0.104 at A = 274 (48.8 dB at
        slow); γ/(k/A) from 1.094 (10 % of the charge on the op-amp side)
        to 1.198 (none)
-     - Cp 0.161, x side 0.001, op-amp side -0.035 at A = 308 (49.8 dB at
-       tt); γ/(k/A) from 1.128 to 1.162
+     - Cp 0.161, x side 0.002, op-amp side -0.069 at A = 308 (49.8 dB at
+       tt); γ/(k/A) from 1.094 to 1.163
    * - A_max and Cp_max for a budget of 0.3
      - 270 and 36.3 fF
-     - 1228 and 44.6 fF
+     - 610 and 44.6 fF
 
 The offset budget was met on paper with the 0.63 µm x switch and no dummy
 until the OTA was sized for matching (OTA on SKY130, Matching). Its larger
@@ -1261,3 +1262,389 @@ with ngspice on one core, on 2026-12-25 (user and system seconds):
    * - ``int_trim`` at slow, code 7
      - 29.8
      - 22.0
+
+SG13G2 integrator
+-----------------
+
+``nundrift build --kit sg13g2`` writes the cell ``integrator`` to
+design/sg13g2/integrator.spice from design/sg13g2/sizes.toml with the same
+writer as on SKY130. Every capacitor is a ``cap_cmim`` instance with its
+top plate on the node named first. The unit is 17.305 µm square
+(451.96 fF with the perimeter term), C2 is 24 units, a capacitor of
+0.75 unit (14.98 µm) and the four trim bits of 1/32 to 1/4 unit (3.015,
+4.285, 6.085 and 8.625 µm), so code 8 gives exactly 25 units. The switches
+are sized at ss, 1.08 V, -40 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Device (sizes file), W/L in µm
+   * - input
+     - transmission gate, 2.025/0.13 each device
+   * - C1, C3 and Ch to vref or x
+     - NMOS, 2.185/0.13
+   * - x
+     - transmission gate, 0.225/0.13 each device (see below)
+   * - trim bit on, off
+     - transmission gate and NMOS, 0.15/0.13
+   * - reset
+     - transmission gate, 2.3/0.13 each device, with its own inverter
+
+Bench settings
+~~~~~~~~~~~~~~
+
+The integrator benches are the SKY130 decks. Each kit's build writes
+design/<kit>/bench.spice, which sign-off loads ahead of every deck through
+the configuration's ``[spice] include`` and the project's own runs load in
+the same place. It sets the input levels and the solver tolerances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - SKY130
+     - SG13G2
+   * - step bench swing ``vs`` about vref
+     - 0.7 V
+     - 0.43 V
+   * - offset bench vin step ``vstep``
+     - 0.75 V
+     - 0.45 V
+   * - offset bench Vos ``vos``
+     - 0.05 V
+     - 0.05 V
+   * - reltol, chgtol, trtol
+     - 10⁻⁵, 10⁻¹⁸ C, 7
+     - 10⁻⁶, 10⁻¹⁵ C, 50
+   * - chgtol, trtol of the offset bench
+     - 10⁻¹⁸ C, 7
+     - 10⁻¹⁴ C, 100
+
+The SG13G2 levels keep the SKY130 margins at the low supply: vin stays
+0.11 V inside the rails in the step bench and 0.09 V in the offset bench.
+The decks divide the slopes by the vin - vref and vcm - vref that they
+measure, so no level is written in them twice, and the step bench voids a
+run whose output does not move against vin. The SKY130 figures did not
+move (``signoff sim`` at tt on 2026-12-26: step error 0.0283 %, offset
+ratio 0.985).
+
+At reltol = 10⁻⁵ the SG13G2 benches are not converged. With the x switch
+an NMOS, the offset ratio at tt read 0.15, 2.54, 0.21, 1.47 and 0.31 for
+widths of 0.3 to 0.6 µm in steps of 0.075 µm, and the step error +1.17 %
+against +0.034 %. At 10⁻⁶, 5·10⁻⁷ and 3·10⁻⁷ the offset ratio agreed
+within 0.004 and the step error within 0.001 %, and 10⁻⁷ stopped with a
+time step too small. The error sits where e ends: the op-amp input and the
+bottom plate of Ch form an island that floats until o, and the charge it
+takes from the opening switches is held only to the Newton tolerance,
+about 6 µV at 0.6 V. The SKY130 benches agree at 10⁻⁵ and 10⁻⁶ (Design
+of the x switch). The looser charge and truncation tolerances of SG13G2
+take about half the run time of 10⁻¹⁸ C and trtol = 7. They were compared
+in two steps, since the output load below came between them. Each pair of
+rows holds the same design at the three corners (transistor.bench_deck,
+2026-12-26).
+
+.. list-table:: SG13G2 tolerances against their long form
+   :header-rows: 1
+
+   * - Tolerances (reltol 10⁻⁶)
+     - Step error, tt, slow, fast
+     - Offset ratio, tt, slow, fast
+   * - 10⁻¹⁸ C, trtol 7, without the load
+     - +0.0376, +0.0386, +0.1113 %
+     - 1.1585, 0.8937, 1.3173
+   * - 10⁻¹⁶ C, trtol 20, without the load
+     - +0.0329, +0.0263, +0.1123 %
+     - 1.1614, 0.8974, 1.3142
+   * - 10⁻¹⁶ C, trtol 20, with the load
+     - -0.0257, -0.0351, -0.0247 %
+     - 1.1606, 0.8930, 1.3195
+   * - 10⁻¹⁵ C, trtol 50, with the load (the bench)
+     - -0.0266, -0.0370, -0.0256 %
+     - 1.1644, 0.8908, 1.3226
+
+10⁻¹⁴ C and trtol 100 take a further third off. They moved the step error
+at tt to -0.0625 %, past the second simulation's tolerance, so the step
+bench keeps 10⁻¹⁵ C and trtol 50. The offset bench takes them: at tt, slow
+and fast they gave 1.1528, 0.8782 and 1.3410 against 1.1606, 0.8930 and
+1.3195 at 10⁻¹⁶ C and trtol 20, and over the 60 samples of the sign-off
+run the ends of each corner's range moved by up to 0.055 with the same
+samples outside the window as at 10⁻¹⁵ C and trtol 50 (Figures).
+
+The x switch
+~~~~~~~~~~~~
+
+On SKY130 the x switch is an NMOS of 1.5 times the minimum width. On
+SG13G2 the same switch at 0.225 µm met the step row at the corners but not
+the offset row, and failed the slow-cold crossing. At mid-rail of 1.08 V
+an NMOS works near threshold (71.6 kΩ for the 2.185 µm vref switch at
+ss, 1.08 V, -40 °C), and the offset ratio grew with the width. The x
+switch is therefore a transmission gate of two 0.225 µm devices
+(``X_SWITCH_KIND`` of the kit). The engine counts both channels in its
+switch charge, as if they did not cancel, and gives A_max = 610.
+
+.. list-table:: Offset ratio at reltol = 10⁻⁶ (transistor.bench_deck, 2026-12-26)
+   :header-rows: 1
+
+   * - x switch
+     - tt
+     - slow
+     - fast
+   * - NMOS 0.225 µm
+     - 1.380
+     - 1.602
+     - 1.635
+   * - NMOS 0.3 µm
+     - 1.392
+     - not run
+     - not run
+   * - NMOS 0.45 µm
+     - 1.450
+     - not run
+     - not run
+   * - gate, 0.225 µm each (chosen)
+     - 1.159
+     - 0.894
+     - 1.317
+   * - gate, NMOS 0.225 µm and PMOS 0.45 µm
+     - 0.924
+     - 2.418
+     - 1.055
+
+Output load
+~~~~~~~~~~~
+
+At ss, 1.08 V, -40 °C the integrator first failed both benches (step error
+-78.5 %, offset ratio 29.8). In 2o the op-amp oscillated at about 75 MHz
+with 0.24 V peak to peak on x. C1's bottom plate then hangs on its NMOS
+switch to vref, which works near threshold there (about 100 kΩ at 0.55 V
+and 6.4 MΩ at 0.65 V), so vout carries only tens of fF, and the op-amp's
+phase margin at that crossing is 71° at 1 pF, 55° at 0.5 pF and 38° at
+0.3 pF. The cell therefore carries one unit from vout to vss
+(``OUTPUT_LOAD_UNITS`` of the kit, top plate on vout). Switches of other
+kinds and sizes did not mend the crossing; each of these runs sampled the
+oscillation at an arbitrary phase.
+
+.. list-table:: Step error at ss, 1.08 V, -40 °C before the load (transistor.bench_deck, 2026-12-26)
+   :header-rows: 1
+
+   * - Change
+     - Step error
+   * - x switch an NMOS of 0.225 µm
+     - +209 %
+   * - x switch a gate of 0.225 µm (the design)
+     - -78.5 %
+   * - x switch a gate of 0.9 µm, 2.185 µm
+     - +135 %, -40.3 %
+   * - switches of Ch NMOS of 0.45 µm
+     - -63.8 %
+   * - switches of Ch gates of 2.185 µm, 0.45 µm
+     - reversed response, +448 %
+   * - every switch to vref or x a gate of 2.185 µm, 1.1 µm
+     - -29.6 %, -30.7 %
+
+With the load both benches hold there, and the crossing became the rows
+``step_error_cold`` and ``offset_factor_cold``. The load also ended the
+large step error of the first SG13G2 figures, whose sign disagreed with
+the engine (second simulation below).
+
+Figures
+~~~~~~~
+
+From ``signoff run signoff/nundrift_sg13g2.toml`` of 2026-12-26 (schematic,
+design as committed, 1,741 core seconds on six cores). The supply current is the integrator's own, since
+SG13G2 has no clock generator yet, and its share stays pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step error
+     - γ/(k/A)
+     - Supply current, ibias included
+   * - tt
+     - 0.027 %
+     - 1.153
+     - 24.38 µA
+   * - slow
+     - 0.037 %
+     - 0.878
+     - 23.52 µA
+   * - fast
+     - 0.026 %
+     - 1.341
+     - 25.64 µA
+   * - ss, 1.08 V, -40 °C (crossing rows)
+     - 0.541 %
+     - 1.160
+     - not a row
+   * - tt, 20 mismatch samples
+     - 0.017 % to 0.220 %
+     - 0.957 to 1.327
+     -
+   * - slow, 20 mismatch samples
+     -
+     - 0.857 to 2.433, 15 over 1.5
+     -
+   * - fast, 20 mismatch samples
+     -
+     - 0.981 to 1.681, 4 over 1.5
+     -
+
+The faults ``c2_extra_unit`` and ``ch_shorted`` fail their rows on SG13G2
+as on SKY130. With the offset bench at 10⁻¹⁵ C and trtol 50 the same run
+gave 0.989 to 1.295, 0.832 to 2.439 and 1.016 to 1.626 over the samples of
+tt, slow and fast, with the same counts outside the window.
+
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+``offset_factor_samples`` is missed at slow and fast. At slow the samples
+fall in three clusters, about 0.83 to 0.91, 1.59 to 1.72 and 2.35 to 2.44,
+and the corner gives 0.89 (runs at 10⁻¹⁶ or 10⁻¹⁵ C and trtol 20 or 50 in
+the offset bench, as are the tables of this section). The gap between clusters is about 12 µV a
+period in the difference of the slopes, about 7·10⁻¹⁷ C on C2, which is
+of the order of the x switch's channel charge over the 0.1 V between the
+two runs. Rerun at reltol 10⁻⁷, the sample of 2.44 and the corner kept their
+figures, so the clusters belong to the circuit. The size of the x switch
+moves samples between clusters, and the switches of Ch do not. The cause
+is not found. When pe falls, the switch of Ch to vref pulls hb and the
+op-amp input down by about 0.1 V while the x switch is still turning off,
+and the loop stays open for 13 ns until o. Opening the x switch a few
+nanoseconds before Ch's switch, as 1a and 2a lead 1 and 2, would end that
+race, but it changes the phases and was not tried.
+
+.. list-table:: Offset ratio over the 20 slow samples (signoff sim with ``--corner slow``, 2026-12-26)
+   :header-rows: 1
+
+   * - Design or bench
+     - Range
+     - Over 1.5
+   * - one unit of load on vout (the design)
+     - 0.832 to 2.439
+     - 15
+   * - the slope reads 3 ns earlier, before 2a opens
+     - 0.831 to 2.439
+     - 15
+   * - three units of load on vout
+     - 0.876 to 2.400
+     - 14
+
+Changes of the switches were run on two slow samples, the slow corner, one
+fast sample, ff at 1.08 V and 125 °C, and tt, from the sign-off decks of
+those runs (2026-12-26).
+
+.. list-table:: Offset ratio of switch changes
+   :header-rows: 1
+
+   * - Case
+     - Design
+     - x switch 0.15 µm
+     - Ch's switches 0.5 µm
+     - Ch's switches gates of 2.185 µm
+   * - slow, sample 1
+     - 2.439
+     - 0.865
+     - 2.406
+     - 2.824
+   * - slow, sample 2
+     - 1.605
+     - 0.873
+     - 1.582
+     - 2.783
+   * - slow corner
+     - 0.894
+     - 2.356
+     - 0.861
+     - 1.275
+   * - fast, sample 20
+     - 1.565
+     - 1.663
+     - 1.281
+     - not run
+   * - ff, 1.08 V, 125 °C
+     - 2.115
+     - 1.247
+     - 1.998
+     - 3.382
+   * - tt
+     - 1.164
+     - 1.268
+     - 1.057
+     - not run
+
+Crossings
+~~~~~~~~~
+
+``study/integrator_sg13g2/crossings.py`` runs both benches once at the
+crossings on the committed schematics. It loads the capacitor sections
+itself and records them with every run, and the cells hold no resistor.
+Figures of its run on 2026-12-26 with the output load (record
+study/integrator_sg13g2/crossings.txt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step error
+     - Supply current
+     - γ/(k/A)
+   * - ss, 1.08 V, -40 °C, cap_wcs
+     - -0.541 %
+     - 21.78 µA
+     - 1.160
+   * - ff, 1.08 V, 125 °C, cap_bcs
+     - -0.035 %
+     - 25.14 µA
+     - 2.105
+   * - ss, 1.08 V, 125 °C, cap_bcs (low caps)
+     - -0.039 %
+     - 23.52 µA
+     - 0.846
+   * - ff, 1.32 V, -40 °C, cap_wcs (high caps)
+     - -0.027 %
+     - 25.64 µA
+     - 1.251
+
+The offset ratio at ff, 1.08 V, 125 °C misses the window and is listed as
+pending. With the x switch an NMOS alone it is 1.321 there, but that
+switch fails the slow and fast corners (1.59 and 1.65 with the load).
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+test_integrator_sg13g2 runs the step and offset benches at tt on the
+committed schematic, as test_int_step and test_int_offset do on SKY130,
+and compares them with the engine and the ideal-element bench at the gain
+that the same run measures, with the OTA's input capacitance from the
+sizes file. The step bench has no clock generator to run on this kit. The
+loaded case puts 1 MΩ from each OTA output to vref; it stops with a time
+step too small at the bench's abstol, so it runs at 1 pA, which moves the
+step error at the OTA's own gain by 0.003 %.
+
+.. list-table:: Runs of 2026-12-26 (test_integrator_sg13g2, tt)
+   :header-rows: 1
+
+   * - Case
+     - Transistor level
+     - Engine
+     - Ideal-element bench
+   * - step error, A = 306.4 (the OTA as built)
+     - -0.0228 %
+     - -0.0290 %
+     - -0.0290 %
+   * - step error, A = 64.16 (outputs loaded by 1 MΩ)
+     - -0.1797 %
+     - -0.1836 %
+     - -0.1837 %
+   * - γ/(k/A), A = 308.5
+     - 1.153
+     - 1.085
+     - 1.085
+
+The tests hold the SKY130 tolerances: 25 % in the loaded case and for the
+offset ratio, and the sign and 0.02 % at the OTA's own gain. The offset
+bench's gain, 314.46 and 302.44 in its two runs, agrees with a second OTA
+held at the same levels within 0.06 %. Before the output load, the step
+error at the OTA's own gain was +0.035 %, of the wrong sign, and the
+loaded case 37 % under the engine; both now agree.

@@ -896,9 +896,10 @@ check):
 (0.15 V either side of vref, the output range of the plan for this kit),
 ``ota_gain_max``, ``ota_cp``, ``ota_pm``, ``ota_supply`` and the two
 settling rows are met on the schematic at every corner. The upper end of
-the gain window, 61.7 dB, is the A_max of 1228 that the engine's offset
+the gain window, 55.7 dB, is the A_max of 610 that the engine's offset
 budget gives with this kit's Cp (24.0 fF with 10 fF of wiring) and the
-charge of the 0.225 µm x switch; the sizing itself still centres the gain
+charge of the x switch, a gate of two 0.225 µm devices (Integrator sizing,
+SG13G2 integrator); the sizing itself still centres the gain
 between 43 and 52 dB, as on SKY130. The phase margin with 1 pF, which no
 row holds, falls to 67.8° at fast, since the 2 µm PMOS cascodes put a
 pole at the folding node.

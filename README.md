@@ -22,9 +22,12 @@ smallest op-amp gain, the unit capacitor, the trim and the switches, from
 the equation engine and the reconstructed charge model) and prints a short
 table, and `nundrift build --kit sky130`, which writes the OTA and
 integrator netlists, the clock generator `clkgen` with its drivers sized
-for the integrator's switches, the ideal phase sources of the integrator
-benches, and the OTA layout. `make KIT=sg13g2` does the same
-for SG13G2, where only the OTA is built so far and has no layout yet.
+for the integrator's switches, the kit's bench settings (input levels and
+solver tolerances of the integrator benches), the ideal phase sources of
+the integrator benches (`design/phases.spice`, the same on both kits), and
+the OTA layout. `make KIT=sg13g2` does the same for SG13G2, where the OTA
+and the integrator are built on the schematic and have no layout or clock
+generator yet.
 `make test` does the same install when it has not been done, runs the
 unit tests across the cores (pytest-xdist, one worker a core;
 `make test JOBS=2` sets the number of workers), and ends with the sign-off
@@ -82,9 +85,9 @@ from the project's lock.
 | folder | contents |
 |---|---|
 | `src/nundrift/` | the sizing tool, kit data, netlist writers, layout generators, own checks |
-| `design/<kit>/` | committed sizes and netlists, written by `make` |
+| `design/<kit>/` | committed sizes, netlists and bench settings, written by `make`; `design/phases.spice` holds the ideal phases of both kits |
 | `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step_cells` with `int_step` and `clk_supply`, `int_offset`, `int_trim`, `clk_gap`, `clk_drives_integrator` with its replay into `int_step`) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for the fault patches |
 | `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, the clock generator, bench times |
-| `study/` | probe cells and scripts behind the topology choices of the OTA study, not part of any signed-off block |
+| `study/` | probe cells and scripts behind the topology choices of the OTA study and the SG13G2 integrator's crossings, not part of any signed-off block |
