@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from nundrift import kits
+
 ROOT = Path(__file__).resolve().parents[1]
 
 spec = importlib.util.spec_from_file_location("crossings_sg13g2", ROOT / "study" / "integrator_sg13g2" / "crossings.py")
@@ -62,8 +64,11 @@ def test_vdd_line_with_other_parameters_fails():
 def test_crossing_deck_loads_the_swapped_section_at_its_supply_and_temperature():
     crossing = crossings.Crossing("slow_low_caps", "slow", 1.08, 125, "bcs")
     lines = crossings.header_lines(crossings.crossing_deck(crossing, "int_offset"))
-    assert lines == [KIT.model_lines("ss")[0], KIT.model_lines("ss")[1].replace("cap_wcs", "cap_bcs"),
-                     ".temp 125", ".param vdd=1.08"]
+    # the record names the kits' folder as $PDK_ROOT
+    root = str(kits.pdk_root().resolve())
+    models = [line.replace(root, "$PDK_ROOT") for line in KIT.model_lines("ss")]
+    assert lines == [models[0], models[1].replace("cap_wcs", "cap_bcs"), ".temp 125", ".param vdd=1.08"]
+    assert all("$PDK_ROOT/ihp-sg13g2/" in line for line in lines[:2])
 
 
 # limits

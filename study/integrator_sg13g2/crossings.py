@@ -15,7 +15,7 @@ ROOT = HERE.parents[1]
 # this tree's sources ahead of any other copy of the package
 sys.path.insert(0, str(ROOT / "src"))
 
-from nundrift import spice, transistor  # noqa: E402
+from nundrift import kits, spice, transistor  # noqa: E402
 from nundrift.kits import load  # noqa: E402
 
 KIT = load("sg13g2")
@@ -144,8 +144,10 @@ def crossing_deck(crossing, bench, root=ROOT):
 
 
 def header_lines(deck):
-    """The model, temperature and supply lines of a deck as ngspice read it."""
-    return [line.strip() for line in deck.splitlines()
+    """The model, temperature and supply lines of a deck as ngspice read it, the kits' folder
+    written as $PDK_ROOT."""
+    root = str(kits.pdk_root().resolve())
+    return [line.strip().replace(root, "$PDK_ROOT") for line in deck.splitlines()
             if re.match(r"\s*(\.lib\s|\.temp\s|\.param\s+vdd\s*=)", line, re.IGNORECASE)]
 
 
