@@ -462,13 +462,14 @@ withdrawn, and the switches keep the vref switch's 2.39 µm.
      - Covered by
    * - S1
      - At 0.84 µm, 7 of 20 samples at ss, 1.62 V, -40 °C break the 1 %
-       step limit (up to 42.5 %); 2.39 µm gives 0.964 % at worst.
+       step limit (up to 42.5 %); 2.39 µm gave 0.964 % at most over those
+       samples.
      - high
      - The change is withdrawn.
      - The run in Integrator sizing, Switches of Ch.
    * - S2
-     - The design itself has one slow-cold sample at 0.964 %, and no row
-       runs samples there.
+     - The design itself fails the 1 % limit in some slow-cold samples
+       (1.340 % in one of 30), and no row runs samples there.
      - medium
      - None yet: a sampled crossing row costs about 460 core seconds.
      - Pending (``unbuilt:crossing:step_error_cold_samples``).

@@ -466,9 +466,14 @@ folder. The step errors are magnitudes, and the supply current is that of
      - 23.05 µA
      - 1.234
 
-Every crossing meets the step and offset limits at the corner. Over 20
-mismatch samples at ss, 1.62 V, -40 °C the step error reaches 0.964 %
-(review of the switches of Ch), which no row holds (pending).
+Every crossing meets the step and offset limits at the corner. Over
+mismatch samples at ss, 1.62 V, -40 °C the step error fails the 1 % limit
+in some samples, where the x switch barely conducts. Thirty samples
+(``signoff sim signoff/nundrift_sky130.toml int_step --schematic --corner
+slow --at temp=-40 --samples 30`` of 2026-12-26) gave 0.063 % to 1.340 %,
+with sample 22 over the limit. In that sample x and the op-amp input are
+still 0.52 mV apart at the end of 1e of period 11, where the passing
+samples leave under 10 µV. No row holds these samples (pending).
 
 Settling of the x switch
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -794,7 +799,9 @@ and over 20 samples there where it was run
      - 0.837 to 1.235
      - 0.772 to 0.993
      - 0.959 to 1.822, 5 outside
-     - 0.165 %; 0.094 % to 0.964 % over 20 samples
+     - 0.165 %; 0.094 % to 0.964 % over 20 samples; fails the 1 % limit
+       in some samples, where the x switch barely conducts (1.340 % in one
+       of 30 samples of 2026-12-26, see Crossings)
    * - 1.49 µm (the settling rule for one unit)
      - not run
      - not run
@@ -846,13 +853,14 @@ and over 20 samples there where it was run
 with 0.011 to spare at tt and 0.056 at fast, and the slow-cold corner run
 gave 0.153 %. Its review found that 7 of 20 samples at the slow-cold
 crossing then break the 1 % step limit (up to 42.5 %, in the run with vin
-under vref), where the design's 2.39 µm gives 0.964 % at worst. It also
+under vref), where the design's 2.39 µm gave 0.964 % at most over the
+same 20 samples. It also
 found that the margins would not survive the 10 fF of wiring that the
 sizing keeps on the op-amp input (about +0.085 at fast). The switches of
 Ch therefore keep the vref switch's size, and the fast samples stay a
-listed miss. The design's slow-cold step error over samples, 0.964 % in
-one sample, has no row (pending). A transmission gate for the switch from
-hb to vref and a larger Ch with the switches of Ch sized for it are not
+listed miss. The design's slow-cold step error over samples fails the 1 %
+limit in some samples (Crossings) and has no row (pending). A transmission
+gate for the switch from hb to vref and a larger Ch with the switches of Ch sized for it are not
 tried.
 
 Trim and calibration

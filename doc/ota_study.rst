@@ -474,7 +474,8 @@ the fast models with 1.98 V and -40 °C. The schematic bench was also run at
 the other pairings of supply and temperature (the sizing's slow-corner deck
 with the model section, supply and temperature changed, one run each, on
 2026-12-24). These are not rows of the specification and are recorded as
-a designer's check.
+a designer's check. The table is of the former sizes, before the OTA was
+sized for matching (Matching).
 
 .. list-table::
    :header-rows: 1
@@ -519,6 +520,13 @@ with the output 0.3 V under vref is 39.4 dB, under 40 dB, because the NMOS
 cascode and mirror have least headroom at low supply and the hot fast
 devices have the lowest intrinsic gain. Both are open design points for
 the integrator step, not rows of this run.
+
+The OTA now laid out, extracted from its layout, misses 40 dB at ss,
+1.62 V and -40 °C with the output 0.3 V under vref: 38.2 dB, against
+43.3 dB at vref and 46.9 dB 0.3 V over it (``signoff sim
+signoff/nundrift_sky130.toml ota_ac --corner slow --at temp=-40 --samples
+0`` of 2026-12-26). The specification's gain row holds the gain at vref,
+which stays over 40 dB there. The crossing is listed as pending.
 
 Sizing method
 -------------
