@@ -56,8 +56,9 @@ left out.
    * - ``clk_drives_integrator``
      - 3 corners, 3
      - 510 to 583 (co-simulation of the generator and two integrators);
-       now about 181 (record 73, ideal step run 15, replayed step run 90)
-     - about 1,650, 545
+       now about 181 (record 73, ideal step run 15, replayed step run 90),
+       and 45 more for the replayed offset run
+     - about 1,650, 545; 680 with the offset run
    * - sum
      -
      -
@@ -243,8 +244,8 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - 3 corners, 2 fault runs
      - 425
    * - ``clk_drives_integrator``
-     - 3 corners
-     - 545
+     - 3 corners, the replayed step and offset runs
+     - 680
    * - ``int_reset``
      - 3 corners, 1 crossing row
      - 18
@@ -256,11 +257,11 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - 330
    * - a kit
      -
-     - about 3,050 (51 core-minutes)
+     - about 3,185 (53 core-minutes)
 
-For both kits this is about 102 core-minutes on schematics, against the 80
-of the budget, and about 250 core-minutes with extracted netlists at the
-"c" factor of 2.5, or about 1,280 at the "rc" factor of 12.9. DRC, LVS and
+For both kits this is about 106 core-minutes on schematics, against the 80
+of the budget, and about 260 core-minutes with extracted netlists at the
+"c" factor of 2.5, or about 1,340 at the "rc" factor of 12.9. DRC, LVS and
 extraction are not counted. The finished design therefore does not fit
 the budget. The levers still open, with their estimated saving a kit at the
 schematic cost:

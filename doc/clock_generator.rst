@@ -483,6 +483,60 @@ figures for both rows, and the step error (-0.030 %, -0.124 % and
 table at tt, slow and fast through the step bench's new route. Its spec
 check came out open, with every failed row on the pending list.
 
+Replay into the offset bench
+---------------------------
+
+With ``--offset`` the post script of ``clk_drives_integrator`` also
+composes ``benches/int_offset.sp`` from the same run folder, puts the same
+recorded period in place of its ideal phases and runs it. It prints the
+replayed run's ``ota_gain_g``, ``gamma_g`` and ``offset_ratio_g``; the
+project row ``offset_factor_clocked`` holds the last in the window of
+``offset_factor`` (0.6667 to 1.5) at tt, slow and fast.
+
+The offset bench reads at nine points of the period: the ends of 1e, 1o,
+2e and 2o and 50 ns before each, and its slope reads 3 ns after the gain
+read of 2o. At every one the replayed phases must lie within 10 % of a
+rail, and 1, 2, e and o must be in the state of the ideal phases there.
+1a and 2a are not compared, because the generator drops them with o and
+the ideal phases 3 ns earlier. Where the PWL of ``vin`` has a corner (its
+step at the end of period 11), the replayed ``p1`` must be low and
+``p1_b`` high, so that no input switch conducts while vin moves. A read
+past the end of the transients (the void measure of a failed gain check)
+is not a read of the run. Reads out of their quarter, a closed input switch
+and a deck without a transient or a read stop the script (``test_replay``).
+
+The offset replay keeps the phases to 1 mV instead of 0.1 mV, which halves
+its run. It was compared once with the 0.1 mV form on the run folders of
+``signoff sim signoff/nundrift_sky130.toml int_offset clk_drives_integrator
+--samples 0`` of 2026-12-26 (schematic), under sign-off's ngspice settings.
+The difference is a twentieth of the tenth of k/A that the bench must
+resolve, or less.
+
+.. list-table:: γ/(k/A) on the replayed phases, and the run's seconds on one core
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 mV, 4,124 to 4,261 points
+     - 1 mV, 1,316 to 1,427 points
+   * - tt
+     - 0.73007, 94 s
+     - 0.72855, 48 s
+   * - slow
+     - 0.76447, 85 s
+     - 0.76447, 44 s
+   * - fast
+     - 0.80289, 98 s
+     - 0.79764, 45 s
+
+The generator lowers the factor at every corner against the ideal
+phases, whose 1 ns edges are slower than its 0.16 to 0.44 ns. With the
+OTA extracted from its layout, whose gain at fast is higher, the factor
+on the generator falls under the window at fast (Integrator sizing,
+Offset). Sign-off supplies the OTA's schematic inside the integrator until
+the integrator's layout exists, so the row holds the schematic figure, and
+``study/integrator_sky130/clocked_offset.py`` runs the same decks with the
+extracted OTA.
+
 Load and time step of ``clk_gap``
 ----------------------------------
 

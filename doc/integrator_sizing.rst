@@ -102,7 +102,10 @@ until the OTA was sized for matching (OTA on SKY130, Matching). Its larger
 input pair raised Cp with wiring from 19.1 to 23.6 fF and its gain at slow
 from 47.5 to 48.8 dB, so the terms now sum to 0.302 against 0.3, and the
 OTA's largest gain, 274, lies over the A_max of 270 (pending). The
-transistor-level offset rows decide, and they hold. With the first split and the settled switch with its dummy, it allowed only
+transistor-level offset rows decide. On the schematic they hold at every
+corner, on the ideal phases and on the clock generator's, but with the
+generator's phases and the OTA extracted from its layout the factor falls
+under the window at fast (Offset, On the generator's phases). With the first split and the settled switch with its dummy, it allowed only
 A = 74 against an OTA gain of 206 to 237. A larger Ch does not help much,
 because the Cp term falls only to about 2·Cp per unit and the finite-gain
 error grows with Ch. The signal switch is large
@@ -765,6 +768,55 @@ now 4.1 mV over the same samples, its input capacitance 13.1 to 13.6 fF
 against 8.8 to 9.1 fF, and every sample at tt and slow lies in the window.
 The fast samples do not follow the op-amp's gain or offset (Switches of
 Ch).
+
+On the generator's phases
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row ``offset_factor_clocked`` runs the offset bench on one period of
+the clock generator's phases, replayed from ``clk_drives_integrator``
+(Clock generator, Replay into the offset bench). The generator lowers
+the factor at every corner. The x switch and Ch's switch from hb to vref
+open on the same edge of e, with x at vcm + Vos and hb at vref, so the sign
+of Vos decides which of them turns off first, and with it how much of the
+x switch's channel charge stays on the op-amp input. That share follows
+the edge rate, and the generator's edges (0.16 to 0.44 ns) are faster than
+the ideal phases' 1 ns. The term does not scale with 1/A, so the ratio
+moves further where the op-amp's gain is higher.
+
+Sign-off supplies the OTA's schematic inside the integrator until the
+integrator's layout exists. ``study/integrator_sky130/clocked_offset.py``
+runs the same decks with the OTA extracted by ``signoff extract``, with
+its record in ``clocked_offset.txt`` (about 24 core-minutes on two cores,
+2026-12-26).
+
+.. list-table:: γ/(k/A) on the ideal and the generator's phases, and A
+   :header-rows: 1
+
+   * - Corner
+     - Schematic OTA, ideal
+     - Schematic OTA, generator
+     - Extracted OTA, ideal
+     - Extracted OTA, generator
+   * - tt
+     - 0.985 (248.0)
+     - 0.729 (248.0)
+     - 0.960 (248.1)
+     - 0.723 (248.1)
+   * - slow
+     - 0.872 (271.2)
+     - 0.764 (271.2)
+     - 0.927 (210.9)
+     - 0.850 (210.9)
+   * - fast
+     - 1.300 (241.7)
+     - 0.798 (241.7)
+     - 1.287 (342.3)
+     - 0.583 (342.4), miss
+
+The schematic columns are from ``signoff run signoff/nundrift_sky130.toml``
+of 2026-12-26, the extracted ones from the study of the same day. With the
+extracted OTA the factor on the generator's phases misses the window at
+fast, which is listed as pending with the attempts to mend it.
 
 Switches of Ch
 ~~~~~~~~~~~~~~

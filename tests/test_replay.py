@@ -310,3 +310,102 @@ def test_times_go_on_the_picosecond_grid():
                                       (pytest.approx(2.4e-9, abs=1e-21), 0.3), (7.8125e-6, 0.0)]
     # the end of the period keeps its time, and a point just before it gives way
     assert replay.on_grid([(0.0, 0.0), (7.8124998e-6, 0.5), (7.8125e-6, 0.0)]) == [(0.0, 0.0), (7.8125e-6, 0.0)]
+
+
+# the offset bench on the replayed phases
+
+def offset_decks(where, record=None):
+    return replay.decks(ROOT, where, MODELS, record or where / "clk_phases.txt", own=[replay_cases.settings(KIT)],
+                        bench="int_offset")
+
+
+def test_offset_deck_from_the_run_folder(tmp_path):
+    where = replay_cases.folder(tmp_path, KIT, lag=3 * NS)
+    ideal, replayed, taken = offset_decks(where)
+    assert ideal.startswith("int_offset") and "phases.spice" in ideal and "phases.spice" not in replayed
+    assert replayed.count("+ ) r=0") == 12 and taken["read"] is None
+    assert replayed.split("\n* the clock generator's phases")[0] == ideal.split("\n.include " + str(ROOT))[0]
+
+
+def test_offset_reads_every_quarter_it_measures():
+    deck = run_folder.compose(ROOT, "int_offset", ["* run"], ["/x/cells.spice"])
+    reads = replay.read_instants(deck, PERIOD)
+    # the gain reads at the ends of 1e, 1o, 2e and 2o and 50 ns before each, and the slope reads
+    # 3 ns after the gain read of 2o; the void measure at 1 s lies past the runs' end, left out
+    assert len(reads) == 9
+    assert min(reads) == pytest.approx(1894.125 * NS, abs=1e-13)
+    assert max(reads) == pytest.approx(PERIOD - 9 * NS, abs=1e-13)
+    assert replay.run_end(deck) == pytest.approx(97.65e-6)
+    # vin steps in the gap at the end of the period
+    assert replay.input_moves(deck, PERIOD) == [pytest.approx(0.0, abs=1e-15), pytest.approx(PERIOD - 2 * NS, abs=1e-13),
+                                                pytest.approx(2 * NS, abs=1e-13)]
+
+
+@pytest.mark.parametrize("stops", [("10u", "20u"), ("20u", "10u")])
+def test_reads_count_to_the_longest_transient(stops):
+    deck = "\n".join([f"tran 2n {stops[0]} 0 10n", f"tran 2n {stops[1]} 0 10n",
+                       "meas tran a find v(vout) at=15u", "meas tran b find v(vout) at=25u"])
+    assert replay.run_end(deck) == pytest.approx(20e-6)
+    assert replay.read_instants(deck, PERIOD) == [pytest.approx(15e-6 % PERIOD, abs=1e-15)]
+
+
+def test_a_deck_without_a_transient_or_a_read_fails():
+    with pytest.raises(replay.ReplayError, match="runs no transient"):
+        replay.read_instants("meas tran a find v(vout) at=1u", PERIOD)
+    with pytest.raises(replay.ReplayError, match="reads no vector at a time inside its runs"):
+        replay.read_instants("tran 2n 10u 0 10n\nmeas tran a find v(vout) at=11u", PERIOD)
+    with pytest.raises(replay.ReplayError, match="odd number of fields"):
+        replay.input_moves("vvin vin 0 pwl(0 0.9 1u)", PERIOD)
+    with pytest.raises(replay.ReplayError, match="'soon' is not a number"):
+        replay.read_instants("tran 2n 10u 0 10n\nmeas tran a find v(vout) at=soon", PERIOD)
+
+
+def test_pulse_value_through_its_edges():
+    pulse = [0.0, 1.8, 5 * NS, 1 * NS, 1 * NS, 10 * NS, 100 * NS]
+    assert replay.pulse_value(pulse, 4 * NS) == 0.0
+    assert replay.pulse_value(pulse, 5.5 * NS) == pytest.approx(0.9)
+    assert replay.pulse_value(pulse, 10 * NS) == 1.8
+    assert replay.pulse_value(pulse, 16.75 * NS) == pytest.approx(0.45)
+    assert replay.pulse_value(pulse, 105.5 * NS) == pytest.approx(0.9)
+    assert replay.pulse_value(pulse, 150 * NS) == 0.0
+
+
+def test_offset_read_out_of_its_quarter_fails(tmp_path):
+    # e falls 3 ns early in the record, so the replayed e is off at the reads 2.5 ns before the
+    # ideal end of 1e and 2e
+    where = replay_cases.folder(tmp_path, KIT, lag=0.0)
+    pulses = clock_waves.clock_pulses(netlist.Clock(advance=18 * NS), 3)
+    pulses = clock_waves.moved(pulses, "pe", fall=-3 * NS)
+    clock_waves.write(where / "clk_phases.txt", pulses, 2.1 * PERIOD, edge=0.3 * NS)
+    with pytest.raises(replay.ReplayError, match="the replayed pe is off where int_offset reads"):
+        offset_decks(where)
+    # 2 ns early leaves the reads in e
+    pulses = clock_waves.moved(clock_waves.clock_pulses(netlist.Clock(advance=18 * NS), 3), "pe", fall=-2 * NS)
+    clock_waves.write(where / "clk_phases.txt", pulses, 2.1 * PERIOD, edge=0.3 * NS)
+    assert offset_decks(where)
+
+
+def test_input_switch_closed_where_vin_steps_fails(tmp_path):
+    # 1 rises 4 ns early and is on 2 ns after the period starts, where the offset bench's vin step ends
+    where = replay_cases.folder(tmp_path, KIT, lag=0.0)
+    pulses = clock_waves.moved(clock_waves.clock_pulses(netlist.Clock(advance=18 * NS), 3), "p1", rise=-4 * NS)
+    clock_waves.write(where / "clk_phases.txt", pulses, 2.1 * PERIOD, edge=0.3 * NS)
+    with pytest.raises(replay.ReplayError, match="the replayed p1 is at .* where int_offset moves vin"):
+        offset_decks(where)
+    # the step bench holds vin still, so the same record serves it
+    assert decks(where)
+
+
+@pytest.mark.parametrize("missing", ["offset_ratio", "gamma", "ota_gain"])
+def test_offset_figures_take_their_replay_names(monkeypatch, tmp_path, missing):
+    printed = {"ota_gain": "ota_gain = 2.3e+02", "gamma": "gamma = 1.8e-04", "offset_ratio": "offset_ratio = 1.04"}
+
+    def fake(deck, folder, name, timeout, spiceinit):
+        return spice.Result(Path(folder), "\n".join(printed.values()), "")
+
+    monkeypatch.setattr(replay.spice, "run", fake)
+    assert replay.run_offset("deck", tmp_path) == {"ota_gain_g": 230.0, "gamma_g": 1.8e-4, "offset_ratio_g": 1.04}
+    # a run that prints no ratio, as a voided gain leaves it, fails
+    del printed[missing]
+    with pytest.raises(spice.SpiceError, match=f"no figure '{missing}'"):
+        replay.run_offset("deck", tmp_path)

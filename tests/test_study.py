@@ -107,3 +107,40 @@ def test_bad_design_sizes_fail(text, message, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "DESIGN_SIZES", path)
     with pytest.raises(study.StudyError, match=message):
         study.design_plan(KIT, {})
+
+
+# the SKY130 offset factor on the generator's phases with the extracted OTA
+
+clocked_spec = importlib.util.spec_from_file_location(
+    "clocked_offset", ROOT / "study" / "integrator_sky130" / "clocked_offset.py")
+clocked = importlib.util.module_from_spec(clocked_spec)
+clocked_spec.loader.exec_module(clocked)
+
+CELLS = """* cells
+.subckt ota inp inn out ibias vdd vss
+xm1 out inn vss vss n w=1 l=1
+.ends ota
+
+.subckt integrator a b
+xota a b out ibias vdd vss ota
+.ends integrator
+"""
+
+
+def test_extracted_ota_takes_the_schematics_place():
+    extracted = "* extracted\n.subckt ota inp inn out ibias vdd vss\nX0 out inn vss vss n w=1 l=1\nC0 out vss 1f\n.ends\n"
+    swapped = clocked.swapped_cells(CELLS, "ota", extracted)
+    assert "X0 out inn vss vss n w=1 l=1\nC0 out vss 1f\n.ends" in swapped and "xm1" not in swapped
+    assert swapped.endswith(".subckt integrator a b\nxota a b out ibias vdd vss ota\n.ends integrator\n")
+
+
+@pytest.mark.parametrize("cells, netlist", [(CELLS, "* no subcircuit here\n"),
+                                            ("* no ota\n", ".subckt ota a\n.ends ota\n")])
+def test_missing_subcircuit_to_swap_fails(cells, netlist):
+    with pytest.raises(clocked.StudyError, match="no subcircuit ota to swap"):
+        clocked.swapped_cells(cells, "ota", netlist)
+
+
+@pytest.mark.parametrize("ratio, found", [(0.6667, "met"), (0.6666, "miss"), (1.5, "met"), (1.5001, "miss")])
+def test_window_of_the_offset_row(ratio, found):
+    assert clocked.verdict(ratio) == found

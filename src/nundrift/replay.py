@@ -1,6 +1,7 @@
-"""The clock generator's phases replayed into the step bench: one steady period that the deck
-benches/clk_drives_integrator.sp records, written as repeating PWL sources in place of the ideal
-phases of benches/int_step.sp, and the step runs on both on the run folder's cells and header."""
+"""The clock generator's phases replayed into the integrator benches: one steady period that the
+deck benches/clk_drives_integrator.sp records, written as repeating PWL sources in place of the
+ideal phases of benches/int_step.sp, and the step runs on both on the run folder's cells and
+header; with --offset, benches/int_offset.sp on the replayed phases as well."""
 
 import argparse
 import math
@@ -12,10 +13,22 @@ from pathlib import Path
 from . import kits, run_folder, spice, step_bench
 
 BENCH = "int_step"
+OFFSET = "int_offset"
+# what the replayed offset run prints, and the names under which the post script passes it on
+OFFSET_FIGURES = {"ota_gain": "ota_gain_g", "gamma": "gamma_g", "offset_ratio": "offset_ratio_g"}
+# the input switches, which must be open wherever a deck moves vin
+INPUT_PHASES = ("p1", "p1_b")
+# the phases that set the quarter; 1a and 2a fall with o in the generator and 3 ns before it in
+# the ideal phases, so theirs is not compared
+QUARTER_PHASES = ("p1", "p1_b", "p2", "p2_b", "pe", "pe_b", "po", "po_b")
 PHASES = ("p1", "p1_b", "p1a", "p1a_b", "p2", "p2_b", "p2a", "p2a_b", "pe", "pe_b", "po", "po_b")
 # largest error of the compressed waveforms, and largest difference between the two ends of the
 # recorded period
 TOLERANCE = 1e-4
+# The offset bench resolves a tenth of k/A, far coarser than the step rows' 0.1 % of the
+# increment, so its replay keeps the phases to 1 mV, which halves its run (Clock generator,
+# Replay into the offset bench).
+OFFSET_TOLERANCE = 1e-3
 # The points of the twelve sources, from one record, fall within a fraction of a picosecond of
 # each other at the edges, and ngspice cut its step to 1e-20 s there on the SKY130 OTA sized for
 # matching at fast. Times go on a 1 ps grid, far under the edges of about 0.5 ns.
@@ -26,6 +39,9 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.IGNORECASE)
 PULSE = re.compile(r"^v\S*\s+(\S+)\s+0\s+pulse\s*\(([^)]*)\)", re.IGNORECASE)
 READ = re.compile(r"\bfind\s+v\(vout\)\s+at\s*=\s*(\S+)", re.IGNORECASE)
+ANY_READ = re.compile(r"\bfind\s+\S+\s+at\s*=\s*(\S+)", re.IGNORECASE)
+TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+VIN_PWL = re.compile(r"^vvin\s+vin\s+0\s+pwl\s*\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
 
 
 class ReplayError(ValueError):
@@ -104,6 +120,51 @@ def read_instant(text, period):
     if len(phases) != 1:
         raise ReplayError(f"the step bench reads v(vout) at {len(phases)} different points of the period")
     return phases[0]
+
+
+def run_end(text):
+    """The stop time of the deck's longest transient run."""
+    stops = [number(found) for found in TRAN.findall(text)]
+    if not stops:
+        raise ReplayError("the deck runs no transient")
+    return max(stops)
+
+
+def read_instants(text, period):
+    """The points of the period at which the deck reads any vector in its runs; a read past the
+    runs' end is a void measure, which fails by design, and not a read of the run."""
+    end = run_end(text)
+    reads = [number(found) for found in ANY_READ.findall(text)]
+    reads = [read for read in reads if read <= end]
+    if not reads:
+        raise ReplayError("the deck reads no vector at a time inside its runs")
+    return sorted(distinct([read % period for read in reads], period))
+
+
+def input_moves(text, period):
+    """The points of the period at which the deck's vin source, where it is a PWL, has a corner."""
+    found = VIN_PWL.search(text)
+    if not found:
+        return []
+    fields = found.group(1).replace(",", " ").split()
+    if len(fields) % 2:
+        raise ReplayError("the PWL of vvin has an odd number of fields")
+    return distinct([number(field) % period for field in fields[0::2]], period)
+
+
+def pulse_value(pulse, at):
+    """A PULSE source's value at time `at`."""
+    low, high, delay, rise, fall, width, repeat = pulse
+    if at < delay:
+        return low
+    local = (at - delay) % repeat
+    if local < rise:
+        return low + (high - low) * local / rise
+    if local < rise + width:
+        return high
+    if local < rise + width + fall:
+        return high + (low - high) * (local - rise - width) / fall
+    return low
 
 
 # recorded phases
@@ -282,30 +343,65 @@ def phase_include(deck, header, folder):
     return found[0]
 
 
-def decks(root, folder, models, record, own=()):
-    """The ideal-phase step deck and the replay, from the run folder, and what the replay took;
-    `own` are the project's files that the header may load besides the kit's models."""
+def decks(root, folder, models, record, own=(), bench=BENCH):
+    """The ideal-phase deck of `bench` and its replay, from the run folder, and what the replay
+    took; `own` are the project's files that the header may load besides the kit's models. The
+    step bench reads its output at one point of the period, which the replay puts in 2o; every
+    read of any bench finds each replayed phase at a rail and in the state of the ideal phase."""
     header = run_folder.read_header(folder, models, own)
     vdd = run_folder.supply(header, Path(folder) / run_folder.RUN)
     cells = (Path(folder) / run_folder.CELLS).resolve()
-    ideal = run_folder.compose(root, BENCH, header, [cells])
+    ideal = run_folder.compose(root, bench, header, [cells])
     line, path = phase_include(ideal, header, folder)
     pulses = ideal_pulses(path, vdd)
     period = period_of(pulses)
-    read = read_instant(ideal, period)
+    read = read_instant(ideal, period) if bench == BENCH else None
     ideal_end = ideal_end_of_2o(pulses, period)
 
     window = last_period(read_phases(record), period)
     shift = generator_end_of_2o(window, vdd) - ideal_end
     rotated = rotate(window, period, shift)
-    check_read(rotated, read, vdd)
-    sources, points = pwl_lines(rotated)
+    if read is not None:
+        check_read(rotated, read, vdd)
+    check_states(rotated, pulses, read_instants(ideal, period), vdd, bench)
+    check_input_open(rotated, input_moves(ideal, period), vdd, bench)
+    sources, points = pwl_lines(rotated, OFFSET_TOLERANCE if bench == OFFSET else TOLERANCE)
     replay = ideal.replace(line, "\n".join(["* the clock generator's phases, one recorded period repeated",
                                             *sources]), 1)
     for deck in (ideal, replay):
         run_folder.check_cells(deck, header, folder)
     lag = (shift + period / 2) % period - period / 2
     return ideal, replay, {"period": period, "read": read, "lag": lag, "points": points}
+
+
+def replayed_value(points, at):
+    return interpolate([point[0] for point in points], [point[1] for point in points], at)
+
+
+def check_states(rotated, pulses, reads, vdd, bench):
+    """At each read of the deck every replayed phase lies within 10 % of a rail, and the phases
+    of the quarter on the rail of the ideal phase there, so that the read falls in the same
+    quarter."""
+    for at in reads:
+        for name in PHASES:
+            value = replayed_value(rotated[name], at)
+            if 0.1 * vdd < value < 0.9 * vdd:
+                raise ReplayError(f"{name} is at {value:.3g} V, between its rails, where {bench} reads "
+                                  f"({at * 1e9:.3f} ns into the period)")
+            if name in QUARTER_PHASES and (value > vdd / 2) != (pulse_value(pulses[name], at) > vdd / 2):
+                raise ReplayError(f"the replayed {name} is {'on' if value > vdd / 2 else 'off'} where {bench} "
+                                  f"reads ({at * 1e9:.3f} ns into the period), and the ideal one is not")
+
+
+def check_input_open(rotated, moves, vdd, bench):
+    """Where the deck moves vin, the replayed input switches are open."""
+    for at in moves:
+        for name in INPUT_PHASES:
+            value = replayed_value(rotated[name], at)
+            closed = value > 0.1 * vdd if not name.endswith("_b") else value < 0.9 * vdd
+            if closed:
+                raise ReplayError(f"the replayed {name} is at {value:.3g} V where {bench} moves vin "
+                                  f"({at * 1e9:.3f} ns into the period), so an input switch conducts")
 
 
 def check_read(rotated, read, vdd):
@@ -332,6 +428,14 @@ def changes(ideal, replay):
     return found
 
 
+def run_offset(replay, folder, timeout=1800):
+    """The offset bench on the replayed phases, its figures under the names of OFFSET_FIGURES."""
+    result = spice.run(replay, Path(folder) / f"{OFFSET}_replay", name=f"{OFFSET}_replay", timeout=timeout,
+                       spiceinit=False)
+    figures = result.figures(list(OFFSET_FIGURES))
+    return {OFFSET_FIGURES[name]: value for name, value in figures.items()}
+
+
 def run(ideal, replay, folder, timeout=1800):
     slopes = []
     for name, deck in ((BENCH, ideal), (f"{BENCH}_replay", replay)):
@@ -346,14 +450,21 @@ def run(ideal, replay, folder, timeout=1800):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nundrift.replay")
     parser.add_argument("--kit", required=True)
+    parser.add_argument("--offset", action="store_true",
+                        help="also run the offset bench on the replayed phases")
     parser.add_argument("record", help="wrdata file of the twelve phases of the deck's run")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)
         folder = run_folder.folder_from(os.environ)
-        ideal, replay, taken = decks(Path.cwd(), folder, kit.model_folder(), Path(args.record),
-                                     own=[step_bench.settings(kit, Path.cwd())])
+        own = [step_bench.settings(kit, Path.cwd())]
+        ideal, replay, taken = decks(Path.cwd(), folder, kit.model_folder(), Path(args.record), own=own)
+        offset = None
+        if args.offset:
+            _, offset, _ = decks(Path.cwd(), folder, kit.model_folder(), Path(args.record), own=own, bench=OFFSET)
         figures = run(ideal, replay, folder)
+        if offset is not None:
+            figures.update(run_offset(offset, folder))
     except (kits.UnknownKit, FileNotFoundError, run_folder.RunFolderError, ReplayError,
             spice.SpiceError) as error:
         print(f"replay: {error}", file=sys.stderr)

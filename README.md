@@ -86,8 +86,8 @@ from the project's lock.
 |---|---|
 | `src/nundrift/` | the sizing tool, kit data, netlist writers, layout generators, own checks |
 | `design/<kit>/` | committed sizes, netlists and bench settings, written by `make`; `design/phases.spice` holds the ideal phases of both kits |
-| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step_cells` with `int_step` and `clk_supply`, `int_offset`, `int_trim`, `clk_gap`, `clk_drives_integrator` with its replay into `int_step`) |
+| `benches/` | ngspice testbenches that `signoff` runs (`ota_ac`, `int_step_cells` with `int_step` and `clk_supply`, `int_offset`, `int_trim`, `clk_gap`, `clk_drives_integrator` with its replay into `int_step` and `int_offset`) |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for the fault patches |
 | `doc/` | design notes, the design review table, the OTA study, the reconstruction, the integrator sizing, the clock generator, bench times |
-| `study/` | probe cells and scripts behind the topology choices of the OTA study and the SG13G2 integrator's crossings, not part of any signed-off block |
+| `study/` | probe cells and scripts behind the topology choices of the OTA study, the SG13G2 integrator's crossings and the SKY130 offset factor on the generator's phases with the extracted OTA, not part of any signed-off block |
