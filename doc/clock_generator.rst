@@ -509,8 +509,8 @@ The offset replay keeps the phases to 1 mV instead of 0.1 mV, which halves
 its run. It was compared once with the 0.1 mV form on the run folders of
 ``signoff sim signoff/nundrift_sky130.toml int_offset clk_drives_integrator
 --samples 0`` of 2026-12-26 (schematic), under sign-off's ngspice settings.
-The difference is a twentieth of the tenth of k/A that the bench must
-resolve, or less.
+The difference is at most about a twentieth of the tenth of k/A that the
+bench must resolve.
 
 .. list-table:: γ/(k/A) on the replayed phases, and the run's seconds on one core
    :header-rows: 1
@@ -529,7 +529,8 @@ resolve, or less.
      - 0.79764, 45 s
 
 The generator lowers the factor at every corner against the ideal
-phases, whose 1 ns edges are slower than its 0.16 to 0.44 ns. With the
+phases. In the recorded periods its e falls in 0.16 ns at fast and 0.38 ns
+at slow (90 to 10 %), against 0.8 ns on the ideal phases. With the
 OTA extracted from its layout, whose gain at fast is higher, the factor
 on the generator falls under the window at fast (Integrator sizing,
 Offset). Sign-off supplies the OTA's schematic inside the integrator until

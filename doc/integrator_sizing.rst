@@ -779,9 +779,9 @@ the factor at every corner. The x switch and Ch's switch from hb to vref
 open on the same edge of e, with x at vcm + Vos and hb at vref, so the sign
 of Vos decides which of them turns off first, and with it how much of the
 x switch's channel charge stays on the op-amp input. That share follows
-the edge rate, and the generator's edges (0.16 to 0.44 ns) are faster than
-the ideal phases' 1 ns. The term does not scale with 1/A, so the ratio
-moves further where the op-amp's gain is higher.
+the edge rate, and e falls faster on the generator (0.16 ns from 90 to
+10 % at fast) than on the ideal phases (0.8 ns). The term does not scale
+with 1/A, so the ratio moves further where the op-amp's gain is higher.
 
 Sign-off supplies the OTA's schematic inside the integrator until the
 integrator's layout exists. ``study/integrator_sky130/clocked_offset.py``
