@@ -6,8 +6,9 @@ clk_drives_integrator: the clock generator from its reset into the integrator, p
 * bin the fet models on the width of one finger
 .option wnflag=1
 
-* as tight as the step bench, into which the phases are replayed
-.options method=gear reltol={bench_reltol} chgtol={bench_chgtol} trtol={bench_trtol} vntol=1e-9 abstol=1e-13
+* Only the phases are kept, and at these tolerances their edges land within 34 ps of a run at
+* the step bench's own, which takes six to nine times as long (Clock generator, Record tolerances).
+.options method=gear reltol=1e-4 chgtol=1e-15 trtol=7 vntol=1e-6 abstol=1e-12
 
 * supplies and the rising step's input
 vdd vdd 0 {vdd}

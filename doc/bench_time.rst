@@ -57,8 +57,10 @@ left out.
      - 3 corners, 3
      - 510 to 583 (co-simulation of the generator and two integrators);
        now about 181 (record 73, ideal step run 15, replayed step run 90),
-       and 45 more for the replayed offset run
-     - about 1,650, 545; 680 with the offset run
+       45 more for the replayed offset run; the record measured 179 to 193
+       on 2026-12-26, and 21 to 31 at its own tolerances (Clock generator,
+       Record tolerances)
+     - about 1,650, 545; about 535 with both
    * - sum
      -
      -
@@ -245,7 +247,7 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - 425
    * - ``clk_drives_integrator``
      - 3 corners, the replayed step and offset runs
-     - 680
+     - 535
    * - ``int_reset``
      - 3 corners, 1 crossing row
      - 18
@@ -257,11 +259,11 @@ switches, which have no layout yet, is taken equal to the OTA's.
      - 330
    * - a kit
      -
-     - about 3,185 (53 core-minutes)
+     - about 3,040 (51 core-minutes)
 
-For both kits this is about 106 core-minutes on schematics, against the 80
-of the budget, and about 260 core-minutes with extracted netlists at the
-"c" factor of 2.5, or about 1,340 at the "rc" factor of 12.9. DRC, LVS and
+For both kits this is about 101 core-minutes on schematics, against the 80
+of the budget, and about 250 core-minutes with extracted netlists at the
+"c" factor of 2.5, or about 1,300 at the "rc" factor of 12.9. DRC, LVS and
 extraction are not counted. The finished design therefore does not fit
 the budget. The levers still open, with their estimated saving a kit at the
 schematic cost:
@@ -361,6 +363,13 @@ Whole runs
      - SKY130 ``spec`` 994 s, ``faults`` 120 s; SG13G2 ``spec`` 6 s,
        ``faults`` 9 s
      - 35 min 28 s
+   * - ``.ci/run`` on a fresh clone at commit 659430f, two cores, with the
+       offset bench on the replayed phases (817 unit tests over 2 workers),
+       124 core-minutes
+     - 15 min 39 s
+     - SKY130 ``spec`` 2682 s, ``faults`` 156 s; SG13G2 ``spec`` 1988 s,
+       ``faults`` 57 s
+     - 63 min 13 s, over the 60 minutes
 
 All runs are fresh clones with an empty HOME on a machine where ``nproc``
 reports 8 cores, on 2026-12-25, and the two-core runs are pinned with

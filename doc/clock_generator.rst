@@ -193,7 +193,8 @@ quarter after the reset must be 1e. The tool fails, rather than passing,
 when a column, a fall of 1a or 2a, or eight whole quarters are missing.
 
 ``benches/clk_drives_integrator.sp`` runs the generator from its reset into
-one integrator, its real load, at the tolerances of the step bench. The
+one integrator, its real load, at tolerances of its own (Record
+tolerances). The
 integrator leaves its reset at the end of the first period with ``vin`` at
 ``vref`` + 0.7 V. The deck keeps the twelve phase nets from 8.3 µs to
 16.2 µs and writes them with ``wrdata``. Because the deck instantiates both
@@ -474,7 +475,8 @@ there are not compared, and at slow the step increment of a single period
 scatters by about 0.14 % (Integrator sizing, Bench lengths), which covers
 both increment figures.
 
-A run costs about 180 core seconds: about 73 for the deck, 15 for the
+A run costs about 180 core seconds: about 73 for the deck at the step
+bench's tolerances (about 25 at its own, Record tolerances), 15 for the
 ideal-phase step run and about 90 for the replayed one, whose PWL corners
 are breakpoints of the transient. ``signoff run
 signoff/nundrift_sky130.toml --only spec`` of 2026-12-25 gave the same
@@ -537,6 +539,42 @@ Offset). Sign-off supplies the OTA's schematic inside the integrator until
 the integrator's layout exists, so the row holds the schematic figure, and
 ``study/integrator_sky130/clocked_offset.py`` runs the same decks with the
 extracted OTA.
+
+Record tolerances
+-----------------
+
+The deck keeps only the phases, so it runs at reltol 10⁻⁴, chgtol 10⁻¹⁵ C,
+vntol 1 µV and abstol 1 pA, where the step bench runs at 10⁻⁵, 10⁻¹⁸ C,
+1 nV and 0.1 pA. Both forms ran once on the run folders of the two-core CI
+run of commit 659430f (2026-12-26), under sign-off's ngspice settings, and
+the post script ran on the looser records. Every phase edge of the last
+period lies within 34 ps of the long form at tt and fast. The deck took
+21 to 31 core seconds against 179 to 193 for the long form, four runs at
+once on a shared machine.
+
+.. list-table:: Figures of the post script, long form / looser record
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ``slope_change_pct``
+     - 0.353 / 0.362
+     - 0.369 / 0.376
+     - 0.195 / 0.166
+   * - ``increment_change_pct``
+     - 0.0447 / 0.0447
+     - 0.0204 / 0.0209
+     - 0.0830 / 0.0835
+   * - ``offset_ratio_g``
+     - 0.7285 / 0.7301
+     - 0.7645 / 0.7653
+     - 0.7976 / 0.8052
+
+The changes lie within the tolerance of the replay's comparison with the
+co-simulation (0.1 and 0.01 percentage points), and the offset ratio
+within a tenth of the tenth of k/A that the offset bench resolves.
 
 Load and time step of ``clk_gap``
 ----------------------------------
