@@ -58,8 +58,9 @@ left out.
      - 510 to 583 (co-simulation of the generator and two integrators);
        now about 181 (record 73, ideal step run 15, replayed step run 90),
        45 more for the replayed offset run; the record measured 179 to 193
-       on 2026-12-26, and 21 to 31 at its own tolerances (Clock generator,
-       Record tolerances)
+       on 2026-12-26, and 21 to 31 at its own tolerances, and the replayed
+       step run takes about half at 1 mV (Clock generator, Record
+       tolerances)
      - about 1,650, 545; about 535 with both
    * - sum
      -

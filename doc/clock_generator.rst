@@ -221,8 +221,9 @@ of the ideal phases does, 2.5 ns after the step bench reads its output
 on. The period, the read time and the ideal fall of o are taken from
 ``int_step.sp`` and the phase file it includes, so the replay follows any
 change of the bench's length. Points that a straight line through the kept
-ones reproduces within 0.1 mV are dropped, which leaves about 4,900 points
-of the 12 phases from about 20,000 time points of the record. The kept
+ones reproduces within 1 mV are dropped, which leaves about 1,100 to
+1,400 points of the 12 phases from about 20,000 time points of the record
+(Record tolerances). The kept
 times are then put on a 1 ps grid. Without it, the points of different
 phases fell within a fraction of a picosecond of each other at the edges,
 and with the OTA sized for matching ngspice stopped at fast with a time
@@ -418,10 +419,12 @@ The replayed generator gives the co-simulation's slopes to the printed
 digits. The ideal-phase slopes differ by up to 0.067 µV a period, because
 in the co-simulation the ideal integrator shared its time steps with the
 generator. The change figures stay within 0.007 and 0.0031 percentage
-points, inside the tolerance. A first replay with 1 mV of compression
-(about 1,400 points) made the generator's rising slope 0.43 µV a period less
-steep at both corners and gave an increment change of 0.0619 % at fast
-against 0.0711 %, which is why the compression is 0.1 mV.
+points, inside the tolerance. That comparison kept the phases to 0.1 mV.
+A replay with 1 mV of compression (about 1,400 points) made the
+generator's rising slope 0.43 µV a period less steep at both corners and
+gave an increment change of 0.0619 % at fast against 0.0711 %, also
+inside the tolerance. The replay now keeps 1 mV, which halves the
+replayed runs (Record tolerances).
 
 On the step bench's own window (slopes over 8 periods from the end of
 period 3) the rows read as follows, from ``signoff sim
@@ -507,8 +510,8 @@ past the end of the transients (the void measure of a failed gain check)
 is not a read of the run. Reads out of their quarter, a closed input switch
 and a deck without a transient or a read stop the script (``test_replay``).
 
-The offset replay keeps the phases to 1 mV instead of 0.1 mV, which halves
-its run. It was compared once with the 0.1 mV form on the run folders of
+The offset replay keeps the phases to 1 mV, as the step replay does. It
+was compared once with the 0.1 mV form on the run folders of
 ``signoff sim signoff/nundrift_sky130.toml int_offset clk_drives_integrator
 --samples 0`` of 2026-12-26 (schematic), under sign-off's ngspice settings.
 The difference is at most about a twentieth of the tenth of k/A that the
@@ -575,6 +578,13 @@ once on a shared machine.
 The changes lie within the tolerance of the replay's comparison with the
 co-simulation (0.1 and 0.01 percentage points), and the offset ratio
 within a tenth of the tenth of k/A that the offset bench resolves.
+
+The step replay was then run on the looser records with the phases kept
+to 1 mV (1,091 to 1,313 points) in place of 0.1 mV. Against the long form
+above, ``slope_change_pct`` read 0.321, 0.355 and 0.200 % and
+``increment_change_pct`` 0.0424, 0.0203 and 0.0749 % at tt, slow and fast,
+within 0.033 and 0.0081 percentage points, inside the same tolerance. The
+replay keeps 1 mV for both benches.
 
 Load and time step of ``clk_gap``
 ----------------------------------

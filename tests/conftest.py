@@ -15,12 +15,3 @@ def pytest_configure(config):
         RUN_CACHE.mkdir(parents=True)
     os.environ[run_cache.VARIABLE] = str(RUN_CACHE)
 
-
-# the sweeps and the fresh sizing each take minutes on one worker; they go first, so that the
-# workers do not end the session on them one at a time
-LONGEST = ("test_int_trim.py::test_calibration_picks_the_sweeps_best_code",
-           "test_sizing.py::test_sizing_rebuilds_the_committed_file")
-
-
-def pytest_collection_modifyitems(config, items):
-    items.sort(key=lambda item: not any(name in item.nodeid for name in LONGEST))

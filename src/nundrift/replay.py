@@ -22,13 +22,10 @@ INPUT_PHASES = ("p1", "p1_b")
 # the ideal phases, so theirs is not compared
 QUARTER_PHASES = ("p1", "p1_b", "p2", "p2_b", "pe", "pe_b", "po", "po_b")
 PHASES = ("p1", "p1_b", "p1a", "p1a_b", "p2", "p2_b", "p2a", "p2a_b", "pe", "pe_b", "po", "po_b")
-# largest error of the compressed waveforms, and largest difference between the two ends of the
-# recorded period
-TOLERANCE = 1e-4
-# The offset bench resolves a tenth of k/A, far coarser than the step rows' 0.1 % of the
-# increment, so its replay keeps the phases to 1 mV, which halves its run (Clock generator,
-# Replay into the offset bench).
-OFFSET_TOLERANCE = 1e-3
+# largest error of the compressed waveforms of both benches, which halves the replayed runs
+# against 0.1 mV (Clock generator, Replay against the co-simulation, and Replay into the offset
+# bench), and largest difference between the two ends of the recorded period
+TOLERANCE = 1e-3
 # The points of the twelve sources, from one record, fall within a fraction of a picosecond of
 # each other at the edges, and ngspice cut its step to 1e-20 s there on the SKY130 OTA sized for
 # matching at fast. Times go on a 1 ps grid, far under the edges of about 0.5 ns.
@@ -365,7 +362,7 @@ def decks(root, folder, models, record, own=(), bench=BENCH):
         check_read(rotated, read, vdd)
     check_states(rotated, pulses, read_instants(ideal, period), vdd, bench)
     check_input_open(rotated, input_moves(ideal, period), vdd, bench)
-    sources, points = pwl_lines(rotated, OFFSET_TOLERANCE if bench == OFFSET else TOLERANCE)
+    sources, points = pwl_lines(rotated)
     replay = ideal.replace(line, "\n".join(["* the clock generator's phases, one recorded period repeated",
                                             *sources]), 1)
     for deck in (ideal, replay):
