@@ -774,6 +774,37 @@ settings.
 Every crossing meets the rows. At ff and 125 °C the current is mostly
 leakage of the generator's devices.
 
+``clk_drives_integrator`` ran at the two supply and temperature crossings
+on 2026-12-26 (``signoff sim signoff/nundrift_sky130.toml
+clk_drives_integrator --schematic --samples 0`` with ``--corner slow --at
+vdd=1.62 --at temp=-40`` and ``--corner fast --at vdd=1.62 --at
+temp=125``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``slope_change_pct``
+     - ``increment_change_pct``
+     - ``offset_ratio_g``
+   * - ss, 1.62 V, -40 °C
+     - 1.600 %, miss
+     - 0.091 %
+     - 0.941
+   * - ff, 1.62 V, 125 °C
+     - 0.199 %
+     - 0.033 %
+     - 0.935
+
+At ss, 1.62 V and -40 °C the generator moves the slopes by 16 and 18 µV a
+period, so the slope change fails its 1 % limit there, and the increment
+change leaves under a tenth of its limit. No row holds the crossing, and
+the miss is listed as pending. With the OTA extracted from its layout in
+place of its schematic, the replay's decks give a slope change of 1.08 %
+at fast, 0.48 % at tt and 0.34 % at slow (one-off runs of 2026-12-26 on
+copies of the run folders of the CI run of commit b45e44f), so the row
+will fail at fast once sign-off supplies that OTA (pending).
+
 Faults
 ------
 

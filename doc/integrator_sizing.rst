@@ -799,22 +799,23 @@ its record in ``clocked_offset.txt`` (about 24 core-minutes on two cores,
      - Extracted OTA, generator
    * - tt
      - 0.985 (248.0)
-     - 0.729 (248.0)
+     - 0.730 (248.0)
      - 0.960 (248.1)
      - 0.723 (248.1)
    * - slow
      - 0.872 (271.2)
-     - 0.764 (271.2)
+     - 0.765 (271.2)
      - 0.927 (210.9)
      - 0.850 (210.9)
    * - fast
      - 1.300 (241.7)
-     - 0.798 (241.7)
+     - 0.805 (241.7)
      - 1.287 (342.3)
      - 0.583 (342.4), miss
 
-The schematic columns are from ``signoff run signoff/nundrift_sky130.toml``
-of 2026-12-26, the extracted ones from the study of the same day. With the
+The schematic columns are from the two-core CI run of commit b45e44f
+(``signoff run signoff/nundrift_sky130.toml`` inside ``.ci/run``,
+2026-12-26), the extracted ones from the study of the same day. With the
 extracted OTA the factor on the generator's phases misses the window at
 fast, which is listed as pending with the attempts to mend it.
 

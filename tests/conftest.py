@@ -14,4 +14,3 @@ def pytest_configure(config):
         shutil.rmtree(RUN_CACHE, ignore_errors=True)
         RUN_CACHE.mkdir(parents=True)
     os.environ[run_cache.VARIABLE] = str(RUN_CACHE)
-

@@ -368,6 +368,12 @@ def test_pulse_value_through_its_edges():
     assert replay.pulse_value(pulse, 16.75 * NS) == pytest.approx(0.45)
     assert replay.pulse_value(pulse, 105.5 * NS) == pytest.approx(0.9)
     assert replay.pulse_value(pulse, 150 * NS) == 0.0
+    # a pulse that runs past the end of its period is on at the start of the next, before its
+    # delay, and read the same in the first period
+    late = [0.0, 1.8, 90 * NS, 1 * NS, 1 * NS, 20 * NS, 100 * NS]
+    assert replay.pulse_value(late, 5 * NS) == 1.8
+    assert replay.pulse_value(late, 105 * NS) == 1.8
+    assert replay.pulse_value(late, 50 * NS) == 0.0
 
 
 def test_offset_read_out_of_its_quarter_fails(tmp_path):

@@ -24,7 +24,7 @@ QUARTER_PHASES = ("p1", "p1_b", "p2", "p2_b", "pe", "pe_b", "po", "po_b")
 PHASES = ("p1", "p1_b", "p1a", "p1a_b", "p2", "p2_b", "p2a", "p2a_b", "pe", "pe_b", "po", "po_b")
 # largest error of the compressed waveforms of both benches, which halves the replayed runs
 # against 0.1 mV (Clock generator, Replay against the co-simulation, and Replay into the offset
-# bench), and largest difference between the two ends of the recorded period
+# bench)
 TOLERANCE = 1e-3
 # The points of the twelve sources, from one record, fall within a fraction of a picosecond of
 # each other at the edges, and ngspice cut its step to 1e-20 s there on the SKY130 OTA sized for
@@ -150,10 +150,10 @@ def input_moves(text, period):
 
 
 def pulse_value(pulse, at):
-    """A PULSE source's value at time `at`."""
+    """A PULSE source's value at time `at` of its steady repetition, so that a pulse that runs
+    past the end of its period is still on at the start of the next; a time before the first
+    delay reads as the same point of a later period."""
     low, high, delay, rise, fall, width, repeat = pulse
-    if at < delay:
-        return low
     local = (at - delay) % repeat
     if local < rise:
         return low + (high - low) * local / rise
@@ -344,7 +344,8 @@ def decks(root, folder, models, record, own=(), bench=BENCH):
     """The ideal-phase deck of `bench` and its replay, from the run folder, and what the replay
     took; `own` are the project's files that the header may load besides the kit's models. The
     step bench reads its output at one point of the period, which the replay puts in 2o; every
-    read of any bench finds each replayed phase at a rail and in the state of the ideal phase."""
+    read of any bench finds each replayed phase at a rail, and 1, 2, e and o and their
+    complements in the state of the ideal phase (QUARTER_PHASES)."""
     header = run_folder.read_header(folder, models, own)
     vdd = run_folder.supply(header, Path(folder) / run_folder.RUN)
     cells = (Path(folder) / run_folder.CELLS).resolve()
